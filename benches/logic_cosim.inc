@@ -1,0 +1,79 @@
+* slicesteer logic co-simulation
+
+* Decks include logic_cosim_tone.inc or logic_cosim_ramp.inc, which define
+* the d_cosim model slicesteer_logic_vvp on their image in build/rtl and then
+* include this file. The deck provides the parameter vdd and the nodes clk,
+* rst_n, d0 to d9 and db0 to db9.
+*
+* Build the images first (make rtl). Without its image ngspice hangs after a
+* warning of mismatched co-simulator output counts. Every d and db is 0 V at
+* the operating point, and db rises to vdd one delay after the first clk edge.
+
+* Output delay by supply
+* Clock to the 50% point of d or db, from the sky130_fd_sc_hd Liberty files
+* at 100 ps clock slew. The clock tree is a clkbuf_16 root driving four
+* clkbuf_4 leaves of nine flops each (10 fF wire on each level). d comes
+* from dfrtp_1 and db from dfrtp_1 and an inverter, each loaded by a buf_4
+* port buffer and 2 fF, and the buf_4 drives 20 fF. Values are in ns.
+*
+*   vdd    Liberty corner   tree   register, worst arc     buffer  worst   best
+*   1.80   tt_025C_1v80     0.31   0.44 dfrtp_1 + inv      0.13    0.88    0.79
+*   1.62   ss_n40C_1v60     0.55   0.92 dfrtp_1 + inv      0.27    1.74    1.55
+*   1.98   ff_100C_1v95     0.23   0.29 dfrtp_1 + inv      0.09    0.61    0.55
+*
+* Each supply uses the worst arc of its row, so 1.62 V takes the slower ss
+* corner (-40 C) and 1.98 V the ff corner nearer 85 C. The d_cosim delay is
+* that arc less 50 ps, because the bridges' 100 ps ramps reach 50% half-way.
+* The fastest arc, 0.52 ns at ff_n40C_1v95, stays above the 0.35 ns hold bound.
+.param logic_delay = {vdd < 1.71 ? 1.69e-9 : (vdd < 1.89 ? 0.83e-9 : 0.56e-9)}
+
+* Sense the clock and reset, drive the cells
+* The clock and reset switch at vdd/2 with no band between the thresholds,
+* because an X between 0 and 1 would clock the flops twice.
+.model slicesteer_logic_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model slicesteer_logic_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100e-12 t_fall=100e-12)
+
+* Run the logic behind its bridges
+* The bit order of d_cosim is that of the Verilog ports, MSB first in each.
+.subckt slicesteer_logic_cosim clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ db0 db1 db2 db3 db4 db5 db6 db7 db8 db9
+asense [clk rst_n] [clk_bit rst_bit] slicesteer_logic_sense
+alogic [clk_bit rst_bit]
++ [d_bit9 d_bit8 d_bit7 d_bit6 d_bit5 d_bit4 d_bit3 d_bit2 d_bit1 d_bit0
++ db_bit9 db_bit8 db_bit7 db_bit6 db_bit5 db_bit4 db_bit3 db_bit2 db_bit1 db_bit0]
++ null slicesteer_logic_vvp
+adrive [d_bit0 d_bit1 d_bit2 d_bit3 d_bit4 d_bit5 d_bit6 d_bit7 d_bit8 d_bit9
++ db_bit0 db_bit1 db_bit2 db_bit3 db_bit4 db_bit5 db_bit6 db_bit7 db_bit8 db_bit9]
++ [d_out0 d_out1 d_out2 d_out3 d_out4 d_out5 d_out6 d_out7 d_out8 d_out9
++ db_out0 db_out1 db_out2 db_out3 db_out4 db_out5 db_out6 db_out7 db_out8 db_out9]
++ slicesteer_logic_drive
+
+* Load clk and rst_n with the logic's inputs
+cclock clk 0 10f $ root clock buffer pin and wire
+creset rst_n 0 5f $ reset buffer pin and wire
+
+* Add the drivers' source impedance
+rd0 d_out0 d0 50
+rd1 d_out1 d1 50
+rd2 d_out2 d2 50
+rd3 d_out3 d3 50
+rd4 d_out4 d4 50
+rd5 d_out5 d5 50
+rd6 d_out6 d6 50
+rd7 d_out7 d7 50
+rd8 d_out8 d8 50
+rd9 d_out9 d9 50
+rdb0 db_out0 db0 50
+rdb1 db_out1 db1 50
+rdb2 db_out2 db2 50
+rdb3 db_out3 db3 50
+rdb4 db_out4 db4 50
+rdb5 db_out5 db5 50
+rdb6 db_out6 db6 50
+rdb7 db_out7 db7 50
+rdb8 db_out8 db8 50
+rdb9 db_out9 db9 50
+.ends slicesteer_logic_cosim
+
+xlogic clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 slicesteer_logic_cosim

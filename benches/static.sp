@@ -1,0 +1,90 @@
+* slicesteer static linearity
+
+* Every code from 0 to 63 is held for two clock periods. Data change 1 ns after
+* a rising clock edge, in the middle of the masters' window, so code k is
+* retimed at 12.5 + 4k ns and its level is read just before the next edge.
+.include ../circuits/dac.spice
+
+.param vdd=1.8
+vdd vdd 0 {vdd}
+vload load 0 {vdd}
+vref refsupply 0 {vdd}
+
+* reference, 50 uA
+iref refsupply iref 50u
+
+* loads
+rloadp load outp 25
+rloadn load outn 25
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* clock, CML levels through 50 ohm, rising at 0.5 + 2n ns
+vclkp clkp_source 0 pulse({vdd-0.5} {vdd-0.1} 0.45n 100p 100p 0.9n 2n)
+vclkn clkn_source 0 pulse({vdd-0.1} {vdd-0.5} 0.45n 100p 100p 0.9n 2n)
+rclkp clkp_source clkp 50
+rclkn clkn_source clkn 50
+
+* cell data through 50 ohm with 100 ps edges
+* bit 0 toggles every code; the thermometer bits rise at their own codes and fall at the wrap
+vd0 d0_source 0 pulse(0 {vdd} 43.45n 100p 100p 223.9n 256n)
+vdb0 db0_source 0 pulse({vdd} 0 43.45n 100p 100p 223.9n 256n)
+vd1 d1_source 0 pulse(0 {vdd} 75.45n 100p 100p 191.9n 256n)
+vdb1 db1_source 0 pulse({vdd} 0 75.45n 100p 100p 191.9n 256n)
+vd2 d2_source 0 pulse(0 {vdd} 107.45n 100p 100p 159.9n 256n)
+vdb2 db2_source 0 pulse({vdd} 0 107.45n 100p 100p 159.9n 256n)
+vd3 d3_source 0 pulse(0 {vdd} 139.45n 100p 100p 127.9n 256n)
+vdb3 db3_source 0 pulse({vdd} 0 139.45n 100p 100p 127.9n 256n)
+vd4 d4_source 0 pulse(0 {vdd} 171.45n 100p 100p 95.9n 256n)
+vdb4 db4_source 0 pulse({vdd} 0 171.45n 100p 100p 95.9n 256n)
+vd5 d5_source 0 pulse(0 {vdd} 203.45n 100p 100p 63.9n 256n)
+vdb5 db5_source 0 pulse({vdd} 0 203.45n 100p 100p 63.9n 256n)
+vd6 d6_source 0 pulse(0 {vdd} 235.45n 100p 100p 31.9n 256n)
+vdb6 db6_source 0 pulse({vdd} 0 235.45n 100p 100p 31.9n 256n)
+vd7 d7_source 0 pulse(0 {vdd} 27.45n 100p 100p 15.9n 32n)
+vdb7 db7_source 0 pulse({vdd} 0 27.45n 100p 100p 15.9n 32n)
+vd8 d8_source 0 pulse(0 {vdd} 19.45n 100p 100p 7.9n 16n)
+vdb8 db8_source 0 pulse({vdd} 0 19.45n 100p 100p 7.9n 16n)
+vd9 d9_source 0 pulse(0 {vdd} 15.45n 100p 100p 3.9n 8n)
+vdb9 db9_source 0 pulse({vdd} 0 15.45n 100p 100p 3.9n 8n)
+rd0 d0_source d0 50
+rdb0 db0_source db0 50
+rd1 d1_source d1 50
+rdb1 db1_source db1 50
+rd2 d2_source d2 50
+rdb2 db2_source db2 50
+rd3 d3_source d3 50
+rdb3 db3_source db3 50
+rd4 d4_source d4 50
+rdb4 db4_source db4 50
+rd5 d5_source d5 50
+rdb5 db5_source db5 50
+rd6 d6_source d6 50
+rdb6 db6_source db6 50
+rd7 d7_source d7 50
+rdb7 db7_source db7 50
+rd8 d8_source d8 50
+rdb8 db8_source db8 50
+rd9 d9_source d9 50
+rdb9 db9_source db9 50
+
+xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 clkp clkn iref outp outn vdd 0 slicesteer_dac
+
+* unit source probe: a copy of the unit on vbn, for its vdsat at this corner
+eprobe probe_gate 0 xdac.vbn 0 1
+vprobe probe_drain 0 0.6
+xprobe probe_drain probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.control
+set num_threads=1
+save outp outn xdac.xcore.src0 @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
+tran 10p 269.5n
+let vdsat = @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran unit_vds_min_v min xdac.xcore.src0 from=5n
+let unit_vds_margin_v = unit_vds_min_v - vecmax(vdsat)
+print unit_vds_margin_v
+set wr_singlescale
+set wr_vecnames
+wrdata static.txt v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,80 @@
+* slicesteer full-scale step
+
+* Codes 0 and 63 alternate, each held for five clock periods. The data change
+* at 11.5 + 10k ns, in the middle of the masters' window, and are retimed at
+* 12.5 + 10k ns.
+.include ../circuits/dac.spice
+
+.param vdd=1.8
+vdd vdd 0 {vdd}
+vload load 0 {vdd}
+vref refsupply 0 {vdd}
+
+* reference, 50 uA
+iref refsupply iref 50u
+
+* loads
+rloadp load outp 25
+rloadn load outn 25
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* clock, CML levels through 50 ohm, rising at 0.5 + 2n ns
+vclkp clkp_source 0 pulse({vdd-0.5} {vdd-0.1} 0.45n 100p 100p 0.9n 2n)
+vclkn clkn_source 0 pulse({vdd-0.1} {vdd-0.5} 0.45n 100p 100p 0.9n 2n)
+rclkp clkp_source clkp 50
+rclkn clkn_source clkn 50
+
+* cell data through 50 ohm with 100 ps edges, all cells together
+vd0 d0_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb0 db0_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+vd1 d1_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb1 db1_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+vd2 d2_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb2 db2_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+vd3 d3_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb3 db3_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+vd4 d4_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb4 db4_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+vd5 d5_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb5 db5_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+vd6 d6_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb6 db6_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+vd7 d7_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb7 db7_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+vd8 d8_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb8 db8_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+vd9 d9_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
+vdb9 db9_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)
+rd0 d0_source d0 50
+rdb0 db0_source db0 50
+rd1 d1_source d1 50
+rdb1 db1_source db1 50
+rd2 d2_source d2 50
+rdb2 db2_source db2 50
+rd3 d3_source d3 50
+rdb3 db3_source db3 50
+rd4 d4_source d4 50
+rdb4 db4_source db4 50
+rd5 d5_source d5 50
+rdb5 db5_source db5 50
+rd6 d6_source d6 50
+rdb6 db6_source db6 50
+rd7 d7_source d7 50
+rdb7 db7_source db7 50
+rd8 d8_source d8 50
+rdb8 db8_source db8 50
+rd9 d9_source d9 50
+rdb9 db9_source db9 50
+
+xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 clkp clkn iref outp outn vdd 0 slicesteer_dac
+
+.control
+set num_threads=1
+save outp outn xdac.xcore.xcell0.cs xdac.xcore.src0
+tran 5p 53n
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(outp) v(outn) v(xdac.xcore.xcell0.cs) v(xdac.xcore.src0)
+.endc
+.end
