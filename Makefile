@@ -1,12 +1,14 @@
 # slicesteer
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all tables sizing test pytest signoff dac sweeps clean
+.PHONY: all tables sizing test pytest signoff dac sweeps sweep-fast-cold sweep-static-fast-hot clean
 
 all: rtl tables
 
@@ -37,6 +39,22 @@ signoff: rtl
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# longer runs, recorded in doc/sweeps.rst: every bench at ff, 1.98 V, -40 C, res low,
+# and the 20-draw static run at fast_hot
+sweeps: sweep-fast-cold sweep-static-fast-hot
+
+sweep-fast-cold: rtl
+	@mkdir -p build/sweeps
+	@for bench in static step tone function latch; do \
+		$(SIGNOFF) sim signoff/slicesteer.toml $$bench --corner fast_hot --at temp=-40 --samples 0 --out build/sweeps/fast_cold_$$bench \
+			| tee build/sweeps/fast_cold_$$bench.txt || exit 1; \
+	done
+
+sweep-static-fast-hot: rtl
+	@mkdir -p build/sweeps
+	$(SIGNOFF) sim signoff/slicesteer.toml static --corner fast_hot --samples 20 --out build/sweeps/static_fast_hot \
+		| tee build/sweeps/static_fast_hot.txt
 
 clean:
 	rm -rf build

@@ -3,29 +3,9 @@
 * The logic ramps through codes 0 to 63, two clock periods each. Code k
 * leaves the logic at edge 2k + 3 and is retimed by the DAC at 12.5 + 4k ns,
 * and its level is read just before the next retiming edge.
-.include ../circuits/dac.spice
-
-.param vdd=1.8
+.include dac_fixture.inc
 .csparam supply={vdd}
 .csparam half={vdd/2}
-vdd vdd 0 {vdd}
-vload load 0 {vdd}
-vref refsupply 0 {vdd}
-
-* reference, 50 uA
-iref refsupply iref 50u
-
-* loads
-rloadp load outp 25
-rloadn load outn 25
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-* clock, CML levels through 50 ohm, rising at 0.5 + 2n ns
-vclkp clkp_source 0 pulse({vdd-0.5} {vdd-0.1} 0.45n 100p 100p 0.9n 2n)
-vclkn clkn_source 0 pulse({vdd-0.1} {vdd-0.5} 0.45n 100p 100p 0.9n 2n)
-rclkp clkp_source clkp 50
-rclkn clkn_source clkn 50
 
 * logic clock from the same timing, CMOS levels
 vclk clk_source 0 pulse(0 {vdd} 0.45n 100p 100p 0.9n 2n)
@@ -37,8 +17,6 @@ rreset reset_source rst_n 50
 
 * logic in Icarus, its outputs through 50 ohm with 100 ps edges
 .include logic_cosim_ramp.inc
-
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 clkp clkn iref outp outn vdd 0 slicesteer_dac
 
 .control
 set num_threads=1

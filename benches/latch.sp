@@ -3,7 +3,9 @@ CML retiming latches and clock buffer at 500 MS/s
 .include ../circuits/latch.spice
 .include ../circuits/clock_buffer.spice
 
-* one retimed cell: master, slave and the switch pair it drives
+* build one retimed cell
+* The gate line is met1 at about 0.1 fF/um with its neighbours: 30 um to a weight-1
+* switch pair (3 fF), rising to 80 um along the fingers of a weight-8 pair (8 fF).
 .subckt retimed_cell datp datn clkp clkn vtail vmaster vslave vcell vss weight=8 wire=8f
 rdatap datp dp 50
 rdatan datn dn 50
@@ -11,24 +13,28 @@ xmaster dp dn clkn clkp mp mn vtail vmaster vss slicesteer_latch weight=1
 xslave mp mn clkp clkn qp qn vtail vslave vss slicesteer_latch weight={weight}
 cwirep qp vss {wire}
 cwiren qn vss {wire}
-xswitchp outp qp common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={weight}
-xswitchn outn qn common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={weight}
+
+* load the slave with its switch pair and cell current (weight x 63.49 uA)
+xswitchp outp qp common vss sky130_fd_pr__nfet_01v8_lvt w={2*weight} l=0.15 nf={weight} ad={0.29*(weight+1)} as={0.29*(weight+1)} pd={2.29*(weight+1)} ps={2.29*(weight+1)}
+xswitchn outn qn common vss sky130_fd_pr__nfet_01v8_lvt w={2*weight} l=0.15 nf={weight} ad={0.29*(weight+1)} as={0.29*(weight+1)} pd={2.29*(weight+1)} ps={2.29*(weight+1)}
 rloadp vcell outp 25
 rloadn vcell outn 25
-xsink common vtail vss vss sky130_fd_pr__nfet_01v8 w=6.349 l=0.5 ad=1.84 as=1.84 pd=13.28 ps=13.28 m={weight}
+xsink common vtail vss vss sky130_fd_pr__nfet_01v8 w={6.349*weight} l=0.5 nf={weight} ad={0.92*(weight+1)} as={0.92*(weight+1)} pd={6.639*(weight+1)} ps={6.639*(weight+1)}
 .ends retimed_cell
 
-* supplies, one per group
+* supply each group on its own source
 vmaster vdd_master 0 {vdd}
 vslave vdd_slave 0 {vdd}
 vclock vdd_clock 0 {vdd}
 vcell vdd_cell 0 {vdd}
 
-* bias
+* bias every tail from one diode
 ibias 0 vtail 50u
 xbias vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* clock, rising edges at 1, 3, 5 ns
+* drive the clock, rising at 1, 3, 5 ns
+* Each clock line runs 200 um past the latches with twenty short taps, about 300 um
+* of met2 at 0.1 fF/um.
 vclockp clock_sourcep 0 pulse({vdd-0.5} {vdd-0.1} 0.95n 100p 100p 0.9n 2n)
 vclockn clock_sourcen 0 pulse({vdd-0.1} {vdd-0.5} 0.95n 100p 100p 0.9n 2n)
 rclockp clock_sourcep clock_inp 50
@@ -37,11 +43,11 @@ xbuffer clock_inp clock_inn clkp clkn vtail vdd_clock 0 slicesteer_clock_buffer
 cclockp clkp 0 30f
 cclockn clkn 0 30f
 
-* data toggles 1 ns after each rising clock edge
+* toggle the data 1 ns after each rising clock edge
 vdatap datp 0 pulse(0 {vdd} 1.95n 100p 100p 1.9n 4n)
 vdatan datn 0 pulse({vdd} 0 1.95n 100p 100p 1.9n 4n)
 
-* cells 0 to 6 are unary, 7 to 9 binary
+* place cells 0 to 6 (unary) and 7 to 9 (binary)
 xcell0 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
 xcell1 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
 xcell2 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
@@ -54,63 +60,53 @@ xcell8 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell we
 xcell9 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=1 wire=3f
 
 .control
+* save only the probed nodes
 save clkp clkn clock_inp clock_inn i(vmaster) i(vslave) i(vclock)
 foreach cell 0 1 2 3 4 5 6 7 8 9
   save xcell{$cell}.qp xcell{$cell}.qn xcell{$cell}.xslave.ntail xcell{$cell}.xmaster.ntail
 end
 tran 1p 12.5n 0 2p
 
-* buffered clock crossings at 7 and 9 ns
+* find the buffered clock crossings at 7 and 9 ns
 let clock = v(clkp) - v(clkn)
 let clock_in = v(clock_inp) - v(clock_inn)
 meas tran clock_up when clock=0 rise=1 td=6.5n
 meas tran clock_next when clock=0 rise=1 td=8.5n
 meas tran clock_in_up when clock_in=0 rise=1 td=6.5n
-let clock_delay_ps = (clock_up - clock_in_up)*1e12
 
-* slave outputs rise after 7 ns and fall after 9 ns
-let delay_max = 0
-let delay_min = 1
-let swing_v = 1
-let tail_min_v = 2
-let tau_cell = vector(10)
-let rise_ps = 0
+* preset the per-cell results to failing values
+* A measure that finds nothing leaves its entry there, so the figure fails instead of
+* keeping another cell's value.
+let delay_up = vector(10)*0 - 1
+let delay_down = vector(10)*0 - 1
+let tau_up = vector(10)*0 + 1
+let tau_down = vector(10)*0 + 1
+let rise_up = vector(10)*0 + 1
+let rise_down = vector(10)*0 + 1
+let swing_track = vector(10)*0
+let swing_hold = vector(10)*0
+let tail_slave = vector(10)*0
+let tail_master = vector(10)*0
+
+* measure every slave, rising after 7 ns and falling after 9 ns
 foreach cell 0 1 2 3 4 5 6 7 8 9
   let out{$cell} = v(xcell{$cell}.qp) - v(xcell{$cell}.qn)
 
-  * settled levels, holding before each edge and transparent after it
+  * read the settled levels, holding before each edge and transparent after it
   meas tran hold_low{$cell} find out{$cell} at=6.9n
   meas tran track_high{$cell} find out{$cell} at=7.9n
   meas tran hold_high{$cell} find out{$cell} at=8.9n
   meas tran track_low{$cell} find out{$cell} at=9.9n
-  let swing = (track_high{$cell} - track_low{$cell})/2
-  if swing < swing_v
-    let swing_v = swing
-  end
-  let swing = (hold_high{$cell} - hold_low{$cell})/2
-  if swing < swing_v
-    let swing_v = swing
-  end
+  let swing_track[$cell] = (track_high{$cell} - track_low{$cell})/2
+  let swing_hold[$cell] = (hold_high{$cell} - hold_low{$cell})/2
 
-  * crossings against the buffered clock
+  * time the crossings from the buffered clock
   meas tran up{$cell} when out{$cell}=0 rise=1 td=6.5n
   meas tran down{$cell} when out{$cell}=0 fall=1 td=8.5n
-  let delay = up{$cell} - clock_up
-  if delay > delay_max
-    let delay_max = delay
-  end
-  if delay < delay_min
-    let delay_min = delay
-  end
-  let delay = down{$cell} - clock_next
-  if delay > delay_max
-    let delay_max = delay
-  end
-  if delay < delay_min
-    let delay_min = delay
-  end
+  let delay_up[$cell] = up{$cell} - clock_up
+  let delay_down[$cell] = down{$cell} - clock_next
 
-  * exponential fit from 50 to 90 % of each edge, and its 10-90 % time
+  * fit an exponential from 50 to 90 % of each edge, and take its 10-90 % time
   let level = 0.5*hold_low{$cell} + 0.5*track_high{$cell}
   meas tran up_half{$cell} when out{$cell}=$&level rise=1 td=6.5n
   let level = 0.1*hold_low{$cell} + 0.9*track_high{$cell}
@@ -123,47 +119,55 @@ foreach cell 0 1 2 3 4 5 6 7 8 9
   meas tran down_late{$cell} when out{$cell}=$&level fall=1 td=8.5n
   let level = 0.9*hold_high{$cell} + 0.1*track_low{$cell}
   meas tran down_early{$cell} when out{$cell}=$&level fall=1 td=8.5n
-  let tau_up = (up_late{$cell} - up_half{$cell})/ln(5)
-  let tau_down = (down_late{$cell} - down_half{$cell})/ln(5)
-  let tau_cell[$cell] = tau_up*1e12
-  if tau_down > tau_up
-    let tau_cell[$cell] = tau_down*1e12
-  end
-  let rise = (up_late{$cell} - up_early{$cell})*1e12
-  if rise > rise_ps
-    let rise_ps = rise
-  end
-  let rise = (down_late{$cell} - down_early{$cell})*1e12
-  if rise > rise_ps
-    let rise_ps = rise
-  end
+  let tau_up[$cell] = (up_late{$cell} - up_half{$cell})/ln(5)
+  let tau_down[$cell] = (down_late{$cell} - down_half{$cell})/ln(5)
+  let rise_up[$cell] = up_late{$cell} - up_early{$cell}
+  let rise_down[$cell] = down_late{$cell} - down_early{$cell}
 
-  * lowest tail node of either latch
+  * find the lowest tail node of either latch
   meas tran slave_tail{$cell} min v(xcell{$cell}.xslave.ntail) from=4n to=12n
   meas tran master_tail{$cell} min v(xcell{$cell}.xmaster.ntail) from=4n to=12n
-  let tail = slave_tail{$cell}
-  if tail < tail_min_v
-    let tail_min_v = tail
-  end
-  let tail = master_tail{$cell}
-  if tail < tail_min_v
-    let tail_min_v = tail
-  end
+  let tail_slave[$cell] = slave_tail{$cell}
+  let tail_master[$cell] = master_tail{$cell}
 end
 
-* supply current of each group over four periods
+* average each group's supply current over four periods
 meas tran slave_avg avg i(vslave) from=4n to=12n
 meas tran master_avg avg i(vmaster) from=4n to=12n
 meas tran clock_avg avg i(vclock) from=4n to=12n
 
-* figures
-let tau_ps_w8 = vecmax(tau_cell[0,6])
-let tau_ps_w4 = tau_cell[7]
-let tau_ps_w2 = tau_cell[8]
-let tau_ps_w1 = tau_cell[9]
-let tau_ps = vecmax(tau_cell)
+* take the worst of both edges
+let tau_cell = (tau_up + tau_down + abs(tau_up - tau_down))/2
+let delay_max = vecmax(delay_up)
+let delay_min = vecmin(delay_up)
+if vecmax(delay_down) > delay_max
+  let delay_max = vecmax(delay_down)
+end
+if vecmin(delay_down) < delay_min
+  let delay_min = vecmin(delay_down)
+end
+let rise_ps = vecmax(rise_up)*1e12
+if vecmax(rise_down)*1e12 > rise_ps
+  let rise_ps = vecmax(rise_down)*1e12
+end
+let swing_v = vecmin(swing_track)
+if vecmin(swing_hold) < swing_v
+  let swing_v = vecmin(swing_hold)
+end
+let tail_min_v = vecmin(tail_slave)
+if vecmin(tail_master) < tail_min_v
+  let tail_min_v = vecmin(tail_master)
+end
+
+* print the figures
+let tau_ps_w8 = vecmax(tau_cell[0,6])*1e12
+let tau_ps_w4 = tau_cell[7]*1e12
+let tau_ps_w2 = tau_cell[8]*1e12
+let tau_ps_w1 = tau_cell[9]*1e12
+let tau_ps = vecmax(tau_cell)*1e12
 let skew_ps = (delay_max - delay_min)*1e12
 let delay_ps = delay_max*1e12
+let clock_delay_ps = (clock_up - clock_in_up)*1e12
 let slave_ma = -slave_avg*1e3
 let master_ma = -master_avg*1e3
 let clock_buffer_ma = -clock_avg*1e3
@@ -171,3 +175,5 @@ print tau_ps_w8 tau_ps_w4 tau_ps_w2 tau_ps_w1 tau_ps rise_ps
 print skew_ps delay_ps clock_delay_ps swing_v tail_min_v
 print slave_ma master_ma clock_buffer_ma
 .endc
+
+.end

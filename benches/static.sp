@@ -3,27 +3,7 @@
 * Every code from 0 to 63 is held for two clock periods. Data change 1 ns after
 * a rising clock edge, in the middle of the masters' window, so code k is
 * retimed at 12.5 + 4k ns and its level is read just before the next edge.
-.include ../circuits/dac.spice
-
-.param vdd=1.8
-vdd vdd 0 {vdd}
-vload load 0 {vdd}
-vref refsupply 0 {vdd}
-
-* reference, 50 uA
-iref refsupply iref 50u
-
-* loads
-rloadp load outp 25
-rloadn load outn 25
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-* clock, CML levels through 50 ohm, rising at 0.5 + 2n ns
-vclkp clkp_source 0 pulse({vdd-0.5} {vdd-0.1} 0.45n 100p 100p 0.9n 2n)
-vclkn clkn_source 0 pulse({vdd-0.1} {vdd-0.5} 0.45n 100p 100p 0.9n 2n)
-rclkp clkp_source clkp 50
-rclkn clkn_source clkn 50
+.include dac_fixture.inc
 
 * cell data through 50 ohm with 100 ps edges
 * bit 0 toggles every code; the thermometer bits rise at their own codes and fall at the wrap
@@ -67,8 +47,6 @@ rd8 d8_source d8 50
 rdb8 db8_source db8 50
 rd9 d9_source d9 50
 rdb9 db9_source db9 50
-
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 clkp clkn iref outp outn vdd 0 slicesteer_dac
 
 * unit source probe: a copy of the unit on vbn, for its vdsat at this corner
 eprobe probe_gate 0 xdac.vbn 0 1

@@ -17,14 +17,14 @@ xrc vcas vcas rep vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1
 xrs rep vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdec vss vcas vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vbp, 12.5 uA into a pmos diode; every local bias mirrors it 1:1
-* quarter of the reference device, cascoded like it, so the current does not follow vdd
-xpn pn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.975 l=1 ad=0.573 as=0.573 pd=4.53 ps=4.53
-xpnc vbp vcas pn vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.3 ad=0.342 as=0.342 pd=2.94 ps=2.94
-xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vbp, 50 uA into a pmos diode; every local bias mirrors a quarter of it
+* a copy of the reference device and its cascode, so the current is 50 uA on the flat part of the width curve
+xpn pn iref vss vss sky130_fd_pr__nfet_01v8 w=7.9 l=1 ad=2.29 as=2.29 pd=16.38 ps=16.38
+xpnc vbp vcas pn vss sky130_fd_pr__nfet_01v8 w=4.72 l=0.3 ad=1.37 as=1.37 pd=10.02 ps=10.02
+xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 
 * vtail, 50 uA into an nmos diode at 10 uA/um; tails use l=0.5 and scale width with current
-xtp vtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtp vtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 xtd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * bias lines to the array and the latch row

@@ -2,7 +2,7 @@
 
 .subckt slicesteer_latch dp dn ckp ckn qp qn vtail vdd vss weight=1
 
-* slice scale per weight
+* scale each slice by weight
 * The scale follows the load that each slave drives (switch gates, wire and its own
 * devices), so the x4, x2 and x1 slaves run above their weight's share of current
 * and every slave settles with the same time constant. Weight 1 also sets the master.
@@ -12,26 +12,34 @@
 .param wtrack = {0.7*scale} whold = {0.7*scale} wtail = {5*scale}
 .param wclock = {1.0*scale} wclockhold = {2.5*scale}
 
-* loads
+* pull up with the loads
 xloadp vdd qp vss sky130_fd_pr__res_high_po w={wload} l=7 $ 0.40 V swing at the tail current
 xloadn vdd qn vss sky130_fd_pr__res_high_po w={wload} l=7 $ 0.40 V swing at the tail current
 
-* track pair
+* track the input
 xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w={wtrack} l=0.15 ad={0.29*wtrack} as={0.29*wtrack} pd={2*wtrack+0.58} ps={2*wtrack+0.58} $ 70 uA/um, least drain load that still steers on a 0.35 V input
 xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w={wtrack} l=0.15 ad={0.29*wtrack} as={0.29*wtrack} pd={2*wtrack+0.58} ps={2*wtrack+0.58} $ 70 uA/um, least drain load that still steers on a 0.35 V input
 
-* hold pair
+* hold the state
 xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 ad={0.29*whold} as={0.29*whold} pd={2*whold+0.58} ps={2*whold+0.58} $ 70 uA/um, holds the full swing at fast_hot
 xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 ad={0.29*whold} as={0.29*whold} pd={2*whold+0.58} ps={2*whold+0.58} $ 70 uA/um, holds the full swing at fast_hot
 
-* clock pair
+* steer with the clock
 * The hold-side device is 2.5 times wider than the track side. Its lower drop lifts ntail
 * while holding, so the track-side device stays off when a 0.35 V clock swing (fast_hot)
 * would otherwise let the master's new data leak into the held output.
 xclockp ntrack ckp ntail vss sky130_fd_pr__nfet_01v8 w={wclock} l=0.15 ad={0.29*wclock} as={0.29*wclock} pd={2*wclock+0.58} ps={2*wclock+0.58} $ 50 uA/um, light clock load
-xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w={wclockhold} l=0.15 ad={0.29*wclockhold} as={0.29*wclockhold} pd={2*wclockhold+0.58} ps={2*wclockhold+0.58} $ 20 uA/um, ntail headroom in hold
+xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w={wclockhold} l=0.15 nf={fingers} ad={0.145*wclockhold*(fingers+1)/fingers} as={0.145*wclockhold*(fingers+1)/fingers} pd={(wclockhold/fingers+0.29)*(fingers+1)} ps={(wclockhold/fingers+0.29)*(fingers+1)} $ 20 uA/um, ntail headroom in hold
 
-* tail
+* keep both pairs alive
+* A tenth of the tail flows in each pair at all times. Without it the idle pair's
+* source floats up, and the clock must first pull it down, which leaves a gap in the
+* output current at every clock edge; the switch gates then kick the DAC output by
+* more than 0.5 LSB.
+xkeeptrack ntrack vtail vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.5 ad={0.145*scale} as={0.145*scale} pd={scale+0.58} ps={scale+0.58} $ 10 uA/um, a tenth of the tail
+xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.5 ad={0.145*scale} as={0.145*scale} pd={scale+0.58} ps={scale+0.58} $ 10 uA/um, a tenth of the tail
+
+* sink the tail current
 xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.5 nf={fingers} ad={0.145*wtail*(fingers+1)/fingers} as={0.145*wtail*(fingers+1)/fingers} pd={(wtail/fingers+0.29)*(fingers+1)} ps={(wtail/fingers+0.29)*(fingers+1)} $ 10 uA/um, fingers near the 5 um bias diode to hold the mirror ratio over corners
 
 .ends slicesteer_latch

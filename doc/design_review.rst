@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of slicesteer was reviewed before any design work by reviewers who
+had no part in it and were given only the requirements and the plan. Each
+finding below was shown with a failing case. The plan was then fixed, and the
+last column names the test or run that shows the fix. Runs are named by their
+signoff bench (``static``, ``step``, ``tone``, ``function``, ``latch``) and
+print the named figure at every locked corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One latch per cell, transparent while the clock is high, leaves the
+       logic half a period. At ss_n40C_1v60 data reach the cells 1.2 ns to
+       1.8 ns after launch, inside the transparent phase, so each cell
+       switches when its own path delivers (about 38.5 dBc for a 50 ps
+       spread).
+     - Serious
+     - A CML master-slave pair in every cell. The logic launches on a rising
+       edge and the masters sample 2 ns plus the clock buffer delay later.
+     - ``tone`` and ``function`` print ``setup_margin_ns`` and
+       ``hold_margin_ns`` (data edge against the buffered clock). The
+       logic's output window in the flow's SDC is still to come.
+   * - The benches could hide the retiming: bridges default to 1 ns edges, the
+       RTL has zero delay, and data could pass a transparent latch with ideal
+       edges.
+     - Serious
+     - Every bridge has 100 ps edges into 50 ohm, and d_cosim gets the
+       logic's clock-to-output of the bench's supply from the kit's Liberty.
+     - ``step`` fails with no figure when the output moves more than 2 LSB
+       before its retiming edge; the margins above.
+   * - The function row could not see polarity. With d and db swapped, code k
+       gives code 63 - k, the endpoint line slopes the other way and the
+       error stays near zero.
+     - Serious
+     - The ramp measurement fails unless ``outp`` falls (the differential
+       output rises) with the code and the span is 63 LSB within 5 %.
+     - pytest: reversed, swapped and half-span ramps must fail.
+   * - The SFDR budget broke the agreement row: a -50 dBc circuit spur on top
+       of the ideal 46.4 dBc gives 42 dBc, 4.4 dB from a glitch-free model.
+     - Serious
+     - Spurs that the model lacks are held below -54 dBc, and the model takes
+       each cell's glitch charge from the block benches.
+     - ``tone`` prints its spur table. The agreement row comes with the model.
+   * - Strict weight scaling cannot line up the LSB edges: a weight-1 slave at
+       its share of current is 17 ps late.
+     - Serious
+     - Equal time-constant rule. The x4, x2 and x1 slaves get more than their
+       weight's share of current.
+     - ``latch`` prints each weight's time constant and the skew.
+   * - The latches blew the power budget (about 14 mW with 35 ps slaves).
+     - Serious
+     - Slave time constant 45 ps at 0.4 V swing, and budgets of 5 mW for the
+       slaves, 1 mW for the masters, 3 mW for the clock buffer and 1 mW for
+       the bias.
+     - ``power`` row; ``latch`` prints the supply current of each group.
+   * - The cell stack did not fit at slow_cold. With body effect the common
+       source node sits near 0.64 V and dips to 0.42 V at a crossing, where
+       the cascode collapses.
+     - Serious
+     - nfet_01v8_lvt switches at about 0.15 V of overdrive, and a stack budget
+       that includes body effect and the crossing dip.
+     - ``step`` prints ``cs_min_v`` and ``cascode_vds_min_v`` during the
+       transitions.
+   * - A diode-stack cascode bias drove the sources into triode when hot; the
+       unit drain fell to 0.29 V at fast_hot while the source's vdsat rose
+       above 0.41 V.
+     - Serious
+     - A replica stack in every cell that tracks the unit source's vdsat with
+       about 0.13 V to 0.2 V of margin at every corner.
+     - ``static`` prints ``unit_vds_margin_v``; the 20-draw static run at
+       fast_hot is a make target.
+   * - The logic could not close 2 ns at ss_n40C_1v60: a mux on every memory
+       bit, ``load`` driving 384 select pins, and a deep path from the head
+       word through the decoder.
+     - Serious
+     - Word-wise load from a deserializer at the tail, registered copies of
+       ``load``, and a register between the test mux and the decoder.
+     - ``flow_setup`` and ``flow_hold`` once the memory and flow exist.
+   * - The locked corners missed the extremes of the CML stages: res_high_po
+       is 1.17 of typical at ss, 85 C and 0.82 at ff, -40 C.
+     - Minor
+     - A fourth locked corner, slow_hot; the ff, -40 C, res low run as a make
+       target; time constants sized over 0.82 to 1.17.
+     - Every bench at slow_hot; ``make sweeps``.
+   * - A mirror gain of 80 is not an integer ratio, and devices near 6 um and
+       4.7 um may fall in different model bins.
+     - Minor
+     - Reference and unit have the same length and lie on the flat part of
+       the kit's current-per-width curve (7.9 um and 10 um).
+     - ``full_scale`` at every corner.
+   * - The DAC state after reset was undefined: d = db = 0 turns both track
+       devices off, and ``sdo`` was unknown.
+     - Minor
+     - db resets high (code 0) and ``sdo`` is defined after reset.
+     - pytest ``tests/test_rtl.py`` checks the reset state; ``logic_reset``
+       comes with the logic bench.
+   * - CI time was not counted: 64 alterparam resets at 20 draws, and the
+       model bench at 880 tones.
+     - Minor
+     - The static bench is one transient, the model runs one ngspice deck and
+       one Icarus process, and faults aim at short rows.
+     - The README records each bench's minutes.
