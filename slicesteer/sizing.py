@@ -5,6 +5,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import tables
 
 UNIT_AMPS = 4e-3 / 63
@@ -22,7 +24,6 @@ def density_at(table, length, amps_per_um, column, body=0.0):
     """A column read where the current density equals amps_per_um."""
     columns = table[(length, body)]
     order = columns["id_um"].argsort()
-    import numpy as np
     return float(np.interp(amps_per_um, columns["id_um"][order], columns[column][order]))
 
 
@@ -89,6 +90,27 @@ def main(argv=None):
                      f"{load * 1e15:.1f}, {amps * 1e6:.0f}, {SWING / amps / 1e3:.2f}"))
     rows.append(("ten slaves at 1.8 V (mW)", f"{total * 1.8e3:.2f} (budget 5)"))
     report("slave latches, tau = 45 ps, swing 0.4 V", rows)
+
+    # clock buffer: the twenty clock pairs, the balance gate and the line, at 0.4 V swing
+    scales = {8: 5.2, 4: 2.85, 2: 1.75, 1: 1.08}
+    clock_gate = sum(3.5 * scales[weight] for weight in WEIGHTS) + 10 * 3.5 * scales[1]
+    clock_cgg = density_at(nfet, 0.15, 50e-6, "cgg_um")
+    clock_load = (clock_gate + 57) / 2 * clock_cgg + 30e-15
+    clock_amps = 1.5e-3
+    report("clock buffer, 0.4 V swing", [
+        ("clock gate on both lines, with balance (um)", f"{clock_gate + 57:.0f}"),
+        ("load per line (fF)", f"{clock_load * 1e15:.0f}"),
+        ("tail (mA), R (ohm), time constant (ps)",
+         f"{clock_amps * 1e3:g}, {SWING / clock_amps:.0f}, {SWING / clock_amps * clock_load * 1e12:.0f}"),
+    ])
+
+    # bias: reference copies at 50 uA, pmos diode for vbp, nmos diode for vtail
+    report("bias", [
+        ("vbp diode: pfet 32/0.5 at 50 uA (gm/ID, vdsat)",
+         f"{density_at(pfet, 0.5, 50e-6 / 32, 'gm_id'):.1f}, {density_at(pfet, 0.5, 50e-6 / 32, 'vdsat'):.3f} V"),
+        ("vtail diode: nfet 5/0.5 at 50 uA (vgs)", f"{density_at(nfet, 0.5, 10e-6, 'vgs'):.3f} V"),
+        ("local bias: 12.5 uA per stack, 11 stacks (uA)", f"{12.5 * 11:g}"),
+    ])
 
     # local cascode bias source: pfet, L = 0.5
     report("local bias source (pfet_01v8, L = 0.5 um)", [
