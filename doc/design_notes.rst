@@ -129,6 +129,41 @@ Both are kept. The step run then settles in 0.31 ns (typical), 0.33 ns
 keep-alive sinks add a fifth to the latch current: the tone run gives
 8.59 mW at typical against 7.75 mW before.
 
+Data feedthrough through the keep-alive sinks
+---------------------------------------------
+
+The track pair's keep-alive sink steers a tenth of the tail by the master's
+output while the slave holds, so a new code that reaches the masters in the
+second half of a period moves the switch gates by about 40 mV before it is
+retimed. The function run reads each code's level in the last 0.4 ns of its
+two periods, after the next code has reached the masters, and its error rose
+from 0.02 LSB to 0.04 LSB before the change to 0.31 LSB (slow_cold),
+0.41 LSB (slow_hot) and 0.30 LSB (fast_hot), against 0.06 LSB at typical
+(schematic, ``signoff run``). The ``function`` row (0.5 LSB) is met, with
+little margin. The variants tried, each on the step and function decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Function error (LSB)
+     - Step settling (ns)
+   * - Keep-alive on the hold pair only
+     - 0.05 (slow_hot)
+     - 0.32 (typical), 8.07 (slow_cold): the rising-edge kick is +1.75 mV
+   * - Track pair's sink halved (L = 1 um), hold pair's kept
+     - 0.25 (slow_cold), 0.29 (slow_hot)
+     - 0.31 (typical), 0.33 (slow_cold)
+   * - Both sinks, slave swing raised to 0.5 V (loads 1.25 times longer)
+     - 0.36 (slow_cold), 0.43 (slow_hot)
+     - 0.35 (typical), 7.08 (slow_cold)
+
+The larger swing made both figures worse, so the disturbance reaches the
+outputs through the switches' gate-drain capacitance rather than through the
+off switch's leakage. The design keeps both sinks at a tenth of the tail.
+A latch whose idle pair is held near its working point without passing
+current through the track pair would remove the trade.
+
 Slave time constant above its budget
 ------------------------------------
 
@@ -138,8 +173,11 @@ within 3 % at every corner and the skew is 2.9 ps to 4.9 ps, so the edges
 still line up. The weight-1 slave and the masters share one slice size, and
 the 1 mW master budget holds that slice to 54 uA, so its load resistor is
 7.5 kohm; the weight-1 switch gates and 3 fF of wire alone give 38 ps. The
-budget is not a locked row. Settling and SFDR, which it serves, are met with
-margin at typical (see the README).
+budget is a stretch row of the project (``latch_tau``). Settling and SFDR,
+which it serves, are met with margin at every corner. With the keep-alive
+sinks the masters take 0.64 mA (1.16 mW) in the latch bench against their
+1 mW budget, and the smallest swing is 0.324 V at fast_hot against the
+0.33 V of the plan.
 
 First static run
 ----------------

@@ -72,8 +72,9 @@ print the named figure at every locked corner.
        unit drain fell to 0.29 V at fast_hot while the source's vdsat rose
        above 0.41 V.
      - Serious
-     - A replica stack in every cell that tracks the unit source's vdsat with
-       about 0.13 V to 0.2 V of margin at every corner.
+     - A replica stack in every cell that tracks the unit source's vdsat;
+       the static run finds 0.11 V to 0.16 V of margin over the corners and
+       draws.
      - ``static`` prints ``unit_vds_margin_v``; the 20-draw static run at
        fast_hot is a make target.
    * - The logic could not close 2 ns at ss_n40C_1v60: a mux on every memory
