@@ -24,10 +24,10 @@ def outputs(code):
     return SUPPLY - LOAD * UNIT * code, SUPPLY - LOAD * UNIT * (63 - code)
 
 
-def staircase(start, hold, codes, tau, step, lead=5e-9, tail=2e-9, seed=2):
+def staircase(start, hold, codes, tau, step, settle_before=5e-9, tail=2e-9, seed=2):
     """Time and outputs of a sequence of codes, each held for hold and settling with tau."""
     codes = np.asarray(codes, dtype=float)
-    time = uneven_time(start - lead, start + codes.size * hold + tail, step, seed)
+    time = uneven_time(start - settle_before, start + codes.size * hold + tail, step, seed)
 
     # put a time point on every code edge, as the simulator's breakpoints do
     time = np.union1d(time, start + np.arange(codes.size + 1) * hold)
