@@ -42,8 +42,6 @@ rclockn clock_sourcen clock_inn 50
 xbuffer clock_inp clock_inn clkp clkn vtail vdd_clock 0 slicesteer_clock_buffer
 cclockp clkp 0 30f
 cclockn clkn 0 30f
-* the DAC's balance gate on the lighter clock line
-xckbalance 0 clkp 0 0 sky130_fd_pr__nfet_01v8 w=57 l=0.15 nf=6 ad=9.6 as=9.6 pd=70 ps=70
 
 * toggle the data 1 ns after each rising clock edge
 vdatap datp 0 pulse(0 {vdd} 1.95n 100p 100p 1.9n 4n)

@@ -21,26 +21,26 @@ rreset reset_source rst_n 50
 .control
 set num_threads=1
 save outp outn d9 xdac.ckp xdac.ckn vdd#branch
-save @m.xdac.xslave0.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave0.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave0.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xslave1.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave1.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave1.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xslave2.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave2.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave2.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xslave3.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave3.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave3.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xslave4.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave4.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave4.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xslave5.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave5.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave5.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xslave6.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave6.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave6.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xslave7.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave7.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave7.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xslave8.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave8.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave8.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xslave9.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave9.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave9.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster0.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster0.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster0.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster1.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster1.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster1.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster2.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster2.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster2.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster3.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster3.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster3.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster4.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster4.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster4.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster5.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster5.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster5.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster6.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster6.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster6.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster7.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster7.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster7.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster8.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster8.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster8.xkeephold.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xmaster9.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster9.xkeeptrack.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster9.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave0.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave0.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave1.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave1.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave2.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave2.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave3.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave3.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave4.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave4.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave5.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave5.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave6.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave6.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave7.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave7.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave8.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave8.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xslave9.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave9.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster0.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster0.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster1.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster1.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster2.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster2.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster3.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster3.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster4.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster4.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster5.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster5.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster6.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster6.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster7.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster7.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster8.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster8.xkeephold.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xmaster9.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster9.xkeephold.msky130_fd_pr__nfet_01v8[id]
 save @m.xdac.xclock.xtail.msky130_fd_pr__nfet_01v8[id]
 tran 10p 285n
 * masters' window: data edge against the buffered clock's rising edges around it
@@ -55,89 +55,69 @@ meas tran supply_a avg vdd#branch from=28.5n to=284.5n
 let power_mw = -supply_a * supply * 1000
 print power_mw
 
-* supply current of each group: latch and buffer tails with the keep-alive sinks, and the rest (bias, local bias, leakage)
+* supply current of each group: latch and buffer tails with the hold pairs' keep-alive sinks, and the rest (bias, local bias, leakage)
 meas tran slave0_tail avg @m.xdac.xslave0.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave0_keeptrack avg @m.xdac.xslave0.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave0_keephold avg @m.xdac.xslave0.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave1_tail avg @m.xdac.xslave1.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave1_keeptrack avg @m.xdac.xslave1.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave1_keephold avg @m.xdac.xslave1.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave2_tail avg @m.xdac.xslave2.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave2_keeptrack avg @m.xdac.xslave2.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave2_keephold avg @m.xdac.xslave2.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave3_tail avg @m.xdac.xslave3.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave3_keeptrack avg @m.xdac.xslave3.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave3_keephold avg @m.xdac.xslave3.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave4_tail avg @m.xdac.xslave4.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave4_keeptrack avg @m.xdac.xslave4.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave4_keephold avg @m.xdac.xslave4.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave5_tail avg @m.xdac.xslave5.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave5_keeptrack avg @m.xdac.xslave5.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave5_keephold avg @m.xdac.xslave5.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave6_tail avg @m.xdac.xslave6.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave6_keeptrack avg @m.xdac.xslave6.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave6_keephold avg @m.xdac.xslave6.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave7_tail avg @m.xdac.xslave7.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave7_keeptrack avg @m.xdac.xslave7.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave7_keephold avg @m.xdac.xslave7.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave8_tail avg @m.xdac.xslave8.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave8_keeptrack avg @m.xdac.xslave8.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave8_keephold avg @m.xdac.xslave8.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave9_tail avg @m.xdac.xslave9.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran slave9_keeptrack avg @m.xdac.xslave9.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran slave9_keephold avg @m.xdac.xslave9.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master0_tail avg @m.xdac.xmaster0.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master0_keeptrack avg @m.xdac.xmaster0.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master0_keephold avg @m.xdac.xmaster0.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master1_tail avg @m.xdac.xmaster1.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master1_keeptrack avg @m.xdac.xmaster1.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master1_keephold avg @m.xdac.xmaster1.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master2_tail avg @m.xdac.xmaster2.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master2_keeptrack avg @m.xdac.xmaster2.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master2_keephold avg @m.xdac.xmaster2.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master3_tail avg @m.xdac.xmaster3.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master3_keeptrack avg @m.xdac.xmaster3.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master3_keephold avg @m.xdac.xmaster3.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master4_tail avg @m.xdac.xmaster4.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master4_keeptrack avg @m.xdac.xmaster4.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master4_keephold avg @m.xdac.xmaster4.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master5_tail avg @m.xdac.xmaster5.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master5_keeptrack avg @m.xdac.xmaster5.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master5_keephold avg @m.xdac.xmaster5.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master6_tail avg @m.xdac.xmaster6.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master6_keeptrack avg @m.xdac.xmaster6.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master6_keephold avg @m.xdac.xmaster6.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master7_tail avg @m.xdac.xmaster7.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master7_keeptrack avg @m.xdac.xmaster7.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master7_keephold avg @m.xdac.xmaster7.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master8_tail avg @m.xdac.xmaster8.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master8_keeptrack avg @m.xdac.xmaster8.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master8_keephold avg @m.xdac.xmaster8.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master9_tail avg @m.xdac.xmaster9.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-meas tran master9_keeptrack avg @m.xdac.xmaster9.xkeeptrack.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran master9_keephold avg @m.xdac.xmaster9.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
 meas tran clock_tail avg @m.xdac.xclock.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-let slave0_a = slave0_tail + slave0_keeptrack + slave0_keephold
-let slave1_a = slave1_tail + slave1_keeptrack + slave1_keephold
-let slave2_a = slave2_tail + slave2_keeptrack + slave2_keephold
-let slave3_a = slave3_tail + slave3_keeptrack + slave3_keephold
-let slave4_a = slave4_tail + slave4_keeptrack + slave4_keephold
-let slave5_a = slave5_tail + slave5_keeptrack + slave5_keephold
-let slave6_a = slave6_tail + slave6_keeptrack + slave6_keephold
-let slave7_a = slave7_tail + slave7_keeptrack + slave7_keephold
-let slave8_a = slave8_tail + slave8_keeptrack + slave8_keephold
-let slave9_a = slave9_tail + slave9_keeptrack + slave9_keephold
+let slave0_a = slave0_tail + slave0_keephold
+let slave1_a = slave1_tail + slave1_keephold
+let slave2_a = slave2_tail + slave2_keephold
+let slave3_a = slave3_tail + slave3_keephold
+let slave4_a = slave4_tail + slave4_keephold
+let slave5_a = slave5_tail + slave5_keephold
+let slave6_a = slave6_tail + slave6_keephold
+let slave7_a = slave7_tail + slave7_keephold
+let slave8_a = slave8_tail + slave8_keephold
+let slave9_a = slave9_tail + slave9_keephold
 let slave_ma = (slave0_a + slave1_a + slave2_a + slave3_a + slave4_a + slave5_a + slave6_a + slave7_a + slave8_a + slave9_a) * 1000
-let master0_a = master0_tail + master0_keeptrack + master0_keephold
-let master1_a = master1_tail + master1_keeptrack + master1_keephold
-let master2_a = master2_tail + master2_keeptrack + master2_keephold
-let master3_a = master3_tail + master3_keeptrack + master3_keephold
-let master4_a = master4_tail + master4_keeptrack + master4_keephold
-let master5_a = master5_tail + master5_keeptrack + master5_keephold
-let master6_a = master6_tail + master6_keeptrack + master6_keephold
-let master7_a = master7_tail + master7_keeptrack + master7_keephold
-let master8_a = master8_tail + master8_keeptrack + master8_keephold
-let master9_a = master9_tail + master9_keeptrack + master9_keephold
+let master0_a = master0_tail + master0_keephold
+let master1_a = master1_tail + master1_keephold
+let master2_a = master2_tail + master2_keephold
+let master3_a = master3_tail + master3_keephold
+let master4_a = master4_tail + master4_keephold
+let master5_a = master5_tail + master5_keephold
+let master6_a = master6_tail + master6_keephold
+let master7_a = master7_tail + master7_keephold
+let master8_a = master8_tail + master8_keephold
+let master9_a = master9_tail + master9_keephold
 let master_ma = (master0_a + master1_a + master2_a + master3_a + master4_a + master5_a + master6_a + master7_a + master8_a + master9_a) * 1000
 let clock_buffer_ma = clock_tail * 1000
 let other_ma = -supply_a * 1000 - slave_ma - master_ma - clock_buffer_ma

@@ -13,10 +13,6 @@ xclock clkp clkn ckp ckn vtail vdd vss slicesteer_clock_buffer
 * clock line along the latch row, about 200 um
 cckp ckp vss 30f
 cckn ckn vss 30f
-* balance the clock lines: ckn drives 126 um of clock gate (slave hold sides, master
-* track sides) and ckp 69 um, so ckn rose slower than ckp fell and the slaves lost
-* their current for a moment at every falling edge
-xckbalance vss ckp vss vss sky130_fd_pr__nfet_01v8 w=57 l=0.15 nf=6 ad=9.6 as=9.6 pd=70 ps=70
 
 * masters, transparent while clkp is low, so their clock pins are swapped
 xmaster0 d0 db0 ckn ckp mp0 mn0 vtail vdd vss slicesteer_latch weight=1

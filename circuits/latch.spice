@@ -31,13 +31,13 @@ xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 ad={0.29*who
 xclockp ntrack ckp ntail vss sky130_fd_pr__nfet_01v8 w={wclock} l=0.15 ad={0.29*wclock} as={0.29*wclock} pd={2*wclock+0.58} ps={2*wclock+0.58} $ 50 uA/um, light clock load
 xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w={wclockhold} l=0.15 nf={fingers} ad={0.145*wclockhold*(fingers+1)/fingers} as={0.145*wclockhold*(fingers+1)/fingers} pd={(wclockhold/fingers+0.29)*(fingers+1)} ps={(wclockhold/fingers+0.29)*(fingers+1)} $ 20 uA/um, ntail headroom in hold
 
-* keep both pairs alive
-* A tenth of the tail flows in each pair at all times. Without it the idle pair's
-* source floats up, and the clock must first pull it down, which leaves a gap in the
-* output current at every clock edge; the switch gates then kick the DAC output by
-* more than 0.5 LSB.
-xkeeptrack ntrack vtail vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.5 ad={0.145*scale} as={0.145*scale} pd={scale+0.58} ps={scale+0.58} $ 10 uA/um, a tenth of the tail
-xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.5 ad={0.145*scale} as={0.145*scale} pd={scale+0.58} ps={scale+0.58} $ 10 uA/um, a tenth of the tail
+* keep the hold pair alive
+* A sixth of the tail flows in the hold pair at all times. Without it the hold pair's
+* source floats up while the latch tracks, and the clock must first pull it down,
+* which leaves a gap in the output current at every falling clock edge; the switch
+* gates then kick the DAC output by more than 0.5 LSB. The track pair gets no such
+* sink, because it would steer the next code into the held output.
+xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w={0.75*scale} l=0.5 ad={0.2175*scale} as={0.2175*scale} pd={1.5*scale+0.58} ps={1.5*scale+0.58} $ 10 uA/um, 15 % of the tail
 
 * sink the tail current
 xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.5 nf={fingers} ad={0.145*wtail*(fingers+1)/fingers} as={0.145*wtail*(fingers+1)/fingers} pd={(wtail/fingers+0.29)*(fingers+1)} ps={(wtail/fingers+0.29)*(fingers+1)} $ 10 uA/um, fingers near the 5 um bias diode to hold the mirror ratio over corners

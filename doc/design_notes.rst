@@ -124,10 +124,11 @@ Two fixes were tried, each on the typical step deck with the first 22 ns:
    rise fell from 73 mV to 37 mV, and with the balanced clock the kick is
    +1.09 mV and -1.24 mV.
 
-Both are kept. The step run then settles in 0.31 ns (typical), 0.33 ns
-(slow_cold), 0.38 ns (slow_hot) and 0.28 ns (fast_hot), schematic. The
-keep-alive sinks add a fifth to the latch current: the tone run gives
-8.59 mW at typical against 7.75 mW before.
+With both, the step run settled in 0.31 ns (typical), 0.33 ns (slow_cold),
+0.38 ns (slow_hot) and 0.28 ns (fast_hot), schematic, and the tone run gave
+8.59 mW at typical against 7.75 mW before. The track pair's sink then proved
+to feed the next code through (next section), and the final design keeps
+only the hold pair's sink, at 15 % of the tail, with no dummy gate.
 
 Data feedthrough through the keep-alive sinks
 ---------------------------------------------
@@ -160,9 +161,30 @@ little margin. The variants tried, each on the step and function decks:
 
 The larger swing made both figures worse, so the disturbance reaches the
 outputs through the switches' gate-drain capacitance rather than through the
-off switch's leakage. The design keeps both sinks at a tenth of the tail.
-A latch whose idle pair is held near its working point without passing
-current through the track pair would remove the trade.
+off switch's leakage.
+
+The recorded 20-draw static run at fast_hot (``make sweep-static-fast-hot``)
+then showed how large the feedthrough gets with mismatch: with both sinks its
+INL and DNL reached 1.28 LSB, and 15 of 20 draws missed 0.3 LSB of DNL, every
+time at code 63, whose last 0.4 ns sees code 0 arrive at the masters. Two
+more variants followed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Function error (LSB)
+     - Step settling (ns)
+   * - Hold pair's sink only (10 %), no dummy gate on ``ckp``
+     - 0.05 (slow_hot)
+     - 0.31 (typical), 7.08 (slow_cold)
+   * - Hold pair's sink only (15 %), no dummy gate on ``ckp``
+     - 0.02 to 0.05 at the four corners
+     - 0.28 to 0.39 at the four corners
+
+Without the dummy gate ``ckp`` rises fast, so the track pair takes over
+quickly at the rising edge, and the stronger hold-pair sink covers the
+falling edge. The last variant is the design now.
 
 Slave time constant above its budget
 ------------------------------------

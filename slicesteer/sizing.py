@@ -91,14 +91,14 @@ def main(argv=None):
     rows.append(("ten slaves at 1.8 V (mW)", f"{total * 1.8e3:.2f} (budget 5)"))
     report("slave latches, tau = 45 ps, swing 0.4 V", rows)
 
-    # clock buffer: the twenty clock pairs, the balance gate and the line, at 0.4 V swing
+    # clock buffer: the twenty clock pairs and the line, at 0.4 V swing
     scales = {8: 5.2, 4: 2.85, 2: 1.75, 1: 1.08}
     clock_gate = sum(3.5 * scales[weight] for weight in WEIGHTS) + 10 * 3.5 * scales[1]
     clock_cgg = density_at(nfet, 0.15, 50e-6, "cgg_um")
-    clock_load = (clock_gate + 57) / 2 * clock_cgg + 30e-15
+    clock_load = clock_gate / 2 * clock_cgg + 30e-15
     clock_amps = 1.5e-3
     report("clock buffer, 0.4 V swing", [
-        ("clock gate on both lines, with balance (um)", f"{clock_gate + 57:.0f}"),
+        ("clock gate on both lines (um)", f"{clock_gate:.0f}"),
         ("load per line (fF)", f"{clock_load * 1e15:.0f}"),
         ("tail (mA), R (ohm), time constant (ps)",
          f"{clock_amps * 1e3:g}, {SWING / clock_amps:.0f}, {SWING / clock_amps * clock_load * 1e12:.0f}"),

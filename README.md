@@ -101,7 +101,7 @@ Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into 
 
 Every bench drives the DAC through 50 ohm with 100 ps edges, loads the outputs with 25 ohm and 1 pF, and feeds the reference and the loads from their own supplies, so `power_mw` is the DAC's own supply. tone and function run the logic in Icarus through d_cosim, with the logic's clock-to-output of the bench's supply taken from the kit's Liberty (benches/logic_cosim.inc).
 
-Each bench's run time in the CI run of this version, on 8 cores with eight runs at a time (wall-clock minutes of one run): static 3.2 to 4.1 (24 runs: 20 draws and four corners), tone 4.6, function 3.9, step 1.5, latch 0.3, and the planted fault about 3. The whole CI run took 16 to 20 minutes. Two longer runs are make targets: `make sweeps` runs every bench at ff, 1.98 V, -40 °C with res low and the 20-draw static run at fast_hot, and writes its figures under `build/sweeps`. They have not been run on this version yet.
+Each bench's run time in the CI run of this version, on 8 cores with eight runs at a time (wall-clock minutes of one run): static 3.2 to 4.1 (24 runs: 20 draws and four corners), tone 4.6, function 3.9, step 1.5, latch 0.3, and the planted fault about 3. The whole CI run took 16 to 20 minutes. Two longer runs are make targets: `make sweeps` runs every bench at ff, 1.98 V, -40 °C with res low and the 20-draw static run at fast_hot, and writes its figures under `build/sweeps`. Their results are in doc/sweeps.rst.
 
 ## Planted faults
 
@@ -117,3 +117,4 @@ The faults in the layout, in the logic and in a circuit that moves a figure of t
 
 - doc/design_review.rst: the faults found in the plan before design, and the run that covers each.
 - doc/design_notes.rst: the failures met while the design was built, with their causes and fixes.
+- doc/sweeps.rst: the results of the runs that are too long for CI.
