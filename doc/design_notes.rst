@@ -195,11 +195,12 @@ within 3 % at every corner and the skew is 2.9 ps to 4.9 ps, so the edges
 still line up. The weight-1 slave and the masters share one slice size, and
 the 1 mW master budget holds that slice to 54 uA, so its load resistor is
 7.5 kohm; the weight-1 switch gates and 3 fF of wire alone give 38 ps. The
-budget is a stretch row of the project (``latch_tau``). Settling and SFDR,
-which it serves, are met with margin at every corner. With the keep-alive
-sinks the masters take 0.64 mA (1.16 mW) in the latch bench against their
-1 mW budget, and the smallest swing is 0.324 V at fast_hot against the
-0.33 V of the plan.
+budget is a stretch row of the project (``latch_tau``): 51.7 ps at typical
+and 61.6 ps at slow_hot with the final latch. Settling and SFDR, which it
+serves, are met with margin at every corner. With the hold pair's sink the
+masters take 0.62 mA (1.11 mW) in the latch bench against their 1 mW budget,
+and the swing is 0.40 V (fast_hot) to 0.49 V (slow_hot), against 0.33 V to
+0.47 V in the plan.
 
 First static run
 ----------------

@@ -40,34 +40,34 @@ Every figure below comes from `signoff run signoff/slicesteer.toml` (the CI run 
 
 | figure | row | limit | typical | slow_cold | slow_hot | fast_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| worst \|INL\|, 20 mismatch draws (LSB) | inl | ≤ 0.5 | 0.165 (worst draw) | | | | schematic |
-| worst \|DNL\|, 20 mismatch draws (LSB) | dnl | ≤ 0.3 | 0.128 (worst draw) | | | | schematic |
-| full-scale current (mA) | full_scale | 3.8 to 4.2 | 3.996 | 4.005 | 4.000 | 3.969 | schematic |
-| full-scale settling to 0.5 LSB (ns) | settling | ≤ 1.5 | 0.31 | 0.33 | 0.38 | 0.28 | schematic |
-| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | 45.72 | 45.73 | 45.73 | 45.72 | schematic |
-| power less signal, logic and reference (mW) | power | ≤ 12 | 8.59 | | | | schematic |
-| ramp error through the logic (LSB) | function_typical | ≤ 0.25 | 0.064 | | | | schematic |
-| ramp error through the logic (LSB) | function | ≤ 0.5 | 0.064 | 0.31 | 0.41 | 0.30 | schematic |
-| skew between the ten slaves (ps) | latch_skew (project) | ≤ 10 | 6.8 | 7.3 | 6.3 | 4.9 | schematic |
-| largest slave time constant (ps) | latch_tau (project, stretch) | ≤ 45 | 49.2 | 51.1 | 58.9 | 46.4 | schematic, missed |
+| worst \|INL\|, 20 mismatch draws (LSB) | inl | ≤ 0.5 | 0.119 (worst draw) | | | | schematic |
+| worst \|DNL\|, 20 mismatch draws (LSB) | dnl | ≤ 0.3 | 0.146 (worst draw) | | | | schematic |
+| full-scale current (mA) | full_scale | 3.8 to 4.2 | 4.003 | 4.012 | 4.009 | 3.989 | schematic |
+| full-scale settling to 0.5 LSB (ns) | settling | ≤ 1.5 | 0.31 | 0.34 | 0.39 | 0.28 | schematic |
+| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | 45.73 | 45.73 | 45.73 | 45.73 | schematic |
+| power less signal, logic and reference (mW) | power | ≤ 12 | 8.40 | | | | schematic |
+| ramp error through the logic (LSB) | function_typical | ≤ 0.25 | 0.017 | | | | schematic |
+| ramp error through the logic (LSB) | function | ≤ 0.5 | 0.017 | 0.029 | 0.053 | 0.020 | schematic |
+| skew between the ten slaves (ps) | latch_skew (project) | ≤ 10 | 4.0 | 3.1 | 2.0 | 5.1 | schematic |
+| largest slave time constant (ps) | latch_tau (project, stretch) | ≤ 45 | 51.7 | 53.9 | 61.6 | 49.2 | schematic, missed |
 | SFDR sweep, worst draw (dBc) | sfdr_sweep | ≥ 38 | open | | | | model, not built |
 | model against the DAC (dB) | model_agreement | ≤ 3 | open | | | | model, not built |
 | logic bench and reset test | logic_bench, logic_reset | 0 | open | | | | not built |
 | slack and routing of the logic | flow_setup, flow_hold, flow_route | ≥ 0, 0 | open | | | | not built |
 
-The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives INL from 0.06 to 0.16 LSB and DNL from 0.06 to 0.13 LSB over the draws. The ramp error at the slow and fast corners comes from the next code's data reaching the held slaves, which doc/design_notes.rst describes.
+The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives worst INL from 0.04 to 0.12 LSB and worst DNL from 0.04 to 0.15 LSB over the draws.
 
 Figures that the benches print beside the rows (same run):
 
 | figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| masters' setup margin, data edge to sampling edge (ns) | 1.16 | 0.29 | 0.30 | 1.42 |
-| masters' hold margin, sampling edge to data edge (ns) | 0.84 | 1.70 | 1.70 | 0.58 |
-| smallest common-source node in a step (V) | 0.83 | 0.58 | 0.60 | 1.10 |
-| smallest cascode drain-source voltage in a step (V) | 0.50 | 0.29 | 0.20 | 0.74 |
-| unit source drain above its vdsat, static run (V) | 0.13 (0.11 worst draw) | 0.12 | 0.16 | 0.12 |
+| masters' setup margin, data edge to sampling edge (ns) | 1.15 | 0.29 | 0.29 | 1.42 |
+| masters' hold margin, sampling edge to data edge (ns) | 0.85 | 1.71 | 1.71 | 0.58 |
+| smallest common-source node in a step (V) | 0.83 | 0.58 | 0.61 | 1.11 |
+| smallest cascode drain-source voltage in a step (V) | 0.50 | 0.30 | 0.21 | 0.75 |
+| unit source drain above its vdsat, static run (V) | 0.13 (0.12 worst draw) | 0.12 | 0.16 | 0.12 |
 
-At typical the DAC's own supply splits into 2.45 mA for the ten slaves, 0.63 mA for the ten masters, 1.47 mA for the clock buffer and 0.23 mA for the bias and local cascode bias (tone run). The output spectrum of the typical tone run is below; `make dac` writes it again.
+At typical the DAC's own supply splits into 2.37 mA for the ten slaves, 0.60 mA for the ten masters, 1.47 mA for the clock buffer and 0.23 mA for the bias and local cascode bias (tone run). The output spectrum of the typical tone run is below; `make dac` writes it again.
 
 ![Output spectrum, 27/128 at typical, schematic](doc/spectrum_typical.png)
 
@@ -101,7 +101,7 @@ Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into 
 
 Every bench drives the DAC through 50 ohm with 100 ps edges, loads the outputs with 25 ohm and 1 pF, and feeds the reference and the loads from their own supplies, so `power_mw` is the DAC's own supply. tone and function run the logic in Icarus through d_cosim, with the logic's clock-to-output of the bench's supply taken from the kit's Liberty (benches/logic_cosim.inc).
 
-Each bench's run time in the CI run of this version, on 8 cores with eight runs at a time (wall-clock minutes of one run): static 3.2 to 4.1 (24 runs: 20 draws and four corners), tone 4.6, function 3.9, step 1.5, latch 0.3, and the planted fault about 3. The whole CI run took 16 to 20 minutes. Two longer runs are make targets: `make sweeps` runs every bench at ff, 1.98 V, -40 °C with res low and the 20-draw static run at fast_hot, and writes its figures under `build/sweeps`. Their results are in doc/sweeps.rst.
+Each bench's run time in the CI run of this version, on 8 cores with eight runs at a time (wall-clock minutes of one run): static 3.6 to 4.5 (24 runs: 20 draws and four corners), tone 3.7 to 3.9, function 3.2 to 3.7, step 1.2 to 1.3, latch 0.3, and the planted fault about 3.4. The whole CI run took 21 minutes. Two longer runs are make targets: `make sweeps` runs every bench at ff, 1.98 V, -40 °C with res low and the 20-draw static run at fast_hot, and writes its figures under `build/sweeps`. Their results are in doc/sweeps.rst.
 
 ## Planted faults
 
