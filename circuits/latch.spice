@@ -32,10 +32,10 @@ xclockp ntrack ckp ntail vss sky130_fd_pr__nfet_01v8 w={wclock} l=0.15 ad={0.29*
 xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w={wclockhold} l=0.15 nf={fingers} ad={0.145*wclockhold*(fingers+1)/fingers} as={0.145*wclockhold*(fingers+1)/fingers} pd={(wclockhold/fingers+0.29)*(fingers+1)} ps={(wclockhold/fingers+0.29)*(fingers+1)} $ 20 uA/um, ntail headroom in hold
 
 * keep the hold pair alive
-* A sixth of the tail flows in the hold pair at all times. Without it the hold pair's
-* source floats up while the latch tracks, and the clock must first pull it down,
-* which leaves a gap in the output current at every falling clock edge; the switch
-* gates then kick the DAC output by more than 0.5 LSB. The track pair gets no such
+* About 15 % of the tail flows in the hold pair at all times. Without it the hold
+* pair's source floats up while the latch tracks, and the clock must first pull it
+* down. That leaves a gap in the output current at every falling clock edge, and the
+* switch gates kick the DAC output by more than 0.5 LSB. The track pair gets no such
 * sink, because it would steer the next code into the held output.
 xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w={0.75*scale} l=0.5 ad={0.2175*scale} as={0.2175*scale} pd={1.5*scale+0.58} ps={1.5*scale+0.58} $ 10 uA/um, 15 % of the tail
 
