@@ -49,10 +49,10 @@ rdb9 db9_source db9 50
 
 .control
 set num_threads=1
-save outp outn xdac.xcore.xcell0.cs xdac.xcore.src0
+save outp outn xdac.xcore.cs0 xdac.xcore.src0
 tran 5p 53n
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(outp) v(outn) v(xdac.xcore.xcell0.cs) v(xdac.xcore.src0)
+wrdata step.txt v(outp) v(outn) v(xdac.xcore.cs0) v(xdac.xcore.src0)
 .endc
 .end

@@ -5,16 +5,17 @@
 .subckt slicesteer_core sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 outp outn vbn vbp vdd vss
 
 * cells
-xcell0 src0 sp0 sn0 outp outn vbp vdd vss slicesteer_cell weight=8
-xcell1 src1 sp1 sn1 outp outn vbp vdd vss slicesteer_cell weight=8
-xcell2 src2 sp2 sn2 outp outn vbp vdd vss slicesteer_cell weight=8
-xcell3 src3 sp3 sn3 outp outn vbp vdd vss slicesteer_cell weight=8
-xcell4 src4 sp4 sn4 outp outn vbp vdd vss slicesteer_cell weight=8
-xcell5 src5 sp5 sn5 outp outn vbp vdd vss slicesteer_cell weight=8
-xcell6 src6 sp6 sn6 outp outn vbp vdd vss slicesteer_cell weight=8
-xcell7 src7 sp7 sn7 outp outn vbp vdd vss slicesteer_cell weight=4
-xcell8 src8 sp8 sn8 outp outn vbp vdd vss slicesteer_cell weight=2
-xcell9 src9 sp9 sn9 outp outn vbp vdd vss slicesteer_cell weight=1
+* cs is a net of the core, so that a testbench finds it by one name in the schematic and the extracted netlist
+xcell0 src0 cs0 sp0 sn0 outp outn vbp vdd vss slicesteer_cell weight=8
+xcell1 src1 cs1 sp1 sn1 outp outn vbp vdd vss slicesteer_cell weight=8
+xcell2 src2 cs2 sp2 sn2 outp outn vbp vdd vss slicesteer_cell weight=8
+xcell3 src3 cs3 sp3 sn3 outp outn vbp vdd vss slicesteer_cell weight=8
+xcell4 src4 cs4 sp4 sn4 outp outn vbp vdd vss slicesteer_cell weight=8
+xcell5 src5 cs5 sp5 sn5 outp outn vbp vdd vss slicesteer_cell weight=8
+xcell6 src6 cs6 sp6 sn6 outp outn vbp vdd vss slicesteer_cell weight=8
+xcell7 src7 cs7 sp7 sn7 outp outn vbp vdd vss slicesteer_cell weight=4
+xcell8 src8 cs8 sp8 sn8 outp outn vbp vdd vss slicesteer_cell weight=2
+xcell9 src9 cs9 sp9 sn9 outp outn vbp vdd vss slicesteer_cell weight=1
 
 * unit sources, one instance each so that each draws its own mismatch
 * 10/1: W*L of 10 um2 gives 1.1 mV of threshold sigma, about 0.8 % of unit current
@@ -93,9 +94,4 @@ xdummy6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xdummy7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy8 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* output bus and bias lines across the array
-coutp outp vss 25f
-coutn outn vss 25f
-cvbn vbn vss 40f
-cvbp vbp vss 20f
 .ends slicesteer_core

@@ -9,7 +9,8 @@
 .param scale = {weight == 8 ? 5.2 : weight == 4 ? 2.85 : weight == 2 ? 1.75 : 1.08}
 .param fingers = {weight == 8 ? 5 : weight == 4 ? 3 : weight == 2 ? 2 : 1}
 .param wload = {weight == 8 ? 1.725 : weight == 4 ? 0.925 : weight == 2 ? 0.56 : 0.37}
-.param wtrack = {0.7*scale} whold = {0.7*scale} wtail = {5*scale}
+.param wtrack = {0.7*scale} whold = {0.8*scale} wtail = {5*scale}
+.param wneutral = {0.7*scale}
 .param wclock = {1.0*scale} wclockhold = {2.5*scale}
 
 * pull up with the loads
@@ -21,8 +22,18 @@ xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w={wtrack} l=0.15 ad={0.29*
 xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w={wtrack} l=0.15 ad={0.29*wtrack} as={0.29*wtrack} pd={2*wtrack+0.58} ps={2*wtrack+0.58} $ 70 uA/um, least drain load that still steers on a 0.35 V input
 
 * hold the state
-xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 ad={0.29*whold} as={0.29*whold} pd={2*whold+0.58} ps={2*whold+0.58} $ 70 uA/um, holds the full swing at fast_hot
-xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 ad={0.29*whold} as={0.29*whold} pd={2*whold+0.58} ps={2*whold+0.58} $ 70 uA/um, holds the full swing at fast_hot
+xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 ad={0.29*whold} as={0.29*whold} pd={2*whold+0.58} ps={2*whold+0.58} $ 60 uA/um, keeps ntail high enough to turn the track side off at ss, 1.62 V, res low
+xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 ad={0.29*whold} as={0.29*whold} pd={2*whold+0.58} ps={2*whold+0.58} $ 60 uA/um, keeps ntail high enough to turn the track side off at ss, 1.62 V, res low
+
+* neutralise the hold pair's source swing
+* At each clock edge nhold moves by about 0.2 V, and the on hold device's
+* gate-source capacitance carries it into the high output, which is the on
+* switch's gate, so the DAC output kicks. ntrack moves the other way at the same
+* edges. Each device here is always off (its gate, ntrack, stays below its drain
+* and source), so only its overlap capacitance couples the output to ntrack and
+* cancels most of that kick.
+xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w={wneutral} l=0.15 ad={0.29*wneutral} as={0.29*wneutral} pd={2*wneutral+0.58} ps={2*wneutral+0.58} $ overlap equal to the hold device's coupling at the clock swing
+xneutraln qn ntrack qn vss sky130_fd_pr__nfet_01v8_lvt w={wneutral} l=0.15 ad={0.29*wneutral} as={0.29*wneutral} pd={2*wneutral+0.58} ps={2*wneutral+0.58} $ overlap equal to the hold device's coupling at the clock swing
 
 * steer with the clock
 * The hold-side device is 2.5 times wider than the track side. Its lower drop lifts ntail

@@ -42,10 +42,12 @@ def final_value(time, signal, start, stop):
 
 
 def steps(time, differential, edges, hold, early, period=2e-9):
-    """Settling of each step, and the largest move before each retiming edge (in LSB).
+    """Settling of each step, the largest move before each retiming edge and the clock kick (both in LSB).
 
     Each step is judged until the next data change (hold - early after its edge),
     against its final value, the average over the last clock period before that change.
+    The kick is the largest excursion about that value from half a period after the
+    retiming edge to the next data change, so it holds every later clock edge.
     """
     check_span(time, edges[0] - early, edges[-1] + hold - early)
     ends = [edge + hold - early for edge in edges]
@@ -60,7 +62,9 @@ def steps(time, differential, edges, hold, early, period=2e-9):
         before = (time >= edge - early) & (time < edge)
         previous = finals[index - 1] if index else (low if final > (low + high) / 2 else high)
         moved = np.max(np.abs(differential[before] - previous)) / lsb
-        results.append((edge, final > (low + high) / 2, settle, moved))
+        held = (time >= edge + period / 2) & (time <= end)
+        kick = np.max(np.abs(differential[held] - final)) / lsb
+        results.append((edge, final > (low + high) / 2, settle, moved, kick))
     return lsb, results
 
 
@@ -85,10 +89,10 @@ def main(argv=None):
     cli.progress(NAME, f"LSB {lsb * 1e3:.4f} mV differential")
 
     # report each step
-    for edge, rising, settle, moved in results:
+    for edge, rising, settle, moved, kick in results:
         print(f"* step at {edge * 1e9:.3f} ns {'up' if rising else 'down'}: settles in {settle * 1e9:.3f} ns, "
-              f"moves {moved:.2f} LSB before its edge")
-    early = [edge for edge, _, _, moved in results if moved > args.moved_lsb]
+              f"moves {moved:.2f} LSB before its edge, clock kick {kick:.3f} LSB")
+    early = [edge for edge, _, _, moved, _ in results if moved > args.moved_lsb]
     if early:
         raise ValueError(f"the output moved more than {args.moved_lsb} LSB before the retiming edge at "
                          f"{', '.join(f'{edge * 1e9:.3f} ns' for edge in early)}")
@@ -101,7 +105,9 @@ def main(argv=None):
         common_source, unit_drain = inner[0], inner[1]
         cli.figure("cs_min_v", float(np.min(common_source[during])))
         cli.figure("cascode_vds_min_v", float(np.min((common_source - unit_drain)[during])))
-    cli.figure("settle_ns", max(settle for _, _, settle, _ in results) * 1e9)
+    cli.figure("settle_ns", max(settle for _, _, settle, _, _ in results) * 1e9)
+    cli.figure("clock_kick_lsb", max(kick for *_, kick in results))
+    cli.figure("feedthrough_lsb", max(moved for _, _, _, moved, _ in results))
 
 
 if __name__ == "__main__":

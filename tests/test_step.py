@@ -34,10 +34,11 @@ def test_settle_of_an_exponential():
     lsb, results = steps(time, signal, EDGES, HOLD, 1e-9)
     expected = TAU * np.log(0.2 / (0.5 * lsb))
     assert lsb == pytest.approx(0.2 / 63, rel=1e-3)
-    for edge, rising, settle, moved in results:
+    for edge, rising, settle, moved, kick in results:
         assert settle == pytest.approx(expected, abs=2e-12)
         assert moved < 0.01
-    assert [rising for _, rising, _, _ in results] == [True, False, True, False]
+        assert kick < 0.01
+    assert [rising for _, rising, *_ in results] == [True, False, True, False]
 
 
 def test_slower_step_is_the_worst_in_either_order():
@@ -92,7 +93,7 @@ def test_spikes_inside_the_band_are_allowed_and_outside_are_not():
         for spike in np.arange(11e-9, 50e-9, 1e-9):
             spiked[(time >= spike) & (time < spike + 0.05e-9)] += height
         _, results = steps(time, spiked, EDGES, HOLD, 1e-9)
-        late = max(settle for _, _, settle, _ in results) > 2e-9
+        late = max(settle for _, _, settle, *_ in results) > 2e-9
         assert late == expect_late
 
 
@@ -119,6 +120,8 @@ def test_script_prints_its_figures(tmp_path):
     assert float(figures["settle_ns"]) == pytest.approx(TAU * np.log(0.2 / (0.5 * 0.2 / 63)) * 1e9, abs=0.02)
     assert float(figures["cs_min_v"]) == pytest.approx(0.7)
     assert float(figures["cascode_vds_min_v"]) == pytest.approx(0.4)
+    assert float(figures["clock_kick_lsb"]) < 0.05
+    assert float(figures["feedthrough_lsb"]) < 0.05
 
 
 def test_script_fails_on_an_early_move(tmp_path):
@@ -135,3 +138,27 @@ def test_script_fails_on_missing_and_garbled_files(tmp_path):
     assert run(tmp_path).returncode != 0
     (tmp_path / "step.txt").write_text(" time v(outp) v(outn)\n0 1 1\n1e-9 x 1\n")
     assert run(tmp_path).returncode != 0
+
+
+def test_clock_kick_is_the_largest_excursion_in_the_hold():
+    print("a clock kick of known height is read in LSB, whichever step and sign it has")
+    time, signal = staircase()
+    lsb = 0.2 / 63
+    for step, sign in ((0, 1), (3, -1), (2, -1), (1, 1)):
+        kicked = signal.copy()
+        edge = EDGES[step]
+        for spike, height in ((edge + 3e-9, 0.4 * lsb), (edge + 5e-9, 0.2 * lsb)):
+            kicked[(time >= spike) & (time < spike + 0.05e-9)] += sign * height
+        _, results = steps(time, kicked, EDGES, HOLD, 1e-9)
+        kicks = [kick for *_, kick in results]
+        assert kicks[step] == pytest.approx(0.4, abs=0.01)
+        assert max(kick for index, kick in enumerate(kicks) if index != step) < 0.01
+
+
+def test_kick_window_opens_half_a_period_after_the_edge():
+    print("a step still settling half a period after its edge shows in the kick by exactly its residue")
+    time, signal = staircase(tau=0.2e-9)
+    _, results = steps(time, signal, EDGES, HOLD, 1e-9)
+    expected = 63 * np.exp(-1e-9 / 0.2e-9)
+    for *_, kick in results:
+        assert kick == pytest.approx(expected, rel=0.02)
