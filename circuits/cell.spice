@@ -18,8 +18,8 @@ xswn outn sn cs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m={weight} ad=0.3 as=
 xload vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * replica of the cascode at about twice its density, at the least width
 xrc vcas vcas rep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* narrow and long, held in triode by the shared gate
-xrs rep vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* narrow and long, held in triode by the shared gate; 1.25 um puts the unit drain 0.1 V above vdsat at ff, -40 C
+xrs rep vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 130 fF, so a switching neighbour cannot move vcas through the cascode's overlap
 xdec vss vcas vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends slicesteer_cell
