@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all tables sizing test pytest signoff dac sweeps sweep-fast-cold sweep-static-fast-hot clean
+.PHONY: all tables sizing layout picture test pytest signoff dac sweeps sweep-fast-cold sweep-static-fast-hot clean
 
 all: rtl tables
 
@@ -28,13 +28,21 @@ dac: rtl
 	cp build/dac/spec/tone/typical/spectrum.png build/spectrum.png
 	@echo "spectrum written to build/spectrum.png"
 
+# the core's layout, drawn again on every run so that sign-off never reads a stale GDS
+layout:
+	$(PYTHON) layout/core.py
+
+# the picture of the core's layout in the documentation
+picture: layout
+	$(PYTHON) layout/picture.py
+
 # the tests: own measurement code, then sign-off of every configuration
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

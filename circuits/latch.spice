@@ -10,7 +10,7 @@
 .param fingers = {weight == 8 ? 5 : weight == 4 ? 3 : weight == 2 ? 2 : 1}
 .param wload = {weight == 8 ? 1.725 : weight == 4 ? 0.925 : weight == 2 ? 0.56 : 0.37}
 .param wtrack = {0.7*scale} whold = {0.8*scale} wtail = {5*scale}
-.param wneutral = {0.7*scale}
+.param wneutral = {0.5*scale} wclockneutral = {0.5*scale}
 .param wclock = {1.0*scale} wclockhold = {2.5*scale}
 
 * pull up with the loads
@@ -28,12 +28,16 @@ xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 ad={0.29*who
 * neutralise the hold pair's source swing
 * At each clock edge nhold moves by about 0.2 V, and the on hold device's
 * gate-source capacitance carries it into the high output, which is the on
-* switch's gate, so the DAC output kicks. ntrack moves the other way at the same
-* edges. Each device here is always off (its gate, ntrack, stays below its drain
-* and source), so only its overlap capacitance couples the output to ntrack and
-* cancels most of that kick.
-xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w={wneutral} l=0.15 ad={0.29*wneutral} as={0.29*wneutral} pd={2*wneutral+0.58} ps={2*wneutral+0.58} $ overlap equal to the hold device's coupling at the clock swing
-xneutraln qn ntrack qn vss sky130_fd_pr__nfet_01v8_lvt w={wneutral} l=0.15 ad={0.29*wneutral} as={0.29*wneutral} pd={2*wneutral+0.58} ps={2*wneutral+0.58} $ overlap equal to the hold device's coupling at the clock swing
+* switch's gate, so the DAC output kicks. ntrack and the hold clock move the
+* other way at the same edges, ntrack a little late and the clock a little
+* early. Each device here is always off (its gate stays below its drain and
+* source by more than a threshold), so only its overlap capacitance couples the
+* output to ntrack or to the hold clock, and the two together cancel most of
+* the kick at both edges.
+xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w={wneutral} l=0.15 ad={0.29*wneutral} as={0.29*wneutral} pd={2*wneutral+0.58} ps={2*wneutral+0.58} $ half the kick's cancelling overlap, from ntrack
+xneutraln qn ntrack qn vss sky130_fd_pr__nfet_01v8_lvt w={wneutral} l=0.15 ad={0.29*wneutral} as={0.29*wneutral} pd={2*wneutral+0.58} ps={2*wneutral+0.58} $ half the kick's cancelling overlap, from ntrack
+xclockneutralp qp ckn qp vss sky130_fd_pr__nfet_01v8 w={wclockneutral} l=0.15 ad={0.29*wclockneutral} as={0.29*wclockneutral} pd={2*wclockneutral+0.58} ps={2*wclockneutral+0.58} $ the other half, from the hold clock; regular threshold stays off with the clock high
+xclockneutraln qn ckn qn vss sky130_fd_pr__nfet_01v8 w={wclockneutral} l=0.15 ad={0.29*wclockneutral} as={0.29*wclockneutral} pd={2*wclockneutral+0.58} ps={2*wclockneutral+0.58} $ the other half, from the hold clock; regular threshold stays off with the clock high
 
 * steer with the clock
 * The hold-side device is 2.5 times wider than the track side. Its lower drop lifts ntail

@@ -32,15 +32,25 @@ def measure_lines(nodes, frequency=FREQUENCY):
     return lines
 
 
-def deck(title, includes, nodes):
-    """The bias and the core with their switches held, the on side at vdd, and a current probe on each cs node."""
+def probe_lines(nodes, grounded=()):
+    """An AC current source on each node, and 1 uF to ground on each grounded node."""
+    return [f"iinj{index} 0 {node} dc 0 ac 0" for index, node in nodes.items()] + [
+        f"cground{index} {node} 0 1u" for index, node in enumerate(grounded)]
+
+
+def deck(title, includes, nodes, grounded=()):
+    """The bias and the core with their switches held, the on side at vdd, and a current probe on each cs node.
+
+    Each node in grounded (a cascode's source) gets 1 uF to ground, so that the
+    probe reads the cs net's own capacitance and not what the cascode passes up
+    from its source at 1 GHz.
+    """
     lines = [f"* {title}", *(f'.include "{path}"' for path in includes), "vdd vdd 0 {vdd}", "vref refsupply 0 {vdd}",
              "iref refsupply iref 50u", "vsp sp 0 {vdd}", "vsn sn 0 {vdd-0.4}", "vload load 0 {vdd}",
              "rloadp load outp 25", "rloadn load outn 25", "cloadp outp 0 1p", "cloadn outn 0 1p",
              "xbias iref vbn vbp vtail vdd 0 slicesteer_bias",
              "xcore " + " ".join(["sp"] * 10 + ["sn"] * 10) + " outp outn vbn vbp vdd 0 slicesteer_core"]
-    lines += [f"iinj{index} 0 {node} dc 0 ac 0" for index, node in nodes.items()]
-    lines += [".control", "set num_threads=1", *measure_lines(nodes), ".endc", ".end"]
+    lines += [*probe_lines(nodes, grounded), ".control", "set num_threads=1", *measure_lines(nodes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -91,20 +101,27 @@ def main(argv=None):
     root = Path.cwd()
     bias, core = root / "circuits" / "bias.spice", root / "circuits" / "core.spice"
     nodes = {cell: f"xcore.cs{cell}" for cell in CELLS}
+    sources = [f"xcore.src{cell}" for cell in CELLS]
 
-    # simulate both netlists
-    cli.progress(NAME, "simulating the core under test (extracted where a layout exists)")
-    extracted = read_capacitances(simulate(folder / "extracted.sp", deck("cs node, extracted", [header, netlist, bias], nodes)), CELLS)
-    cli.progress(NAME, "simulating the schematic core")
-    schematic = read_capacitances(simulate(folder / "schematic.sp", deck("cs node, schematic", [header, core, bias], nodes)), CELLS)
+    # simulate both netlists, with the cascodes' sources grounded and free
+    found = {}
+    for netlist_name, core_file in (("test", netlist), ("schematic", core)):
+        for grounded in (sources, ()):
+            kind = "own" if grounded else "effective"
+            cli.progress(NAME, f"simulating the {netlist_name} core, {kind} capacitance")
+            text = deck(f"cs node, {netlist_name}, {kind}", [header, core_file, bias], nodes, grounded)
+            found[netlist_name, kind] = read_capacitances(simulate(folder / f"{netlist_name}_{kind}.sp", text), CELLS)
 
     # report each cell
     for cell in CELLS:
-        print(f"* cell {cell}: cs {extracted[cell]:.2f} fF in the netlist under test, {schematic[cell]:.2f} fF in the schematic")
-    cell, ratio = worst_ratio(extracted, schematic)
-    cli.progress(NAME, f"largest ratio in cell {cell}")
+        print(f"* cell {cell}: cs net {found['test', 'own'][cell]:.2f} fF in the netlist under test, "
+              f"{found['schematic', 'own'][cell]:.2f} fF in the schematic; with its source's wiring "
+              f"{found['test', 'effective'][cell]:.2f} fF against {found['schematic', 'effective'][cell]:.2f} fF")
+    cell, ratio = worst_ratio(found["test", "own"], found["schematic", "own"])
+    cli.progress(NAME, f"largest ratio of the cs net in cell {cell}")
     cli.figure("cs_cap_ratio", ratio)
-    cli.figure("cs_cap_weight8_ff", max(extracted[index] for index in range(7)))
+    cli.figure("cs_cap_effective_ratio", worst_ratio(found["test", "effective"], found["schematic", "effective"])[1])
+    cli.figure("cs_cap_weight8_ff", max(found["test", "own"][index] for index in range(7)))
 
 
 if __name__ == "__main__":

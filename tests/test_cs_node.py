@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from slicesteer.cs_node import measure_lines, read_capacitances, worst_ratio
+from slicesteer.cs_node import measure_lines, probe_lines, read_capacitances, worst_ratio
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -21,6 +21,22 @@ def test_known_capacitors_are_read_through_their_resistors(tmp_path):
     found = read_capacitances(done.stdout, [0, 1])
     assert found[0] == pytest.approx(50, rel=0.005)
     assert found[1] == pytest.approx(20, rel=0.005)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_grounded_neighbour_hides_its_capacitor(tmp_path):
+    print("a node behind 1 kohm adds its capacitor to the reading unless it is grounded")
+    nodes = {0: "node"}
+    readings = {}
+    for grounded in ((), ["behind"]):
+        lines = ["* neighbour", *probe_lines(nodes, grounded), "cnode node 0 30f", "rlink node behind 1k",
+                 "cbehind behind 0 100f", "rnode node 0 100", ".control", *measure_lines(nodes), ".endc", ".end"]
+        deck = tmp_path / f"neighbour{len(grounded)}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+        readings[bool(grounded)] = read_capacitances(done.stdout, [0])[0]
+    assert readings[True] == pytest.approx(30, rel=0.005)
+    assert readings[False] > 40
 
 
 def test_worst_ratio_in_either_order():
