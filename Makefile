@@ -8,9 +8,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all tables sizing layout picture test pytest signoff dac sweeps sweep-fast-cold sweep-static-fast-hot clean
+.PHONY: all packages tables sizing layout picture test pytest signoff dac sweeps sweep-fast-cold sweep-static-fast-hot crossed clean
 
 all: rtl tables
+
+# Python packages of the measurement code, the layout script and the tests
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest gdstk
 
 # gm/ID and delay tables from ngspice sweeps
 tables: build/tables/nfet_01v8_tt.csv
@@ -23,7 +27,7 @@ sizing: tables
 	$(PYTHON) -m slicesteer.sizing --tables build/tables
 
 # the whole DAC at typical: tone, power and the output spectrum
-dac: rtl
+dac: packages rtl layout
 	$(SIGNOFF) sim signoff/slicesteer.toml tone --corner typical --samples 0 --out build/dac
 	cp build/dac/spec/tone/typical/spectrum.png build/spectrum.png
 	@echo "spectrum written to build/spectrum.png"
@@ -37,7 +41,7 @@ picture: layout
 	$(PYTHON) layout/picture.py
 
 # the tests: own measurement code, then sign-off of every configuration
-test: rtl layout pytest signoff
+test: packages rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -52,17 +56,27 @@ signoff: rtl layout
 # and the 20-draw static run at fast_hot
 sweeps: sweep-fast-cold sweep-static-fast-hot
 
-sweep-fast-cold: rtl
+sweep-fast-cold: rtl layout
 	@mkdir -p build/sweeps
 	@for bench in static step tone function latch; do \
 		$(SIGNOFF) sim signoff/slicesteer.toml $$bench --corner fast_hot --at temp=-40 --samples 0 --out build/sweeps/fast_cold_$$bench \
 			| tee build/sweeps/fast_cold_$$bench.txt || exit 1; \
 	done
 
-sweep-static-fast-hot: rtl
+sweep-static-fast-hot: rtl layout
 	@mkdir -p build/sweeps
 	$(SIGNOFF) sim signoff/slicesteer.toml static --corner fast_hot --samples 20 --out build/sweeps/static_fast_hot \
 		| tee build/sweeps/static_fast_hot.txt
+
+# each block's shortest bench at the crossed corners (sweeps/crossed.toml), and
+# the full-scale step on the schematic at every corner against the kick budget
+CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_hot_passives_low,fast_hot_passives_high
+crossed: rtl layout
+	@mkdir -p build/sweeps
+	$(SIGNOFF) sim sweeps/crossed.toml latch bias step static --corner $(CROSSINGS) --samples 0 \
+		--out build/sweeps/crossed | tee build/sweeps/crossed.txt
+	$(SIGNOFF) sim sweeps/crossed.toml step --corner typical,slow_cold,slow_hot,fast_hot,$(CROSSINGS) --samples 0 \
+		--schematic --out build/sweeps/crossed_schematic | tee build/sweeps/crossed_schematic.txt
 
 clean:
 	rm -rf build
