@@ -13,8 +13,8 @@
 xcas cs vcas src vss sky130_fd_pr__nfet_01v8 w={finger} l=0.3 m={4*weight/finger} ad={0.21*finger} as={0.15*finger} pd={finger+0.42} ps={finger+0.3}
 
 * switch pair, lvt, 2 um per unit: about 0.15 V of overdrive keeps cs above 0.55 V at slow_cold
-xswp outp sp cs vss sky130_fd_pr__nfet_01v8_lvt w={finger} l=0.15 m={2*weight/finger} ad={0.2*finger} as={0.21*finger} pd={finger+0.7} ps={finger+0.42}
-xswn outn sn cs vss sky130_fd_pr__nfet_01v8_lvt w={finger} l=0.15 m={2*weight/finger} ad={0.2*finger} as={0.21*finger} pd={finger+0.7} ps={finger+0.42}
+xswp outp sp cs vss sky130_fd_pr__nfet_01v8_lvt w={finger} l=0.15 m={2*weight/finger} ad={0.24*finger} as={0.21*finger} pd={1.5*finger+0.48} ps={finger+0.42}
+xswn outn sn cs vss sky130_fd_pr__nfet_01v8_lvt w={finger} l=0.15 m={2*weight/finger} ad={0.24*finger} as={0.21*finger} pd={1.5*finger+0.48} ps={finger+0.42}
 
 * local cascode bias
 * 12.5 uA from vbp; the triode device under the diode sets the unit drain above its vdsat at every corner

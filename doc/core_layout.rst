@@ -34,20 +34,21 @@ cell's common-source capacitance, extracted against schematic.
 Floorplan
 ---------
 
-The block is 185.3 um wide and 113.1 um tall. Coordinates below are in um
+The block is 138.8 um wide and 123.1 um tall. Coordinates below are in um
 from the lower left corner of the dummy ring.
 
-==========================  ==========================  =============
-part                        x                           y
-==========================  ==========================  =============
-unit array with dummy ring  0 to 112                    0 to 84
-src trunk zones             -9.6 to 0 and 112 to 121.6  10.9 to 83.3
-vss columns (met2)          -11.8 to -9.6, mirrored     -3.6 to 91.9
-vbn columns (met1)          -13.4 to -12.2, mirrored    -5 to 68.6
-vss bus (met2 and met3)     -11.8 to 123.8              -3.6 to -1.5
-vbn bar (met1)              -13.4 to 125.4              -5 to -4
-cell row                    -36.7 to 148.7              83.9 to 108.1
-==========================  ==========================  =============
+================================  ==========================  =============
+part                              x                           y
+================================  ==========================  =============
+unit array with dummy ring        0 to 112                    0 to 84
+src trunk zones                   -9.6 to 0 and 112 to 121.6  10.9 to 87.3
+vss columns (met2)                -11.8 to -9.6, mirrored     -3.6 to 95.9
+vbn columns (met1)                -13.4 to -12.2, mirrored    -5 to 68.6
+vss bus (met2 and met3)           -11.8 to 123.8              -3.6 to -1.5
+vbn bar (met1)                    -13.4 to 125.4              -5 to -4
+cell row                          5.5 to 106.5                87.9 to 118.1
+vss line of the cell row (met1)   -11.8 to 123.8              95.6 to 95.9
+================================  ==========================  =============
 
 The array is ten rows of ten sites at a pitch of 11.2 um by 8.4 um. Every
 site holds one nfet_01v8 of W = 10 um and L = 1 um with its gate running along
@@ -55,27 +56,33 @@ x, and every site is the same shape, translated. A row contains, from the
 bottom, a p-tap strip, the sources, the gate line, the drains and a zone of
 eight met2 drain tracks at a pitch of 0.6 um.
 
-The cell row is ten slots side by side, cells 0 to 9 from the left, 21.84 um
-wide for a weight-8 cell, 12.24 um for weight 4 and 10.1 um for weights 2
-and 1. Its levels, relative to the bottom of the switch strip, are listed
-below.
+The cell row is ten slots of 10.1 um side by side, cells 0 to 9 from the
+left, centred over the array. The local bias sets the slot width, because
+its load pfet alone is 8 um wide. A strip is 5.04 um long, or 2.64 um in
+cell 9. The row is narrower than the array, so its vss line is drawn out to
+the vss columns on both sides.
 
-==================================  ===============
+Every strip ends at the same top. The narrower strips of cell 7 (4 um) and
+cells 8 and 9 (2 um) start 4 um and 6 um higher than the 8 um strips, and
+their cascode bar, vcas line and src line rise with them. The levels below
+are relative to the bottom of an 8 um strip.
+
+==================================  ==========================================
 level                               y (um)
-==================================  ===============
-outp bus (met3 and met4, 4 um)      9.6 to 13.6
-outn bus (met3 and met4, 4 um)      5.0 to 9.0
-sn and sp lines (met2)              3.7 to 4.1, 3.0 to 3.4
-switch gate contacts                2.53 to 2.86
-common-source line (li)             2.19 to 2.36
-switch and cascode strip            0 to 2.0
+==================================  ==========================================
+outp bus (met3 and met4, 4 um)      15.6 to 19.6
+outn bus (met3 and met4, 4 um)      11.0 to 15.0
+sn and sp lines (met2)              9.7 to 10.1, 9.0 to 9.4
+switch gate contacts                8.53 to 8.86
+common-source line (li)             7.84 to 8.01
+switch and cascode strip            0 to 8.0
 cascode gate bar, vcas line (met2)  -0.67 to -0.34, -0.75 to -0.26
 src line (met1)                     -1.45 to -0.95
 p-tap and vss line                  -2.15 to -1.74
 replica, triode device, MOS cap     -6.45 to -2.45
 vbp line (met1)                     -7.6 to -7.2
 load pfet in the n-well band        -9.76 to -7.62
-==================================  ===============
+==================================  ==========================================
 
 Placement of the unit sources
 -----------------------------
@@ -132,37 +139,57 @@ Drains
 
 Trunks
    The trunks are 0.5 um wide at a pitch of 2 um. Each runs up its zone,
-   turns at one of three levels between the array and the cell row, and rises
-   to its cell's src line. Trunks that turn toward the array take the inner
-   slots of the zone and those that turn away take the outer ones. In each
-   group the trunk that runs farther turns lower, so no two trunks cross.
+   turns at one of five levels between the array and the cell row, and rises
+   to its cell's src line. The cell row is narrower than the array, so every
+   trunk turns toward the array. The trunk that runs farther takes an inner
+   slot of the zone and turns lower, so no two trunks cross.
 
 Cells
 -----
 
-Each cell's cascodes and switches form one diffusion strip 2 um wide. A unit
-is the slice ``outp | swp | cs | cas | src | cas | cs | swn | outn``, mirrored
-from unit to unit, so neighbours share their output and src regions and each
-switch source shares its diffusion with a cascode drain. Odd cells start with
-``outn`` and even cells with ``outp``, so the unshared end regions fall evenly
-on both outputs.
+Each cell's cascodes and switches form one diffusion strip, as wide as the
+cell's finger (8 um in cells 0 to 6, 4 um in cell 7 and 2 um in cells 8 and
+9). A slice is ``outp | swp | cs | cas | src | cas | cs | swn | outn``, so each
+switch source shares its diffusion with a cascode drain. Cells 0 to 8 hold two
+mirrored slices that share the middle output region, eight gates in all, and
+cell 9 holds one slice. Odd cells start with ``outn`` and even cells with
+``outp``, so the unshared end regions fall evenly on both outputs. A weight-8
+cell has four cascode fingers of 8 um and two fingers of 8 um for each switch.
 
-=============  =============  ===========================================
+=============  =============  ===============================================
 region         length (um)    contact
-=============  =============  ===========================================
-output         0.36           li on its upper part, met1 up to the bus
-common source  0.42           one licon at the top, li to the cs line
-src            0.30           two licons at the bottom, met1 down
+=============  =============  ===============================================
+output         0.36           licon pads along the finger, met1 to the bus
+common source  0.42           a licon row under one li column, to the cs line
+src            0.30           licon pads along the finger, met1 to the src line
 strip end      0.30           as the output regions
-=============  =============  ===========================================
+=============  =============  ===============================================
+
+Every region that carries current is contacted along the finger, because an
+8 um finger with one contact at its end has kilohms of diffusion in series.
+An output or src region has a licon about every 1 um, at least two per
+finger, each on its own li pad with an mcon under one met1 column. Separate
+pads instead of a continuous li column take about 1.2 fF off the cs net of a
+weight-8 cell, because li couples strongly to li beside it. A common-source region
+has a dense licon row under one li column, and the columns of a cell meet on
+the cs line. The cs line is li and straddles the strip's top edge, so it is
+short, much of its fringe lands on its own diffusion, and only the middle
+output's met1 column crosses it.
+
+The licon row of a common-source region starts 1.5 um above the foot of the
+finger, and in a 2 um finger it is two licons at the top. A cascode finger
+carries 15.9 uA per um of width, so the bare diffusion drops about 5 mV at its
+far end, a few percent of the on switch's overdrive. A full row
+would add about 90 aF per um of li column to cs and put cells 7 to 9 at
+1.11 to 1.13 times their schematic capacitance.
 
 A common-source region is 0.42 um long because Magic's lvtn.3b rule wants
 0.415 um of diffusion between a regular gate and an lvt gate. lvtn covers each
 pair of switch gates 0.18 um past their edges. The switch gates are contacted
-above the strip, each pad shifted away from its output column, and reach the
-``sp`` and ``sn`` met2 lines through met1 stubs of equal length. Every cascode
-gate joins one poly bar below the strip, contacted under each output region to
-the vcas line.
+above the strip, 0.52 um above the cs line, each pad shifted away from its
+output column, and reach the ``sp`` and ``sn`` met2 lines through met1 stubs
+of equal length. Every cascode gate joins one poly bar below the strip,
+contacted under each output region to the vcas line.
 
 The local cascode bias sits under the strip. The replica (W = 0.42 um,
 L = 0.3 um) and the triode device (W = 0.42 um, L = 1.25 um) share one
@@ -231,23 +258,32 @@ Junction areas
 --------------
 
 The devices in ``circuits/cell.spice`` and ``circuits/core.spice`` carry the
-junction areas and perimeters that Magic gives each drawn finger. Magic splits
-a shared diffusion evenly between the two fingers on it. A switch finger at
-the end of a strip owns a whole end region (0.6 um2 and 4.6 um) instead of
-half a shared one (0.36 um2 and 2.36 um), so the switches' output side is
-written as the mean over all 126 switch fingers.
+junction areas and perimeters that Magic gives each drawn finger. The cell
+writes them per finger as expressions of its strip width W (``finger``).
+Magic splits a shared diffusion evenly between the two fingers on it and
+counts the edges along the gates in the perimeter.
 
-==============  ========  ========  ========  ========
-device          ad (um2)  pd (um)   as (um2)  ps (um)
-==============  ========  ========  ========  ========
-unit, dummy     3         20.6      3         20.6
-xcas            0.42      2.42      0.3       2.3
-xswp, xswn      0.398     2.716     0.42      2.42
-xload           2.4       16.6      2.4       16.6
-xrc             0.126     1.44      0.063     0.72
-xrs             0.063     0.72      0.126     1.44
-xdec            1.2       8.6       1.2       8.6
-==============  ========  ========  ========  ========
+==============  ========  ==============  ========  ========
+device          ad (um2)  pd (um)         as (um2)  ps (um)
+==============  ========  ==============  ========  ========
+unit, dummy     3         20.6            3         20.6
+xcas            0.21 W    W + 0.42        0.15 W    W + 0.3
+xswp, xswn      0.24 W    1.5 W + 0.48    0.21 W    W + 0.42
+xload           2.4       16.6            2.4       16.6
+xrc             0.126     1.44            0.063     0.72
+xrs             0.063     0.72            0.126     1.44
+xdec            1.2       8.6             1.2       8.6
+==============  ========  ==============  ========  ========
+
+The cascodes' junctions and the switches' common-source side are exact in
+every cell. The output side differs between the two switches of a cell. The
+switch at
+the strip's ends owns a whole end region (0.3 W and 2 W + 0.6), and the other
+one shares the middle region (0.18 W and W + 0.36). The schematic gives both
+switches the mean, which is exact for the total of cells 0 to 8. Cell 9 has a
+single slice, so both its switches own an end region (0.6 um2 and 4.6 um),
+and the expressions give it 20 % less area and 24 % less perimeter. That is
+0.12 um2 on each output, which is negligible against the buses.
 
 Magic reports the second terminal of xdec and of each dummy as zero, because
 it lumps the junctions of the vss net onto one device. Both terminals sit on
@@ -257,7 +293,8 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/core.toml`` with
-``--only drc,lvs,pex`` and from ``signoff sim`` of ``cs_node``.
+``--only drc,lvs,pex`` and from ``signoff sim`` of ``cs_node`` and
+``core_step``.
 
 ===================================================  ==========================
 check                                                result
@@ -266,51 +303,57 @@ DRC, KLayout deck                                    0 errors
 DRC, Magic full rules                                0 errors
 LVS (Magic and netgen)                               match, 170 devices after
                                                      parallel merging
-transistors in the extracted netlist                 392 (37 of them dummies)
-slicesteer_core.wiring_fF                            1438
-slicesteer_core.area_um2                             20952
-outp and outn wiring                                 147.7 fF and 149.9 fF
-run time of DRC, LVS and extraction                  13 s to 19 s, 5 s to 7 s,
-                                                     5 s to 6 s
+transistors in the extracted netlist                 216 (37 of them dummies)
+capacitors in the extracted netlist                  413
+slicesteer_core.wiring_fF                            1222
+slicesteer_core.area_um2                             17081
+outp and outn wiring                                 84.4 fF and 83.2 fF
+run time of DRC, LVS and extraction                  15 s to 16 s, 5 s, 4 s to
+                                                     8 s
 ===================================================  ==========================
 
-The common-source line of a cell is li, 0.19 um above the strip, and carries
-the following wiring in the extracted netlist. The schematic's figure is the
-cs_node bench's capacitance of the node at 1 GHz at typical, with the drawn
-junction areas.
+The extracted core has one device per drawn finger, 76 of them in the strips,
+so a whole-DAC run of core_step at typical takes 2 min 27 s against 1 min
+56 s with the core's schematic.
 
-====  ======  ==================  =====================  ======================
-cell  weight  cs wiring (fF)      schematic cs (fF)      extracted cs (fF)
-====  ======  ==================  =====================  ======================
-0-6   8       4.38                50.32                  58.5 to 60.1
-7     4       2.12                24.13                  27.77
-8     2       1.00                11.78                  13.58
-9     1       0.44                5.81                   6.71
-====  ======  ==================  =====================  ======================
+The cs net of a cell carries the following wiring in the extracted netlist.
+The schematic's figure is the cs_node bench's capacitance of the node at
+1 GHz at typical, with the cascodes' sources grounded.
+
+====  ======  ==============  =================  =================  =========
+cell  weight  cs wiring (fF)  schematic cs (fF)  extracted cs (fF)  ratio
+====  ======  ==============  =================  =================  =========
+0-6   8       3.65 to 3.66    45.22              48.81 to 48.82     1.079
+7     4       1.83            22.10              23.91              1.082
+8     2       0.92            11.01              11.92              1.083
+9     1       0.41            5.48               5.89               1.075
+====  ======  ==============  =================  =================  =========
+
+The wiring is 7.5 % to 8.3 % of the schematic's capacitance. In a weight-8
+cell about two thirds of it is the li columns in the common-source regions.
+In cells 8 and 9 most of it is the cs line, which couples to vss, the outputs
+and the gates it passes, and the line alone is 6 % to 7 % of their
+capacitance. The largest ratio is 1.083 at typical, 1.076 at slow_cold, 1.072
+at slow_hot and 1.090 at fast_hot.
+
+With the cascodes' sources left free, the bench reads cell 0 at 57.8 fF
+against 50.6 fF. At 1 GHz the cascode passes the src node's capacitance to
+its drain divided by its intrinsic gain, and a weight-8 src net carries 83 fF
+to 121 fF of tracks, trunk and drain metal. The src wiring follows from the
+placement, because every cell has units on both halves of the array and its
+tracks run to one side.
 
 The core_step bench, the whole DAC with this core extracted, reads the clock
 kick and settling below. At slow_cold the smallest common-source voltage in a
-step is 0.548 V, just under the 0.55 V floor for a crossing in the
-operating-point table of the slicesteer architecture.
+step is 0.578 V, above the 0.55 V floor for a crossing in the operating-point
+table of the slicesteer architecture.
 
 ==========  ================  ===========  ===============  ===============
 corner      clock kick (LSB)  settle (ns)  smallest cs (V)  cascode vds (V)
 ==========  ================  ===========  ===============  ===============
-typical     0.190             0.388        0.810            0.464
-slow_cold   0.284             0.426        0.548            0.251
+typical     0.151             0.365        0.831            0.467
+slow_cold   0.235             0.398        0.578            0.261
 ==========  ================  ===========  ===============  ===============
-
-The cs net's own wiring is 8.7 % of the schematic's node capacitance in a
-weight-8 cell and 7.6 % in cell 9. The cs_node bench reads more than that,
-1.19 at typical, 1.19 at slow_cold, 1.21 at slow_hot and 1.21 at fast_hot,
-against the row's 1.1. At 1 GHz the cascode passes the src node's capacitance
-to its drain divided by its intrinsic gain, about 21, and a weight-8 src net
-carries 84 fF to 120 fF of tracks, trunk and drain metal. Removing the src
-net's capacitors from the extracted netlist brings cell 0 from 58.5 fF to
-54.3 fF, removing the cs net's does the same, and removing both gives the
-schematic's 50.3 fF. The src wiring follows from the placement, because
-every cell has units on both halves of the array and its tracks run to one
-side.
 
 Planted fault
 -------------

@@ -7,13 +7,17 @@ import gdstk
 
 # device sizes (um)
 UNIT_W, UNIT_L = 10.0, 1.0
-CASCODE_W, CASCODE_L = 2.0, 0.3
-SWITCH_W, SWITCH_L = 2.0, 0.15
+CASCODE_L = 0.3
+SWITCH_L = 0.15
 LOAD_W, LOAD_L = 8.0, 0.5
 REPLICA_W, REPLICA_L = 0.42, 0.3
 TRIODE_W, TRIODE_L = 0.42, 1.25
 DECAP_W, DECAP_L = 4.0, 4.0
 WEIGHTS = (8, 8, 8, 8, 8, 8, 8, 4, 2, 1)
+
+# strip width of each cell, as the core passes it to the cell; the row is as tall as the widest
+FINGERS = (8, 8, 8, 8, 8, 8, 8, 4, 2, 2)
+STRIP = max(FINGERS)
 
 # unit sources, top row first: a digit is the cell, d the grounded 64th site
 PLACEMENT = (
@@ -28,10 +32,16 @@ PLACEMENT = (
 )
 
 # diffusion lengths beside a gate (um); a cs region under 0.415 um breaks lvtn.3b in Magic
-STRIP = SWITCH_W
 CONTACTED = 0.3
 COMMON_SOURCE = 0.42
 OUTPUT = 0.36
+
+# contact rows along a finger (um)
+CUT_MARGIN = 0.06
+ISLAND_PITCH = 1.0
+ISLAND = 0.33
+CS_OPEN = 1.5
+CS_ROW_MIN = 0.51
 
 # array pitch and wiring
 SITE_X = UNIT_W + 1.2
@@ -104,7 +114,9 @@ def poly_contact(x, y):
 
 
 def check_placement():
-    assert CASCODE_W == SWITCH_W and REPLICA_W == TRIODE_W, "devices that share a strip need one width"
+    assert REPLICA_W == TRIODE_W, "devices that share a strip need one width"
+    for cell, (weight, finger) in enumerate(zip(WEIGHTS, FINGERS)):
+        assert finger <= STRIP and 2 * weight in (finger, 2 * finger), f"cell {cell} needs one or two slices"
     assert 3 * CONTACTED + TRIODE_L + REPLICA_L < DECAP_W - 0.5, "the replica strip must fit beside the MOS capacitor"
     sites = {}
     for row, line in enumerate(reversed(PLACEMENT)):
@@ -230,15 +242,19 @@ def draw_array(sites):
 END = CONTACTED
 
 
-def strip_plan(weight, flip=False):
-    """Regions and gates of a cell's strip, left to right: (kind, net, x0, x1)."""
+def slices(weight, finger):
+    return 2 * weight // finger
+
+
+def strip_plan(count, flip=False):
+    """Regions and gates of a strip of count mirrored slices, left to right: (kind, net, x0, x1)."""
     parts = [("out", "outn" if flip else "outp", END)]
-    for unit in range(weight):
-        first, last = ("sp", "sn") if (unit + flip) % 2 == 0 else ("sn", "sp")
+    for number in range(count):
+        first, last = ("sp", "sn") if (number + flip) % 2 == 0 else ("sn", "sp")
         parts += [("switch", first, SWITCH_L), ("cs", None, COMMON_SOURCE), ("cascode", None, CASCODE_L),
                   ("src", None, CONTACTED), ("cascode", None, CASCODE_L), ("cs", None, COMMON_SOURCE),
                   ("switch", last, SWITCH_L)]
-        parts.append(("out", "outn" if (unit + flip) % 2 == 0 else "outp", OUTPUT if unit < weight - 1 else END))
+        parts.append(("out", "outn" if (number + flip) % 2 == 0 else "outp", OUTPUT if number < count - 1 else END))
     placed, x = [], 0.0
     for kind, net, length in parts:
         placed.append((kind, net, x, x + length))
@@ -246,19 +262,22 @@ def strip_plan(weight, flip=False):
     return placed, x
 
 
-# cell row levels, relative to the bottom of the strip
-CS_LINE = (STRIP + 0.19, STRIP + 0.36)
+# cell row levels: below the strip from its own bottom, above it from the row's strip top
+# The cs line straddles the strip's top edge, so that much of its fringe lands on its own diffusion.
+CS_LINE = (STRIP - 0.16, STRIP + 0.01)
 PAD = (STRIP + 0.53, STRIP + 0.86)
-SP_LINE = (STRIP + 1.0, STRIP + 1.4)
-SN_LINE = (STRIP + 1.7, STRIP + 2.1)
-STUB_TOP = STRIP + 2.13
-COLUMN_TOP = STRIP + 2.735
-OUTN_BUS = (STRIP + 3.0, STRIP + 3.0 + BUS_WIDTH)
+SP_LINE = (PAD[1] + 0.14, PAD[1] + 0.54)
+SN_LINE = (SP_LINE[1] + 0.3, SP_LINE[1] + 0.7)
+STUB_TOP = SN_LINE[1] + 0.03
+COLUMN_TOP = STUB_TOP + 0.605
+OUTN_BUS = (STUB_TOP + 0.87, STUB_TOP + 0.87 + BUS_WIDTH)
 OUTP_BUS = (OUTN_BUS[1] + 0.6, OUTN_BUS[1] + 0.6 + BUS_WIDTH)
 PIN_TOP = OUTP_BUS[1] + 0.8
 BAR = (-0.67, -0.34)
 VCAS_LINE = (-0.75, -0.26)
 SRC_LINE = (-1.45, -0.95)
+
+# row-wide levels, relative to the bottom of the tallest strip
 PTAP = (SRC_LINE[0] - 0.7, SRC_LINE[0] - 0.29)
 VSS_LINE = (PTAP[0] + 0.05, PTAP[1] - 0.05)
 DECAP_TOP = PTAP[0] - 0.3
@@ -272,27 +291,57 @@ NWELL_BAND = (NTAP[0] - 0.18, LOAD_DRAIN + 0.18)
 VDD_LINE = (NTAP[0] + 0.06, LOAD_BOTTOM + 0.265)
 ROW_BOTTOM = NWELL_BAND[0]
 
+# slot layout: strip start, bias start and the src trunk's rise, from the slot's left edge
+STRIP_X = 1.2
+BIAS_X = 0.5
+RISE_X = BIAS_X + 6.0
 
-def slot_width(weight):
+
+def islands(finger):
+    """Centres of the contact pads along an output or src region, all at least 0.17 um below the cs line."""
+    span = finger - (STRIP - CS_LINE[0]) - 0.17
+    count = max(2, int(round(span / ISLAND_PITCH)))
+    return [(number + 0.5) * span / count for number in range(count)]
+
+
+def slot_width(weight, finger):
     bias = 1.4 + max(LOAD_W, 2.6 + DECAP_L) + 0.7
-    return max(strip_plan(weight)[1] + 2.4, bias)
+    return max(strip_plan(slices(weight, finger))[1] + 2.4, bias)
 
 
-def draw_cell(index, weight, sx, base):
-    """One cell: strip of cascodes and switches, local cascode bias below it. Returns its src rise x."""
+def slot_origins():
+    widths = [slot_width(weight, finger) for weight, finger in zip(WEIGHTS, FINGERS)]
+    x = snap(ARRAY_X / 2 - sum(widths) / 2)
+    origins = []
+    for width in widths:
+        origins.append(x)
+        x += width
+    return origins, x
+
+
+def draw_cell(index, sx, base):
+    """One cell: strip of cascodes and switches, local cascode bias below it. Returns its src line's y span."""
+    weight, finger = WEIGHTS[index], FINGERS[index]
+
     # start odd cells with outn, so the unshared end regions fall evenly on both outputs
-    plan, length = strip_plan(weight, flip=index % 2 == 1)
-    xs = sx + 1.2
+    plan, length = strip_plan(slices(weight, finger), flip=index % 2 == 1)
+    xs = sx + STRIP_X
     x1 = xs + length
+
+    # align the strip tops, so that a narrow cell's bar, vcas and src lines rise with its strip
+    lift = STRIP - finger
 
     def at(y):
         return base + y
 
+    def own(y):
+        return base + lift + y
+
     # draw the strip
-    rect(DIFF, xs, at(0), x1, at(STRIP))
-    rect(NSDM, xs - 0.125, at(-0.125), x1 + 0.125, at(STRIP + 0.125))
-    rect(POLY, xs, at(BAR[0]), x1, at(BAR[1]))
-    rect(NPC, xs - 0.05, at(BAR[0] - 0.02), x1 + 0.05, at(BAR[1] + 0.02))
+    rect(DIFF, xs, own(0), x1, own(finger))
+    rect(NSDM, xs - 0.125, own(-0.125), x1 + 0.125, own(finger + 0.125))
+    rect(POLY, xs, own(BAR[0]), x1, own(BAR[1]))
+    rect(NPC, xs - 0.05, own(BAR[0] - 0.02), x1 + 0.05, own(BAR[1] + 0.02))
     centres = {"out": [], "cs": [], "src": []}
     stubs = {"sp": [], "sn": []}
     switch_edges = []
@@ -300,13 +349,22 @@ def draw_cell(index, weight, sx, base):
         a, b, middle = xs + a, xs + b, xs + (a + b) / 2
         if kind in centres:
             centres[kind].append((middle, net))
-            # contact cs at the top only, src at the bottom only, to keep cs away from other wiring
-            span = {"cs": (STRIP - 0.24, STRIP - 0.06), "src": (0.06, 0.6), "out": (STRIP - 0.92, STRIP - 0.06)}[kind]
-            cuts(LICON, middle - 0.085, at(span[0]), middle + 0.085, at(span[1]))
+            if kind == "cs":
+                # Leave up to CS_OPEN at the foot of a cs region bare. Its li column would add about 90 aF
+                # per um to cs, while the bare diffusion drops about 5 mV.
+                low = min(max(CUT_MARGIN, CS_OPEN), finger - CUT_MARGIN - CS_ROW_MIN)
+                cuts(LICON, middle - 0.085, own(low), middle + 0.085, own(finger - CUT_MARGIN))
+                rect(LI, middle - 0.085, own(low - 0.08), middle + 0.085, max(at(CS_LINE[1]), own(finger + 0.02)))
+            else:
+                # contact outputs and src through separate li pads under one met1 column
+                for y in islands(finger):
+                    rect(LICON, middle - 0.085, own(y - 0.085), middle + 0.085, own(y + 0.085))
+                    rect(LI, middle - 0.085, own(y - ISLAND / 2), middle + 0.085, own(y + ISLAND / 2))
+                    rect(MCON, middle - 0.085, own(y - 0.085), middle + 0.085, own(y + 0.085))
         if kind == "switch":
             shift = 0.3 if plan[number + 1][0] == "cs" else -0.3
             contact = middle + shift
-            rect(POLY, a, at(-0.13), b, at(PAD[0]))
+            rect(POLY, a, own(-0.13), b, at(PAD[0]))
             rect(POLY, min(a, contact - 0.135), at(PAD[0]), max(b, contact + 0.135), at(PAD[1]))
             rect(LICON, contact - 0.085, at(PAD[0] + 0.08), contact + 0.085, at(PAD[1] - 0.08))
             rect(LI, contact - 0.095, at(PAD[0]), contact + 0.095, at(PAD[1]))
@@ -318,7 +376,7 @@ def draw_cell(index, weight, sx, base):
             stubs[net].append(contact)
             switch_edges.append((a, b))
         if kind == "cascode":
-            rect(POLY, a, at(BAR[1]), b, at(STRIP + 0.13))
+            rect(POLY, a, own(BAR[1]), b, own(finger + 0.13))
     contacts = [contact for net in stubs.values() for contact in net]
     rect(NPC, min(contacts) - 0.185, at(PAD[0] - 0.02), max(contacts) + 0.185, at(PAD[1] + 0.02))
 
@@ -327,34 +385,28 @@ def draw_cell(index, weight, sx, base):
         near = [(a, b) for a, b in switch_edges if abs((a + b) / 2 - middle) < 0.5]
         left = min(a for a, b in near) - 0.18
         right = max(b for a, b in near) + 0.18
-        rect(LVTN, min(left, middle - 0.33), at(-0.18), max(right, middle + 0.33), at(STRIP + 0.18))
+        rect(LVTN, min(left, middle - 0.33), own(-0.18), max(right, middle + 0.33), own(finger + 0.18))
 
     # take the outputs up to the buses and vcas down to the bar
     for middle, net in centres["out"]:
-        rect(LI, middle - 0.085, at(STRIP - 1.0), middle + 0.085, at(STRIP + 0.015))
-        cuts(MCON, middle - 0.085, at(STRIP - 0.9), middle + 0.085, at(STRIP - 0.1))
-        rect(MET1, middle - 0.13, at(STRIP - 0.96), middle + 0.13, at(COLUMN_TOP))
+        rect(MET1, middle - 0.13, own(0), middle + 0.13, at(COLUMN_TOP))
         rect(VIA1, middle - 0.075, at(COLUMN_TOP - 0.235), middle + 0.075, at(COLUMN_TOP - 0.085))
         rect(MET2, middle - 0.15, at(COLUMN_TOP - 0.32), middle + 0.15, at(OUTP_BUS[1]))
         bus = OUTP_BUS if net == "outp" else OUTN_BUS
         cuts(VIA2, middle - 0.1, at(bus[0] + 0.1), middle + 0.1, at(bus[1] - 0.1))
-        rect(LICON, middle - 0.085, at(-0.59), middle + 0.085, at(-0.42))
-        rect(LI, middle - 0.115, at(BAR[0]), middle + 0.115, at(BAR[1]))
-        rect(MCON, middle - 0.085, at(-0.59), middle + 0.085, at(-0.42))
-        rect(MET1, middle - 0.16, at(BAR[0]), middle + 0.16, at(BAR[1]))
-        rect(VIA1, middle - 0.075, at(-0.58), middle + 0.075, at(-0.43))
+        rect(LICON, middle - 0.085, own(-0.59), middle + 0.085, own(-0.42))
+        rect(LI, middle - 0.115, own(BAR[0]), middle + 0.115, own(BAR[1]))
+        rect(MCON, middle - 0.085, own(-0.59), middle + 0.085, own(-0.42))
+        rect(MET1, middle - 0.16, own(BAR[0]), middle + 0.16, own(BAR[1]))
+        rect(VIA1, middle - 0.075, own(-0.58), middle + 0.075, own(-0.43))
 
-    # join the common-source regions on li just above the strip
-    for middle, _ in centres["cs"]:
-        rect(LI, middle - 0.085, at(STRIP - 0.315), middle + 0.085, at(CS_LINE[1]))
+    # join the common-source columns on li along the strip's top edge
     cs = [middle for middle, _ in centres["cs"]]
     rect(LI, min(cs) - 0.085, at(CS_LINE[0]), max(cs) + 0.085, at(CS_LINE[1]))
 
     # take the unit drains down to the src line
     for middle, _ in centres["src"]:
-        rect(LI, middle - 0.085, at(-0.015), middle + 0.085, at(0.665))
-        cuts(MCON, middle - 0.085, at(0.05), middle + 0.085, at(0.62))
-        rect(MET1, middle - 0.13, at(SRC_LINE[0]), middle + 0.13, at(0.665))
+        rect(MET1, middle - 0.13, own(SRC_LINE[0]), middle + 0.13, own(islands(finger)[-1] + 0.17))
 
     # bring the switch gates to their pins
     sp_feed = (xs - 0.9, xs - 0.5)
@@ -366,10 +418,10 @@ def draw_cell(index, weight, sx, base):
         label(MET2, name, (feed[0] + feed[1]) / 2, at(PIN_TOP - 0.2))
 
     # place the local cascode bias below the strip
-    bx = sx + 0.5
+    bx = sx + BIAS_X
     px = bx + 0.9
     riser = bx + 1.2 + REPLICA_W + 0.465
-    rise = bx + 6.0
+    rise = sx + RISE_X
 
     # draw the load pfet: vbp on its gate, vdd on its source, vcas on its drain
     rect(DIFF, px, at(LOAD_BOTTOM), px + LOAD_W, at(LOAD_DRAIN))
@@ -422,33 +474,29 @@ def draw_cell(index, weight, sx, base):
     rect(VIA1, riser - 0.075, at(DECAP_BOTTOM - 0.41), riser + 0.075, at(DECAP_BOTTOM - 0.26))
 
     # join vcas up to the cascode gates
-    rect(MET2, riser - 0.2, at(LOAD_DRAIN - 0.32), riser + 0.2, at(VCAS_LINE[1]))
+    rect(MET2, riser - 0.2, at(LOAD_DRAIN - 0.32), riser + 0.2, own(VCAS_LINE[1]))
     outs = [middle for middle, _ in centres["out"]]
-    rect(MET2, min(outs + [riser]) - 0.2, at(VCAS_LINE[0]), max(outs + [riser]) + 0.2, at(VCAS_LINE[1]))
+    rect(MET2, min(outs + [riser]) - 0.2, own(VCAS_LINE[0]), max(outs + [riser]) + 0.2, own(VCAS_LINE[1]))
 
     # land the trunk on the src line
     srcs = [middle for middle, _ in centres["src"]]
-    rect(MET1, min(srcs + [rise - 0.5]) - 0.13, at(SRC_LINE[0]), max(srcs + [rise + 0.5]) + 0.13, at(SRC_LINE[1]))
-    rect(MET2, rise - 0.5, at(SRC_LINE[0]), rise + 0.5, at(SRC_LINE[1]))
-    cuts(VIA1, rise - 0.415, at(SRC_LINE[0] + 0.085), rise + 0.415, at(SRC_LINE[1] - 0.085))
-    cuts(VIA2, rise - 0.415, at(SRC_LINE[0] + 0.085), rise + 0.415, at(SRC_LINE[1] - 0.085))
-    return rise
+    src_line = (own(SRC_LINE[0]), own(SRC_LINE[1]))
+    rect(MET1, min(srcs + [rise - 0.5]) - 0.13, src_line[0], max(srcs + [rise + 0.5]) + 0.13, src_line[1])
+    rect(MET2, rise - 0.5, src_line[0], rise + 0.5, src_line[1])
+    cuts(VIA1, rise - 0.415, src_line[0] + 0.085, rise + 0.415, src_line[1] - 0.085)
+    cuts(VIA2, rise - 0.415, src_line[0] + 0.085, rise + 0.415, src_line[1] - 0.085)
+    return src_line
 
 
 def draw_cell_row(base):
-    widths = [slot_width(weight) for weight in WEIGHTS]
-    x = snap(ARRAY_X / 2 - sum(widths) / 2)
-    row_x = (x, x + sum(widths))
-    rises = []
-    for index, (weight, width) in enumerate(zip(WEIGHTS, widths)):
-        rises.append(draw_cell(index, weight, x, base))
-        x += width
+    origins, end = slot_origins()
+    src_lines = [draw_cell(index, origin, base) for index, origin in enumerate(origins)]
 
     def at(y):
         return base + y
 
     # draw the n-well band with its taps and vdd
-    x0, x1 = row_x
+    x0, x1 = origins[0], end
     rect(NWELL, x0, at(NWELL_BAND[0]), x1, at(NWELL_BAND[1]))
     rect(TAP, x0 + 0.3, at(NTAP[0]), x1 - 0.3, at(NTAP[1]))
     boundary = LOAD_BOTTOM - 0.135
@@ -468,7 +516,9 @@ def draw_cell_row(base):
     cuts(LICON, x0 + 0.42, at(PTAP[0] + 0.12), x1 - 0.42, at(PTAP[1] - 0.12))
     rect(LI, x0 + 0.34, at(PTAP[0] + 0.12), x1 - 0.34, at(PTAP[1] - 0.12))
     cuts(MCON, x0 + 0.4, at(PTAP[0] + 0.12), x1 - 0.4, at(PTAP[1] - 0.12))
-    rect(MET1, x0, at(VSS_LINE[0]), x1, at(VSS_LINE[1]))
+
+    # run the vss line out over the vss columns, which may lie outside a narrow row
+    rect(MET1, min(x0, -VSS_OUT), at(VSS_LINE[0]), max(x1, ARRAY_X + VSS_OUT), at(VSS_LINE[1]))
 
     # draw the output buses, met3 and met4 alike
     for bus, name in ((OUTN_BUS, "outn"), (OUTP_BUS, "outp")):
@@ -477,7 +527,7 @@ def draw_cell_row(base):
         for x in range(int(x0) + 1, int(x1), 1):
             cuts(VIA3, x, at(bus[0] + 0.15), x + 0.2, at(bus[1] - 0.15))
         label(MET4, name, x0 + 1.0, at((bus[0] + bus[1]) / 2))
-    return rises
+    return src_lines
 
 
 def trunk_x(side, slot):
@@ -501,7 +551,7 @@ def plan_trunks(rises):
     return plan
 
 
-def draw_tracks_and_trunks(rows, rises, plan, level_y, base):
+def draw_tracks_and_trunks(rows, rises, src_lines, plan, level_y):
     lowest = {}
     for row, marks in rows.items():
         present = sorted({mark for mark in marks if mark in "0123456789"})
@@ -530,8 +580,9 @@ def draw_tracks_and_trunks(rows, rises, plan, level_y, base):
         rise = rises[cell]
         half = TRUNK_WIDTH / 2
         rect(MET3, min(tx, rise - half), low, max(tx + TRUNK_WIDTH, rise + half), high)
-        rect(MET3, rise - half, low, rise + half, base + SRC_LINE[0])
-        rect(MET3, rise - 0.5, base + SRC_LINE[0], rise + 0.5, base + SRC_LINE[1])
+        bottom, top = src_lines[cell]
+        rect(MET3, rise - half, low, rise + half, bottom)
+        rect(MET3, rise - 0.5, bottom, rise + 0.5, top)
 
 
 def draw_supplies(base):
@@ -569,10 +620,13 @@ def main():
         low = plate_top + 0.6 + level * TRUNK_PITCH
         return low, low + TRUNK_WIDTH
 
-    base = snap(level_y(2)[1] - ROW_BOTTOM + 0.6)
-    rises = draw_cell_row(base)
+    # plan the trunks first, because their highest turn sets the height of the cell row
+    rises = [origin + RISE_X for origin in slot_origins()[0]]
     plan = plan_trunks(rises)
-    draw_tracks_and_trunks(rows, rises, plan, level_y, base)
+    highest = max(level for _, _, level in plan.values())
+    base = snap(level_y(highest)[1] - ROW_BOTTOM + 0.6)
+    src_lines = draw_cell_row(base)
+    draw_tracks_and_trunks(rows, rises, src_lines, plan, level_y)
     draw_supplies(base)
 
     out = ROOT / "build" / "gds" / "slicesteer_core.gds"
