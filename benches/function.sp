@@ -21,7 +21,9 @@ rreset reset_source rst_n 50
 .control
 set num_threads=1
 save outp outn d9 xdac.ckp xdac.ckn
-tran 10p 269.5n
+* Levels are read settled, so a 50 ps step limit does: 10 ps gave the same
+* figures to 0.1 mLSB in three times the run time.
+tran 50p 269.5n
 * masters' window: data edge against the buffered clock's rising edges around it
 meas tran data_edge when v(d9)=$&half cross=6
 let early = data_edge - 2.2n

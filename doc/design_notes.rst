@@ -210,3 +210,216 @@ of DNL (schematic, typical, one mismatch draw). The odd codes were wrong
 because the weight-1 and weight-2 slaves did not hold while the clock was
 low, so the masters' data passed straight through half a period early. The
 latch was resized (see above) before any row was judged.
+
+Clock kick and hold feedthrough
+-------------------------------
+
+The first whole DAC kicked its settled full-scale output by 0.41 LSB at
+typical and 0.49 LSB at slow_cold at every clock edge, and by 0.54 LSB at
+ss, -40 C, 1.98 V, where the step run read 8.06 ns of settling. At ss, 85 C,
+1.62 V with low resistors the next code moved the held output by 0.70 LSB
+before its retiming edge (schematic, ``signoff sim`` step). The budgets are
+now 0.3 LSB of kick on the schematic at every locked and crossed corner,
+0.4 LSB extracted, and 0.5 LSB of feedthrough, and the step bench prints
+``clock_kick_lsb`` and ``feedthrough_lsb``.
+
+The kick comes from the slave's high output, which is the on switch's gate.
+At each clock edge the hold pair's source (``nhold``) moves by about 0.2 V,
+up at the rising edge and down at the falling one, and the on hold device's
+gate-source capacitance carries about 10 mV of it into the high output. The
+on switch's source follows its gate, and the common-source node's 46 fF
+(weight 8) is charged through the switch, so the output current dips or
+swells for about 50 ps. The low output also moves by about 50 mV, because
+the tail current briefly charges ``ntrack`` and ``nhold`` instead of flowing
+in the loads, but the off switch does not pass that on.
+
+Each variant below was run on the first 30 ns of the step deck (schematic,
+kick in LSB). Corners: typical; ss, -40 C, 1.98 V, res high (the worst kick);
+ss, 85 C, 1.62 V, res low (the worst feedthrough).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Kick, typical
+     - Kick, ss -40 C 1.98 V
+     - Feedthrough, ss 85 C res low
+   * - First design
+     - 0.42
+     - 0.55
+     - 0.70 (finding)
+   * - Cell drawn as a strip of 2 um fingers (cascode 4 um per unit instead
+       of 6 um), switches as fingers
+     - 0.33
+     - 0.43
+     -
+   * - Cross-coupled dummy switches, half width, on the opposite output
+     - 0.38
+     - 0.50
+     -
+   * - An ideal 2 fF from each output to the slave's own hold clock
+     - 0.23
+     - 0.31
+     -
+   * - An ideal 2 fF from each output to ``ntrack``
+     - 0.19
+     - 0.29
+     - 0.59
+   * - A MOS capacitor (gate on the output, drain and source on ``ntrack``)
+     - 0.20
+     - 0.30
+     - 0.58
+   * - An always-off device (gate on ``ntrack``, drain and source on the
+       output) of 0.6 times the slice scale
+     - 0.18
+     - 0.27
+     - 0.56
+   * - The same, clock buffer swing raised to 0.49 V
+     - 0.25
+     - 0.34
+     - 0.40
+   * - The same, with 10 fF on ``nhold`` to slow its swing
+     - 0.28
+     - 0.35
+     - 0.43
+   * - Always-off device of 0.7 times the scale, hold pair widened from 0.7
+       to 0.8 times the scale
+     - 0.18
+     - 0.27
+     - 0.38
+   * - The same, with the cell's strip as wide as its weight (8 um fingers
+       in a weight-8 cell) instead of 2 um fingers
+     - 0.19
+     - 0.30
+     -
+   * - Always-off devices of 0.5 times the scale toward ``ntrack`` and of 0.5
+       times the scale toward the hold clock, with the wide strip
+     - 0.16
+     - 0.25
+     - 0.43
+
+The dummy switches made the kick worse, which showed that the gate-drain
+capacitance of the switches is not the path. The coupling toward the hold
+clock alone cancels the rising-edge kick but leaves a doublet at the falling
+edge, because ``nhold`` falls only once the clock has risen past the hold-side
+device's threshold. ``ntrack`` moves a little later than ``nhold``, so
+neutralising from ``ntrack`` alone leaves the opposite doublet, and half of
+each cancels best. A larger clock swing turns the track side's clock device
+fully off at 1.62 V and removes the feedthrough, but it also moves ``ntrack``
+and ``nhold`` faster and raises the kick. A wider hold pair lifts the tail
+node instead, because the hold device then needs less gate-source voltage, and
+that turns the track side off without a larger clock swing. Extra capacitance
+on ``nhold`` makes the tail current's detour longer, so the kick grew. A
+series resistor of 500 ohm to 1 kohm (scaled by weight) between each slave and
+its switch gates changed the kick by less than 0.02 LSB, so the disturbance is
+not faster than the gates can follow.
+
+The design keeps the last variant. It costs the slave's speed: the
+neutralisers and the wider hold pair load its outputs, so its largest time
+constant rose from 51.7 ps to 65.3 ps at typical and from 61.6 ps to 78.2 ps
+at slow_hot (``latch`` bench, the project's stretch row ``latch_tau``). The
+skew stays at 4.5 ps to 6.0 ps, and the full-scale step still settles in
+0.23 ns to 0.42 ns.
+
+Unit drain margin with the drawn cell
+-------------------------------------
+
+Writing the cell as a strip of 2 um fingers narrowed the cascode to 4 um per
+unit, so its gate-source voltage rose and the unit drain fell. The margin
+above the unit source's vdsat dropped to 0.105 V at typical, 0.092 V at
+fast_hot and 0.068 V at ff, -40 C (schematic, operating point of the bias and
+core). Lengthening the local bias's triode device from 1 um to 1.25 um lifts
+the unit drain by about 45 mV. The wide-finger strip that followed has a
+lower threshold than the 2 um fingers, so the unit drain rose again, and the
+margin is now 0.12 V at ff, -40 C and 0.16 V to 0.22 V at the locked corners.
+The cascode keeps at least 0.17 V of drain-source voltage during a crossing
+at slow_hot, and the smallest common-source node at slow_cold is 0.58 V
+(schematic, step bench).
+
+Extracted core too slow for CI
+------------------------------
+
+The first drawn core had 2 um fingers throughout its strips, 392 transistors
+once extracted against 151 in the schematic. The whole-DAC step took 2.4 times
+as long (143 s against 55 s at typical) and a static run 9.5 minutes, which
+would have taken the CI run past its 30 minutes. Each strip is now as wide as
+its cell's weight in um, with two mirrored slices (one for weight 1), so a
+weight-8 cell has 8 gates instead of 32 and the strips hold 76 transistors
+instead of 252.
+
+Full scale over the mismatch draws
+----------------------------------
+
+With one 7.9 um reference device the 20 draws at typical gave full scale from
+-2.6 % to +3.3 % (schematic, static bench), mostly from that device's own
+threshold mismatch. The reference is now multiplied up before the mirror, so
+that it can feed three copies of the unit source at the unit's own size and
+current density. Attempts, each on an operating-point deck of the bias and
+core over the 20 draws:
+
+1. A plain two-stage pre-mirror (nmos 8/7, then pmos 10/3) brought sigma from
+   1.39 % to 0.66 %, but full scale fell 0.65 % at typical and 3.1 % at
+   slow_cold. The pmos diode needs about 1.3 V at ss, -40 C, which left the
+   output fingers' drain at 0.28 V against 0.86 V for the input diode.
+2. A cascode on the input fingers, biased one gate-source voltage above the
+   pmos gate by a diode of the same fingers, makes both drains follow the
+   pmos gate. Full scale then stays within +0.19 % to +0.65 % over the
+   corners (operating point).
+3. Rejected on paper: a follower lifting the pmos diode (its 21 pF of gate
+   makes a two-pole loop), pfet_01v8_lvt (about 3.5 times the area for the
+   same matching), nmos cascodes on ``vcas`` (no headroom under the pmos
+   diode at 1.62 V) and four reference devices (about 0.98 mW with the local
+   stacks).
+
+The 20-draw static run now gives 3.951 mA to 4.063 mA (-1.22 % to +1.57 %,
+sigma 0.71 %), held by the project's row ``full_scale_spread``. The bias
+block draws 0.37 mA, 0.49 mA with the cells' local stacks.
+
+Bias did not start
+------------------
+
+The bias bench found that the first bias never came up: with the supply ramp
+``vbn`` stayed at the supply, and with the reference edge the reference pin
+rose to 17 V. ``vbp`` needs ``vcas`` for its current and ``vcas`` needs
+``vbp``, so both can rest at zero. A device from ``vbp`` to ``vcas`` locked
+the operating point at 0.18 mA of full scale at slow_cold, and feeding the
+stacks from the pmos gate left ``vcas`` 25 mV to 37 mV above the cells'. The
+fix is a start-up device (1/0.5) beside the ``vbp`` cascode, gated by the
+reference, which carries 0.3 nA once the bias runs. Its size sets the
+overshoot of the ``vbp`` drive at slow_cold: 15.8 % at 0.42/4, 4.3 % at
+0.42/1, 3.1 % at 1/0.5 and 6.4 % at 8/0.5.
+
+Core layout
+-----------
+
+These were met while the core was drawn (Magic and netgen through signoff):
+
+- Magic's latch-up rule LU.2 gave 247 errors at first. Its p-tap reach grows
+  only through p-substrate, so an n-well band across the whole cell row cut
+  the strips off from the taps below it. The p-tap row now sits directly
+  under the strips and the n-well band is at the far edge of the row.
+- A full-height li column in every common-source region coupled to the
+  outputs, gates and sources beside it, 8.4 fF on a weight-8 node. Each cs
+  line now runs across the strip's top edge, and its contact rows stop 1.5 um
+  short of the fingers' far ends (two contacts in a 2 um finger). With full
+  rows the weight-4, 2 and 1 cells read 1.108, 1.134 and 1.130 against the
+  1.1 budget. The bare diffusion drops about 5 mV at its far end.
+- A met3 vss plate over the array added about 35 fF to each source trunk
+  through the met2 tracks. The plate is met5 now (about 7 fF), and dropping
+  the drain met1 bars saved a further 15 fF.
+- Widening the trunk zone put a vss column on a cell's ``vcas`` riser, which
+  LVS caught. The vss columns are 2.2 um wide and clear of the row.
+- A switch at a strip's end owns a whole output region, so the two switches of
+  a side differ by 25 % in drain area. The schematic gives each switch the
+  cell's mean, which is exact for the cell's total.
+
+The common-source budget compares each cell's node, extracted against the
+schematic. Read at 1 GHz with the cascode's source free, a weight-8 node
+is 1.14 to 1.18 times the schematic's at typical, because the cascode passes
+about a twentieth of its source's 84 fF to 120 fF of tracks and trunk up to
+cs, and
+the schematic has no wiring on the sources. The row reads the node's own
+capacitance, with the sources held at AC ground (``cs_cap_ratio``, 1.07 to
+1.09 over the corners), and the bench prints the figure with the sources free
+beside it (``cs_cap_effective_ratio``). The clock kick, which that wiring
+does reach, is held by its own row on the extracted core.

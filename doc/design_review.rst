@@ -108,3 +108,75 @@ print the named figure at every locked corner.
      - The static bench is one transient, the model runs one ngspice deck and
        one Icarus process, and faults aim at short rows.
      - The README records each bench's minutes.
+
+Review of the first schematic and the core layout plan
+------------------------------------------------------
+
+The first whole DAC was reviewed the same way, from its netlists and the step
+and tone waveforms at the four locked corners and at two crossed corners, and
+the plan for the core's layout with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every clock edge kicks the settled full-scale output by 0.32 LSB to
+       0.49 LSB at the locked corners and by 0.54 LSB at ss, -40 C, 1.98 V,
+       where the settling row reads 8.06 ns. At ss, 85 C, 1.62 V with low
+       resistors the next code moves the held output by 0.70 LSB. One more
+       femtofarad on a weight-8 common-source node fails the row at
+       slow_cold.
+     - Serious
+     - Always-off overlap devices couple each slave output to ``ntrack``
+       and to the hold clock, against the hold pair's source swing, and a
+       wider hold pair turns the track side's clock device off at 1.62 V.
+       Budgets: 0.3 LSB of kick on the schematic at every locked and crossed
+       corner, 0.4 LSB extracted, 0.5 LSB of feedthrough.
+     - ``step`` and ``core_step`` print ``clock_kick_lsb`` and
+       ``feedthrough_lsb``, held by the rows ``clock_kick``,
+       ``core_clock_kick`` and ``feedthrough``; ``make crossed`` holds the
+       schematic to 0.3 LSB at eight corners.
+   * - A core bench that drives the switch gates from ideal sources has no
+       clock and no common-mode dip, so it reads about 0.3 ns whatever the
+       layout adds.
+     - Serious
+     - ``core_step`` is the whole DAC with the core extracted and the bias,
+       clock buffer and latches from their schematics, clock running.
+     - ``core_settling`` in signoff/core.toml.
+   * - The switch pair was simulated as one wide finger while the layout
+       draws narrow ones, which put the common-source node 34 mV lower at
+       slow_cold.
+     - Serious
+     - Every device of the cell is written as the fingers that are drawn,
+       with the junction areas that the extraction gives.
+     - LVS of the core; ``cs_min_v`` and ``cascode_vds_min_v`` in ``step``.
+   * - Full scale moves from -2.6 % to +3.3 % over the 20 draws, close to
+       the 5 % row at an unfavourable corner.
+     - Minor
+     - A budget of 2.5 % over the draws, met by a larger reference area
+       behind a low-mismatch pre-mirror.
+     - The row ``full_scale_spread`` on the 20-draw static run.
+   * - The reference loop's stability was not shown: the reference device
+       takes its gate from the top of its cascode, with the array's 6 pF
+       behind 20 kohm.
+     - Minor
+     - A bias bench switches the reference on with a 10 ns edge and ramps
+       the supply, at typical, slow_cold and fast_hot.
+     - The ``bias`` rows for settling and overshoot of ``vbn``, ``vbp`` and
+       ``vtail``.
+   * - One device per drawn finger takes the core from 142 to about 329
+       transistors, and a simulation 1.8 times as long puts CI near 30
+       minutes.
+     - Minor
+     - Each cell's strip is as wide as its weight, so the strips hold 76
+       transistors.
+     - The run times recorded in the README.
+   * - A layout fault patched into the script leaves the copy's GDS as it
+       was, so LVS passes.
+     - Minor
+     - The fault's entry rebuilds the GDS with ``make layout``.
+     - The ``faults`` check of signoff/core.toml.
