@@ -423,3 +423,27 @@ capacitance, with the sources held at AC ground (``cs_cap_ratio``, 1.07 to
 1.09 over the corners), and the bench prints the figure with the sources free
 beside it (``cs_cap_effective_ratio``). The clock kick, which that wiring
 does reach, is held by its own row on the extracted core.
+
+Circuit fault moved out of the core
+-----------------------------------
+
+The first planted fault put the drain of one weight-4 unit on vss in
+circuits/core.spice. Once the benches simulate the extracted core, a change
+to the core's schematic no longer reaches them, so the fault moved to the
+slaves in circuits/dac.spice. Crossing the weight-4 slave's outputs made the
+function bench stop with an error (the ramp's span is 0.875 of 63 LSB, which
+the measurement refuses), and signoff counts a run that gives no value as no
+catch. Crossing the weight-1 slave's outputs keeps the span within 5 % and
+gives a ramp error of about 1 LSB, which fails the row.
+
+Run time of the static and function benches
+-------------------------------------------
+
+With the extracted core and the larger bias and latches, a static run took
+8.4 minutes with eight runs at a time, and the CI run 38 minutes. The static
+and function decks asked ngspice for 10 ps steps, which also caps its internal
+step at 10 ps. They read levels that have settled for 3.6 ns, so they now ask
+for 50 ps: on the extracted core at typical the worst INL, worst DNL and full
+scale of two draws agree with the 10 ps run to 0.1 mLSB and 0.05 uA, and the
+run takes a third of the time. The tone deck keeps 10 ps, because 25 ps moved
+its third-largest spur by 0.2 dB.

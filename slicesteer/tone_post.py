@@ -36,7 +36,7 @@ def plot(tone, path, full_scale):
     axes.set_title(f"SFDR {tone.sfdr_dbc:.2f} dBc, carrier {tone.carrier_dbfs(full_scale):.2f} dBFS")
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=100, metadata={"Software": "python3 -m slicesteer.tone_post, from the tone bench"})
     plt.close(figure)
     cli.progress(NAME, f"wrote {path}")
 

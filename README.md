@@ -2,7 +2,7 @@
 
 slicesteer is a 6-bit, 500 MS/s current-steering transmit DAC for the I branch of a UWB baseband on SKY130. It steers up to 4 mA differential into 25 ohm to the supply and 1 pF on each output, runs from 1.8 V ±10 % over -40 °C to 85 °C, and takes its clock and a 50 µA reference from outside.
 
-The code is split into three unary MSBs (seven cells of eight units) and three binary LSBs (cells of 4, 2 and 1 unit), 63 units of 63.49 µA. Each cell has its own nfet_01v8 unit sources, one instance per unit, under a cascode that is biased by a replica stack inside the cell. The replica tracks the unit source's vdsat, so the sources stay saturated at every corner and a switching neighbour cannot pull the cascode bias through a shared line. An nfet_01v8_lvt switch pair steers the cell's current into `outp` or `outn`. Every cell is retimed by a CML master-slave pair whose slave is scaled to the cell's weight under an equal time-constant rule, so all ten edges line up.
+The code is split into three unary MSBs (seven cells of eight units) and three binary LSBs (cells of 4, 2 and 1 unit), 63 units of 63.49 µA. Each cell has its own nfet_01v8 unit sources, one instance per unit, under a cascode that is biased by a replica stack inside the cell. The replica tracks the unit source's vdsat, so the sources stay saturated at every corner and a switching neighbour cannot pull the cascode bias through a shared line. An nfet_01v8_lvt switch pair steers the cell's current into `outp` or `outn`, and its sources share their diffusion with the cascode's drain, so the common-source node stays small. Every cell is retimed by a CML master-slave pair whose slave is scaled to the cell's weight under an equal time-constant rule, so all ten edges line up, and whose outputs are neutralised against the clock transfer, so a clock edge barely moves the held output. The core is drawn by a gdstk script and every whole-DAC bench simulates its extracted netlist.
 
 ```
              code[5:0], test, load, sdi, clk, rst_n
@@ -16,8 +16,9 @@ The code is split into three unary MSBs (seven cells of eight units) and three b
  clkp/clkn -> clock buffer -> 10 CML master-slave retimers
                               (masters x1, slaves x8 seven times, x4, x2, x1)
                                   | sp[9:0], sn[9:0] (0.4 V CML)
- iref -> bias -- vbn, vbp -> core: 63 unit sources and dummies; in every cell
-                             a cascode with its own replica bias and a switch pair
+ iref -> bias -- vbn, vbp -> core (drawn): 63 unit sources in common centroid with a
+                             dummy ring; in every cell a cascode with its own replica
+                             bias and a switch pair
                                   |
                               outp, outn -> 25 ohm to vdd, 1 pF each
 ```
@@ -27,8 +28,8 @@ The code is split into three unary MSBs (seven cells of eight units) and three b
 | slicesteer_bias | circuits/bias.spice | iref vbn vbp vtail vdd vss |
 | slicesteer_clock_buffer | circuits/clock_buffer.spice | inp inn outp outn vtail vdd vss |
 | slicesteer_latch | circuits/latch.spice | dp dn ckp ckn qp qn vtail vdd vss, parameter `weight` |
-| slicesteer_cell | circuits/cell.spice | src sp sn outp outn vbp vdd vss, parameter `weight` |
-| slicesteer_core | circuits/core.spice | sp0..sp9 sn0..sn9 outp outn vbn vbp vdd vss |
+| slicesteer_cell | circuits/cell.spice | src cs sp sn outp outn vbp vdd vss, parameters `weight` and `finger` (strip width) |
+| slicesteer_core | circuits/core.spice, layout/core.py | sp0..sp9 sn0..sn9 outp outn vbn vbp vdd vss |
 | slicesteer_dac | circuits/dac.spice | d0..d9 db0..db9 clkp clkn iref outp outn vdd vss |
 | slicesteer_logic | rtl/slicesteer_logic.sv | clk rst_n code[5:0] test load sdi sdo d[9:0] db[9:0] |
 
@@ -36,44 +37,61 @@ Cells 0 to 6 are the unary MSBs, cell 7 is code bit 2, cell 8 bit 1 and cell 9 b
 
 ## Results
 
-Every figure below comes from `signoff run signoff/slicesteer.toml` (the CI run of `make test`), with all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). Every circuit is still simulated from its schematic: the core has no layout yet, so the rows that the specification states on the extracted array (settling, SFDR) are schematic figures here. The model and the logic's own benches are not built yet, and their rows are open (see `signoff/pending`).
+Every figure below comes from one `signoff run signoff/slicesteer.toml` of this version at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core is simulated from its extracted layout (capacitance only) and the bias, clock buffer and latches from their schematics. The model and the logic's own benches are not built yet, and their rows are open (see `signoff/pending`).
 
 | figure | row | limit | typical | slow_cold | slow_hot | fast_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| worst \|INL\|, 20 mismatch draws (LSB) | inl | ≤ 0.5 | 0.119 (worst draw) | | | | schematic |
-| worst \|DNL\|, 20 mismatch draws (LSB) | dnl | ≤ 0.3 | 0.146 (worst draw) | | | | schematic |
-| full-scale current (mA) | full_scale | 3.8 to 4.2 | 4.003 | 4.012 | 4.009 | 3.989 | schematic |
-| full-scale settling to 0.5 LSB (ns) | settling | ≤ 1.5 | 0.31 | 0.34 | 0.39 | 0.28 | schematic |
-| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | 45.73 | 45.73 | 45.73 | 45.73 | schematic |
-| power less signal, logic and reference (mW) | power | ≤ 12 | 8.40 | | | | schematic |
-| ramp error through the logic (LSB) | function_typical | ≤ 0.25 | 0.017 | | | | schematic |
-| ramp error through the logic (LSB) | function | ≤ 0.5 | 0.017 | 0.029 | 0.053 | 0.020 | schematic |
-| skew between the ten slaves (ps) | latch_skew (project) | ≤ 10 | 4.0 | 3.1 | 2.0 | 5.1 | schematic |
-| largest slave time constant (ps) | latch_tau (project, stretch) | ≤ 45 | 51.7 | 53.9 | 61.6 | 49.2 | schematic, missed |
+| worst \|INL\|, 20 mismatch draws (LSB) | inl | ≤ 0.5 | 0.131 (worst draw) | | | | extracted core |
+| worst \|DNL\|, 20 mismatch draws (LSB) | dnl | ≤ 0.3 | 0.111 (worst draw) | | | | extracted core |
+| full-scale current (mA) | full_scale | 3.8 to 4.2 | 4.006 | 3.996 | 4.005 | 4.017 | extracted core |
+| full scale over the 20 draws (mA) | full_scale_spread (project) | 3.9 to 4.1 | 3.952 to 4.053 | | | | extracted core |
+| full-scale settling to 0.5 LSB (ns) | settling | ≤ 1.5 | 0.37 | 0.40 | 0.48 | 0.25 | extracted core |
+| clock kick on the settled full-scale output (LSB) | clock_kick (project) | ≤ 0.4 | 0.15 | 0.24 | 0.17 | 0.11 | extracted core |
+| move of the held output before its retiming edge (LSB) | feedthrough (project) | ≤ 0.5 | 0.19 | 0.25 | 0.26 | 0.24 | extracted core |
+| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | 45.73 | 45.73 | 45.73 | 45.73 | extracted core |
+| power less signal, logic and reference (mW) | power | ≤ 12 | 8.92 | | | | extracted core |
+| ramp error through the logic (LSB) | function_typical | ≤ 0.25 | 0.024 | | | | extracted core |
+| ramp error through the logic (LSB) | function | ≤ 0.5 | 0.024 | 0.043 | 0.124 | 0.021 | extracted core |
+| skew between the ten slaves (ps) | latch_skew (project) | ≤ 10 | 6.0 | 4.7 | 4.5 | 6.3 | schematic |
+| largest slave time constant (ps) | latch_tau (project, stretch) | ≤ 45 | 65.3 | 69.2 | 78.2 | 60.2 | schematic, missed |
+| settling of vbn, vbp, vtail after start-up (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.17 | | 0.46, 0.20, 0.22 | extracted core |
+| overshoot of vbn, vbp, vtail after start-up (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 2.2, 0.2 | 0.0, 3.0, 1.2 | | 0.7, 0.4, 0.3 | extracted core |
 | SFDR sweep, worst draw (dBc) | sfdr_sweep | ≥ 38 | open | | | | model, not built |
 | model against the DAC (dB) | model_agreement | ≤ 3 | open | | | | model, not built |
 | logic bench and reset test | logic_bench, logic_reset | 0 | open | | | | not built |
 | slack and routing of the logic | flow_setup, flow_hold, flow_route | ≥ 0, 0 | open | | | | not built |
 
-The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives worst INL from 0.04 to 0.12 LSB and worst DNL from 0.04 to 0.15 LSB over the draws.
+The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives worst INL from 0.03 to 0.13 LSB and worst DNL from 0.03 to 0.11 LSB over the draws.
 
-Figures that the benches print beside the rows (same run):
+The drawn core has its own configuration, `signoff/core.toml`, which ends SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match (170 devices after parallel merging), and the rows below on the extracted core. Its `core_step` bench is the whole DAC's full-scale step with the core extracted, clock running.
+
+| figure | row | limit | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| full-scale settling to 0.5 LSB (ns) | core_settling | ≤ 1.5 | 0.36 | 0.40 | 0.48 | 0.25 |
+| clock kick (LSB) | core_clock_kick (project) | ≤ 0.4 | 0.15 | 0.24 | 0.17 | 0.11 |
+| common-source net, extracted over schematic | cs_capacitance (project) | ≤ 1.1 | 1.083 | 1.076 | 1.072 | 1.089 |
+
+Figures that the benches print beside the rows (the slicesteer run above):
 
 | figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | masters' setup margin, data edge to sampling edge (ns) | 1.15 | 0.29 | 0.29 | 1.42 |
 | masters' hold margin, sampling edge to data edge (ns) | 0.85 | 1.71 | 1.71 | 0.58 |
-| smallest common-source node in a step (V) | 0.83 | 0.58 | 0.61 | 1.11 |
-| smallest cascode drain-source voltage in a step (V) | 0.50 | 0.30 | 0.21 | 0.75 |
-| unit source drain above its vdsat, static run (V) | 0.13 (0.12 worst draw) | 0.12 | 0.16 | 0.12 |
+| smallest common-source node in a step (V) | 0.83 | 0.58 | 0.61 | 1.10 |
+| smallest cascode drain-source voltage in a step (V) | 0.47 | 0.26 | 0.17 | 0.71 |
+| unit source drain above its vdsat, static run (V) | 0.16 | 0.15 | 0.20 | 0.15 |
 
-At typical the DAC's own supply splits into 2.37 mA for the ten slaves, 0.60 mA for the ten masters, 1.47 mA for the clock buffer and 0.23 mA for the bias and local cascode bias (tone run). The output spectrum of the typical tone run is below; `make dac` writes it again.
+At typical the DAC's own supply splits into 2.39 mA for the ten slaves, 0.60 mA for the ten masters, 1.47 mA for the clock buffer and 0.49 mA for the bias and local cascode bias (tone run). The output spectrum of the typical tone run is below; `make dac` writes it again.
 
-![Output spectrum, 27/128 at typical, schematic](doc/spectrum_typical.png)
+![Output spectrum, 27/128 at typical, extracted core](doc/spectrum_typical.png)
+
+The drawn core is below; doc/core_layout.rst has its floorplan and placement map.
+
+![The core's layout](doc/core_layout.png)
 
 ## Running it
 
-You need ngspice 45, Icarus Verilog, Python 3.11 with numpy, scipy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on the list of open items in `signoff/pending`.
+You need ngspice 45, Icarus Verilog, Magic, netgen and KLayout, Python 3.11 with numpy, scipy, pytest, matplotlib and gdstk, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on the list of open items in `signoff/pending`.
 
 To run the whole DAC at typical with its logic, print the tone figures and write the output spectrum to `build/spectrum.png`:
 
@@ -87,34 +105,41 @@ To run the tests (pytest on the measurement code and the logic, then `signoff ru
 make test
 ```
 
-Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables under `build/tables`, `make sizing` prints every block's sizes from those tables and the budgets, and `make rtl` builds the co-simulation images of the logic. To run one bench at one corner while you work, use `signoff sim signoff/slicesteer.toml BENCH --corner typical --samples 0`.
+Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables under `build/tables`, `make sizing` prints every block's sizes from those tables and the budgets, `make rtl` builds the co-simulation images of the logic, `make layout` draws the core into `build/gds/slicesteer_core.gds` and `make picture` redraws doc/core_layout.png from it. `make test` and `make dac` install the Python packages that they use (numpy, scipy, matplotlib, pytest and gdstk) and draw the core first, because signoff builds nothing. To run one bench at one corner while you work, use `signoff sim signoff/slicesteer.toml BENCH --corner typical --samples 0`, and add `--schematic` to simulate the core's schematic instead of its layout.
 
 ## Benches
 
-| bench | deck | figures |
-|---|---|---|
-| static | benches/static.sp | inl_lsb, dnl_lsb, full_scale_ma, unit_vds_margin_v |
-| step | benches/step.sp | settle_ns, cs_min_v, cascode_vds_min_v |
-| tone | benches/tone.sp | sfdr_dbc, carrier_dbfs, power_mw, setup_margin_ns, hold_margin_ns |
-| function | benches/function.sp | max_error_lsb, setup_margin_ns, hold_margin_ns |
-| latch | benches/latch.sp | tau_ps, skew_ps, swing_v, supply current of each latch group |
+| bench | configuration | deck or command | figures |
+|---|---|---|---|
+| static | slicesteer | benches/static.sp | inl_lsb, dnl_lsb, full_scale_ma, unit_vds_margin_v |
+| step | slicesteer | benches/step.sp | settle_ns, clock_kick_lsb, feedthrough_lsb, cs_min_v, cascode_vds_min_v |
+| tone | slicesteer | benches/tone.sp | sfdr_dbc, carrier_dbfs, power_mw, setup_margin_ns, hold_margin_ns |
+| function | slicesteer | benches/function.sp | max_error_lsb, setup_margin_ns, hold_margin_ns |
+| latch | slicesteer | benches/latch.sp | tau_ps, skew_ps, swing_v, supply current of each latch group |
+| bias | slicesteer | benches/bias.sp | settling and overshoot of vbn, vbp and vtail after a supply ramp and a reference edge |
+| core_step | core | benches/step.sp | as step, with the core extracted |
+| cs_node | core | `python3 -m slicesteer.cs_node` | cs_cap_ratio, cs_cap_effective_ratio, cs_cap_weight8_ff |
 
-Every bench drives the DAC through 50 ohm with 100 ps edges, loads the outputs with 25 ohm and 1 pF, and feeds the reference and the loads from their own supplies, so `power_mw` is the DAC's own supply. tone and function run the logic in Icarus through d_cosim, with the logic's clock-to-output of the bench's supply taken from the kit's Liberty (benches/logic_cosim.inc).
+Every bench drives the DAC through 50 ohm with 100 ps edges, loads the outputs with 25 ohm and 1 pF, and feeds the reference and the loads from their own supplies, so `power_mw` is the DAC's own supply. tone and function run the logic in Icarus through d_cosim, with the logic's clock-to-output of the bench's supply taken from the kit's Liberty (benches/logic_cosim.inc). The step bench reads the clock kick from half a period after each retiming edge to the next data change, and the feedthrough in the period before each retiming edge. cs_node holds the switches still and reads each cell's common-source capacitance as the imaginary part of its admittance at 1 GHz, in the extracted core and in the schematic, with the cascodes' sources at AC ground (the node's own capacitance) and free (what the source wiring adds through the cascode).
 
-Each bench's run time in the CI run of this version, on 8 cores with eight runs at a time (wall-clock minutes of one run): static 3.6 to 4.5 (24 runs: 20 draws and four corners), tone 3.7 to 3.9, function 3.2 to 3.7, step 1.2 to 1.3, latch 0.3, and the planted fault about 3.4. The whole CI run took 21 minutes. Two longer runs are make targets: `make sweeps` runs every bench at ff, 1.98 V, -40 °C with res low and the 20-draw static run at fast_hot, and writes its figures under `build/sweeps`. Their results are in doc/sweeps.rst.
+Each bench's run time in a sign-off run of this version on 8 cores with eight runs at a time (wall-clock minutes of one run): static 2.2 to 2.7 (24 runs, 20 draws and four corners), tone 8.7 to 8.8, function 3.2 to 3.3, step 3.0 to 3.2, bias 1.1 to 1.2, latch 0.4 to 0.5, and the planted circuit fault 3.5. The core's configuration takes 2.6 minutes in all: core_step about 2.5 a corner, cs_node about 0.2, DRC 16 s, LVS 5 s, extraction 4 s and the layout fault 7 s. The whole CI run took TOTAL minutes.
+
+Three longer runs are make targets, and their results are in doc/sweeps.rst. `make sweeps` runs every bench at ff, 1.98 V, -40 °C with res low and the 20-draw static run at fast_hot. `make crossed` runs the latch, bias, step and static benches at the four crossed corners of `sweeps/crossed.toml` (ss at -40 °C and 1.98 V, ff at 85 °C and 1.62 V, ss with res and cap low, ff with res and cap high), and the step bench on the schematic at all eight corners against the schematic kick budget of 0.3 LSB.
 
 ## Planted faults
 
-Each planted fault is a patch that signoff applies to a copy of the project, and the named row must then fail.
+Each planted fault is a patch that signoff applies to a copy of the project, and the named check must then fail.
 
-| patch | slip | must fail |
-|---|---|---|
-| tests/faults/weight4_unit_missing.patch | the last unit source of the weight-4 cell has its drain on vss | function_typical |
+| patch | configuration | slip | must fail |
+|---|---|---|---|
+| tests/faults/weight1_slave_crossed.patch | slicesteer | the weight-1 slave drives the core with its outputs crossed | function_typical |
+| tests/faults/core_unit_on_wrong_track.patch | core | the drain via of the weight-1 cell's only unit lands on the weight-2 cell's track (the GDS is drawn again in the copy) | lvs |
 
-The faults in the layout, in the logic and in a circuit that moves a figure of the model come with those parts.
+The faults in the logic and in a circuit that moves a figure of the model come with those parts.
 
 ## Documents
 
-- doc/design_review.rst: the faults found in the plan before design, and the run that covers each.
+- doc/core_layout.rst: the core's floorplan, its placement map and the hand calculation of its ground drop.
+- doc/design_review.rst: the faults found in the plan and in the first schematic, and the run that covers each.
 - doc/design_notes.rst: the failures met while the design was built, with their causes and fixes.
 - doc/sweeps.rst: the results of the runs that are too long for CI.
