@@ -93,11 +93,11 @@ def simulate(path, text):
 
 def main(argv=None):
     parser = cli.parser(NAME, "Capacitance of each cell's common-source node, extracted against schematic.")
-    parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+    args = parser.parse_args(argv)
+    folder = cli.folder(args)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not (header and netlist and folder.is_dir()):
-        raise ValueError("run from signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are needed")
+        raise ValueError("run from signoff: SIGNOFF_HEADER and SIGNOFF_NETLIST are needed, and the run folder must exist")
     root = Path.cwd()
     bias, core = root / "circuits" / "bias.spice", root / "circuits" / "core.spice"
     nodes = {cell: f"xcore.cs{cell}" for cell in CELLS}
