@@ -122,7 +122,7 @@ Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into 
 
 Every bench drives the DAC through 50 ohm with 100 ps edges, loads the outputs with 25 ohm and 1 pF, and feeds the reference and the loads from their own supplies, so `power_mw` is the DAC's own supply. tone and function run the logic in Icarus through d_cosim, with the logic's clock-to-output of the bench's supply taken from the kit's Liberty (benches/logic_cosim.inc). The step bench reads the clock kick from half a period after each retiming edge to the next data change, and the feedthrough in the period before each retiming edge. cs_node holds the switches still and reads each cell's common-source capacitance as the imaginary part of its admittance at 1 GHz, in the extracted core and in the schematic, with the cascodes' sources at AC ground (the node's own capacitance) and free (what the source wiring adds through the cascode).
 
-Each bench's run time in the CI run of this version, on 8 cores with eight runs at a time (wall-clock minutes of one run): static 2.8 to 3.3 (24 runs, 20 draws and four corners), tone 10.9 to 11.2, function 3.9 to 4.0, step 3.1 to 3.4, bias 1.3 to 1.4, latch 0.5 to 0.7, and the planted circuit fault 3.3. The core's configuration took 3.5 minutes in all: core_step about 3 a corner, cs_node well under one, DRC 18 s, LVS 6 s, extraction 5 s and the layout fault 7 s. The whole CI run took 27 minutes.
+Each bench's run time in the CI run of this version, on 8 cores with eight runs at a time (wall-clock minutes of one run): static 2.8 to 3.3 (24 runs, 20 draws and four corners), tone 10.9 to 11.2, function 3.9 to 4.0, step 3.1 to 3.4, bias 1.3 to 1.4, latch 0.5 to 0.7, and the planted circuit fault 3.3. The core's configuration took 3.5 minutes in all: core_step about 3 a corner, cs_node well under one, DRC 18 s, LVS 6 s, extraction 5 s and the layout fault 7 s. The whole CI run took 27 minutes in that run and 21 minutes in a second run of the same sources on a quieter machine.
 
 Three longer runs are make targets, and their results are in doc/sweeps.rst. `make sweeps` runs every bench at ff, 1.98 V, -40 °C with res low and the 20-draw static run at fast_hot. `make crossed` runs the latch, bias, step and static benches at the four crossed corners of `sweeps/crossed.toml` (ss at -40 °C and 1.98 V, ff at 85 °C and 1.62 V, ss with res and cap low, ff with res and cap high), and the step bench on the schematic at all eight corners against the schematic kick budget of 0.3 LSB.
 
