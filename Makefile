@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all packages tables sizing layout picture datasheet test pytest signoff dac sweeps sweep-fast-cold sweep-static-fast-hot crossed clean
+.PHONY: all packages tables sizing layout picture datasheet test pytest signoff ledger dac sweeps sweep-fast-cold sweep-static-fast-hot crossed clean
 
 all: rtl tables
 
@@ -50,11 +50,22 @@ test: packages rtl layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
+# Every configuration runs side by side, its lines marked with its name, so that
+# the core's checks fill the cores that the planted faults leave idle.
 signoff: rtl layout
-	@for config in $(CONFIGS); do \
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		( set -o pipefail; $(SIGNOFF) run $$config 2>&1 | sed -u "s/^/$$name: /" ) & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	exit $$status
+
+# core-minutes of every bench of the last sign-off run, for the README's ledger
+ledger:
+	$(PYTHON) -m slicesteer.ledger build/signoff
 
 # longer runs, recorded in doc/sweeps.rst: every bench at ff, 1.98 V, -40 C, res low,
 # and the 20-draw static run at fast_hot

@@ -2,6 +2,11 @@
 
 .include ../circuits/dac.spice
 
+* solver
+* KLU runs the whole DAC in about three quarters of the time of Sparse 1.3, to
+* the same figures. It breaks .noise, so the noise deck keeps Sparse.
+.options klu
+
 * supplies: the DAC, its loads and the reference each on their own
 .param vdd=1.8
 vdd vdd 0 {vdd}

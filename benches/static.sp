@@ -56,9 +56,9 @@ xprobe probe_drain probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9
 .control
 set num_threads=1
 save outp outn xdac.xcore.src0 @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
-* Levels are read settled, so a 50 ps step limit does: 10 ps gave the same
-* figures to 0.1 mLSB in three times the run time.
-tran 50p 269.5n
+* Levels are read settled, so a 100 ps step limit does: 50 ps moved INL and
+* DNL by 0.1 mLSB and full scale by 0.2 uA.
+tran 100p 269.5n
 let vdsat = @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran unit_vds_min_v min xdac.xcore.src0 from=5n
 let unit_vds_margin_v = unit_vds_min_v - vecmax(vdsat)

@@ -50,7 +50,9 @@ rdb9 db9_source db9 50
 .control
 set num_threads=1
 save outp outn xdac.xcore.cs0 xdac.xcore.src0
-tran 5p 53n
+* A 10 ps step limit does: 5 ps moved the clock kick by 4 mLSB, the
+* feedthrough by 6 mLSB and the settling by 0.1 ps at slow_cold.
+tran 10p 53n
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(outp) v(outn) v(xdac.xcore.cs0) v(xdac.xcore.src0)

@@ -93,7 +93,7 @@ def pwl(points, high):
 def transient_deck(header, netlist, root):
     """The whole DAC with its outputs held at mid-scale, each cell switched on and off alone."""
     lines = [f"* model cells, switching of each cell", f'.include "{header}"', f'.include "{netlist}"', dac_body(root),
-             "vdd vdd 0 {vdd}", "vref refsupply 0 {vdd}", "iref refsupply iref 50u",
+             ".options klu", "vdd vdd 0 {vdd}", "vref refsupply 0 {vdd}", "iref refsupply iref 50u",
              f"vheldp outp 0 {{vdd-{HELD_DROP}}}", f"vheldn outn 0 {{vdd-{HELD_DROP}}}",
              "vclkp clkp_source 0 pulse({vdd-0.5} {vdd-0.1} 0.45n 100p 100p 0.9n 2n)",
              "vclkn clkn_source 0 pulse({vdd-0.1} {vdd-0.5} 0.45n 100p 100p 0.9n 2n)",
