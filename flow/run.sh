@@ -34,8 +34,8 @@ if [[ -z $violations ]]; then
 fi
 
 # Time the routed design at each corner, one Liberty file at a time
-# Slack counts at the three sign-off corners; the other two give the
-# clock-to-output of the co-simulation's supplies.
+# Slack counts at the three sign-off corners. The clock-to-output of every
+# corner is held to the delays that the tone and function benches simulate.
 setup=""
 hold=""
 for corner in ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 tt_025C_1v80 ff_100C_1v95; do
@@ -62,10 +62,17 @@ for corner in ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 tt_025C_1v80 ff_100C_1v95; 
       hold=$(awk -v a="$corner_hold" -v b="${hold:-$corner_hold}" 'BEGIN {print (a < b) ? a : b}')
       ;;
     *)
-      echo "* $corner: clk to d/db $fastest to $slowest ns, not judged"
+      echo "* $corner: clk to d/db $fastest to $slowest ns"
       ;;
   esac
 done
+
+# Hold the routed clock-to-output to the benches' delays
+if ! PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" python3 -m slicesteer.logic_delays check "$work" \
+    --include "$root/benches/logic_delays.inc"; then
+  echo "flow: the benches' logic delays do not hold the routed logic, see above" >&2
+  exit 1
+fi
 
 echo "* $cells cells, $registers of them registers; flow and timing took $((SECONDS - start)) s"
 echo "setup_slack_ns = $setup"
