@@ -1,31 +1,60 @@
 * slicesteer logic co-simulation
 
 * Decks include logic_cosim_tone.inc or logic_cosim_replay.inc, which define
-* the d_cosim model slicesteer_logic_vvp on their image in build/rtl and then
-* include this file. The deck provides the parameter vdd and the nodes clk,
-* rst_n, d0 to d9 and db0 to db9.
+* the d_cosim model slicesteer_logic_vvp on their image in build/rtl, include
+* this file and pick the arc. The deck provides the parameter vdd and the
+* nodes clk, rst_n, d0 to d9 and db0 to db9.
 *
 * Build the images first (make rtl). Without its image ngspice hangs after a
 * warning of mismatched co-simulator output counts. Every d and db is 0 V at
 * the operating point, and db rises to vdd one delay after the first clk edge.
 
-* Output delay by supply
-* Clock to the 50% point of d or db in the routed logic (flow/run.sh, timed
-* with the Liberty corner alone, no derate, 100 ps clock slew, 20 fF on each
-* pin). The tree is two levels of clock inverters, a clkinv_16 root and
-* clkinv_4 or clkinv_8 leaves, and each pin is driven by its dfrtp register,
-* through an inverter for db. Values are in ns.
+* Output delay by supply and temperature
+* logic_delays.inc holds, for each Liberty corner, the fastest and slowest
+* clock-to-output of d and db in the routed logic (flow/run.sh, timed with the
+* Liberty corner alone, no derate, 100 ps clock slew, 20 fF on each pin), less
+* 50 ps, because the bridges' 100 ps ramps reach 50% half-way. The tone deck
+* takes the slowest arc and the replay deck the fastest.
 *
-*   vdd    Liberty corner   best    worst   d_cosim delay
-*   1.80   tt_025C_1v80     0.69    0.84    0.79
-*   1.62   ss_n40C_1v60     1.24    1.60    1.55
-*   1.98   ff_100C_1v95     0.50    0.59    0.54
+* A run takes the Liberty corner of its supply and temperature:
 *
-* Each supply uses the worst arc of its row, so 1.62 V takes the slower ss
-* corner (-40 C) and 1.98 V the ff corner nearer 85 C. The d_cosim delay is
-* that arc less 50 ps, because the bridges' 100 ps ramps reach 50% half-way.
-* The fastest arc, 0.47 ns at ff_n40C_1v95, stays above the 0.18 ns hold bound.
-.param logic_delay = {vdd < 1.71 ? 1.55e-9 : (vdd < 1.89 ? 0.79e-9 : 0.54e-9)}
+*   vdd (V)          temperature (C)   Liberty corner
+*   1.50 to 1.70     below 30          ss_n40C_1v60
+*   1.50 to 1.70     30 and above      ss_100C_1v60
+*   1.70 to 1.875    any               tt_025C_1v80
+*   1.875 to 2.05    below 30          ff_n40C_1v95
+*   1.875 to 2.05    30 and above      ff_100C_1v95
+*
+* The transistor corner does not enter, because the deck sees only vdd and
+* .temp, and the kit has no Liberty of ss at a high supply or ff at a low one.
+.include logic_delays.inc
+
+* ngspice does not see temper in a .param, so logic_temperature starts out of
+* range and the control block below sets it from .temp and loads the circuit
+* again. A run whose supply or temperature has no corner stops there.
+.param logic_temperature = -1000
+.param logic_supply = {vdd < 1.5 ? 0 : (vdd < 1.7 ? 1 : (vdd < 1.875 ? 2 : (vdd <= 2.05 ? 3 : 0)))}
+.param logic_cold = {logic_temperature >= -60 && logic_temperature < 30}
+.param logic_hot = {logic_temperature >= 30 && logic_temperature <= 150}
+.param logic_known = {logic_supply > 0 && (logic_cold || logic_hot)}
+.param logic_fast = {logic_supply == 1 ? (logic_cold ? logic_fast_ss_n40C_1v60 : logic_fast_ss_100C_1v60)
++ : (logic_supply == 2 ? logic_fast_tt_025C_1v80 : (logic_cold ? logic_fast_ff_n40C_1v95 : logic_fast_ff_100C_1v95))}
+.param logic_slow = {logic_supply == 1 ? (logic_cold ? logic_slow_ss_n40C_1v60 : logic_slow_ss_100C_1v60)
++ : (logic_supply == 2 ? logic_slow_tt_025C_1v80 : (logic_cold ? logic_slow_ff_n40C_1v95 : logic_slow_ff_100C_1v95))}
+.csparam logic_known = {logic_known}
+.csparam logic_vdd = {vdd}
+.csparam logic_delay_ns = {logic_delay * 1e9}
+
+.control
+set num_threads=1
+alterparam logic_temperature = $temp
+reset
+if logic_known = 0
+  echo Error: no Liberty corner of the logic for vdd = $&logic_vdd V at $temp C
+  quit 1
+end
+print logic_delay_ns
+.endc
 
 * Sense the clock and reset, drive the cells
 * The clock and reset switch at vdd/2 with no band between the thresholds,
