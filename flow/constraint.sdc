@@ -30,6 +30,10 @@ set_input_delay -clock clk -min 1.5 [get_ports rst_n]
 # db must reach their pins between 0.18 ns and 1.88 ns after clk, which is an
 # output delay of 2.0 - 1.88 = 0.12 ns for setup and -0.18 ns for hold.
 # Each pin drives 20 fF (the master's track pair and the line to the latch row).
+# The window is judged on transistors by the setup_margin row (tone bench,
+# slowest arc) and the hold_margin row (function bench, fastest arc), each at
+# least 0.15 ns at every corner, and flow/run.sh fails when the routed
+# clock-to-output leaves the delays that those benches simulate.
 set cells [get_ports {d[*] db[*]}]
 set_output_delay -clock clk -max 0.12 $cells
 set_output_delay -clock clk -min -0.18 $cells
