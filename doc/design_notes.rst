@@ -592,3 +592,53 @@ fault on function_typical runs the replay again. A 20 ps step limit in the
 model's switching run saved 18 s a run and moved the cells' time constants
 by 4 % (model bench, typical), so it keeps 10 ps. The run time is recorded
 in the README and is not a gate.
+
+Logic delays from the routed timing
+-----------------------------------
+
+The co-simulation's logic delay used to be typed into
+benches/logic_cosim.inc from one flow run, one value for each supply, and it
+was the slowest arc, so the masters' hold side never reached the transistors.
+benches/logic_delays.inc is now written by
+``python3 -m slicesteer.logic_delays write`` from the flow's timing logs. It
+holds the fastest and slowest clock-to-output of each of the five Liberty
+corners, less 50 ps and rounded outward to 10 ps, and flow/run.sh fails when
+a routed run leaves them. The tone deck takes the slowest arc and the replay
+deck the fastest.
+
+slow_cold and slow_hot share 1.62 V, so the deck must also pick by
+temperature. ngspice 45 does not see ``temper`` in a .param expression (the
+deck stops with ``Undefined parameter [temper]``), and a negative d_cosim
+delay gives only a warning, so neither can carry the choice or stop a run
+whose corner is unknown. The include's own control block therefore reads
+``$temp``, which .temp sets, puts it into a parameter with alterparam, loads
+the circuit again with reset and quits with exit code 1 when the supply or
+temperature has no Liberty corner. A trial deck with the logic alone stopped
+as intended at 2.2 V, at 200 C and without .temp. The second load adds about
+6 s to a run (16 s against 10 s to load the tone deck at slow_cold, extracted
+core).
+
+The rows judge the setup margin in the tone run and the hold margin in the
+function run. The figures below are from ``signoff sim`` of this version
+(core extracted, bias, clock buffer and latches from their schematics), and
+the earlier ones from the sign-off run's tone bench, which used the slowest
+arc of the supply for both margins.
+
+=========  ================  ================  ==========  ==================
+corner     tone d_cosim      setup margin      function    hold margin
+           (ns)              (ns)              d_cosim     (ns)
+                                               (ns)
+=========  ================  ================  ==========  ==================
+typical    0.79              1.19, was 1.19    0.63        0.65, was 0.81
+slow_cold  1.56              0.42, was 0.43    1.18        1.21, was 1.57
+slow_hot   1.46              0.52, was 0.43    1.21        1.23, was 1.57
+fast_hot   0.54              1.44, was 1.44    0.45        0.48, was 0.56
+=========  ================  ================  ==========  ==================
+
+slow_hot now takes ss_100C_1v60, whose slowest arc is 0.09 ns shorter than
+that of ss_n40C_1v60. Note that the ramp error of the function bench fell
+from 0.055 LSB to 0.017 LSB at slow_cold and from 0.079 LSB to 0.013 LSB at
+slow_hot. This fits the next code reaching the masters about 0.35 ns
+earlier, so its feedthrough has settled before the level is read. The late
+arc's feedthrough is still simulated by the tone bench, whose SFDR stays at
+45.73 dBc at all four corners.

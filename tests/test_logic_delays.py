@@ -174,3 +174,17 @@ def test_corners_are_the_flows():
     script = (ROOT / "flow" / "run.sh").read_text()
     for corner in CORNERS:
         assert corner in script
+
+
+def test_committed_include_is_read_by_the_decks():
+    print("the committed include reads back, and the co-simulation picks from every one of its delays")
+    text = (ROOT / "benches" / "logic_delays.inc").read_text()
+    assert text.startswith("* slicesteer logic delays, generated\n")
+    bench = read_include(text)
+    cosim = (ROOT / "benches" / "logic_cosim.inc").read_text()
+    for corner in CORNERS:
+        fast, slow = bench[corner]
+        assert 0 < fast < slow
+        assert f"logic_fast_{corner}" in cosim and f"logic_slow_{corner}" in cosim
+    assert "{logic_slow}" in (ROOT / "benches" / "logic_cosim_tone.inc").read_text()
+    assert "{logic_fast}" in (ROOT / "benches" / "logic_cosim_replay.inc").read_text()
