@@ -13,8 +13,10 @@
 * logic_delays.inc holds, for each Liberty corner, the fastest and slowest
 * clock-to-output of d and db in the routed logic (flow/run.sh, timed with the
 * Liberty corner alone, no derate, 100 ps clock slew, 20 fF on each pin), less
-* 50 ps, because the bridges' 100 ps ramps reach 50% half-way. The tone deck
-* takes the slowest arc and the replay deck the fastest.
+* 50 ps, because the bridges' 100 ps ramps reach 50% half-way. The tree is two
+* levels of clock inverters, a clkinv_16 root and clkinv_4 or clkinv_8 leaves,
+* and each pin is driven by its dfrtp register, through an inverter for db.
+* The tone deck takes the slowest arc and the replay deck the fastest.
 *
 * A run takes the Liberty corner of its supply and temperature:
 *
