@@ -6,6 +6,14 @@
 * supply is up.
 .include ../circuits/dac.spice
 
+* step control
+* The start-up device lets go of vbp within a nanosecond, which leaves a cusp
+* at the peak of its overshoot. The default time-step control steps over it
+* (2.2 % at a 5 ns step limit against 8.8 % resolved), so the truncation
+* error is held tight here instead of the step: 2.5 ns moves the overshoot
+* by 0.003 %.
+.options trtol=1 reltol=1e-4
+
 .param vdd=1.8
 
 * supplies: each DAC, the loads and the reference on their own
