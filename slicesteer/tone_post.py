@@ -5,6 +5,9 @@ import sys
 import numpy as np
 
 from . import cli
+from .drift import gain_drift
+from .linearity import settled_levels
+from .model_runner import FULL_SCALE_CODES, Tone as ToneCodes, codes as tone_codes
 from .record import read_wrdata
 from .spectrum import analyse_tone
 
@@ -48,7 +51,7 @@ def plot(tone, path, full_scale):
 
 
 def main(argv=None):
-    parser = cli.parser(NAME, "SFDR and carrier level of the coherent tone in tone.txt.")
+    parser = cli.parser(NAME, "SFDR, carrier level and gain drift of the coherent tone in tone.txt.")
     parser.add_argument("--start", type=float, required=True,
                         help="clock edge of the first measured sample, in s")
     parser.add_argument("--period", type=float, default=2e-9, help="clock period, in s")
@@ -71,8 +74,18 @@ def main(argv=None):
                         points=args.points, carrier_bin=args.carrier_bin, spurs=args.spurs)
     cli.progress(NAME, f"carrier {tone.carrier_amplitude * 1e3:.3f} mV at {tone.carrier_frequency / 1e6:.3f} MHz")
 
+    # fit the settled levels of the first and last quarters against the codes
+    levels = settled_levels(time, negative - positive, args.start, args.period, codes=args.periods)
+    record_codes = tone_codes(ToneCodes(0, args.periods, (args.carrier_bin,), (FULL_SCALE_CODES,)))
+    drift = gain_drift(levels, record_codes)
+    cli.progress(NAME, f"LSB {drift.first.lsb * 1e3:.4f} mV in the first quarter, {drift.last.lsb * 1e3:.4f} mV "
+                       f"in the last, {drift.first.residual_lsb:.3f} and {drift.last.residual_lsb:.3f} LSB rms "
+                       f"off their lines")
+
     cli.figure("sfdr_dbc", tone.sfdr_dbc)
     cli.figure("carrier_dbfs", tone.carrier_dbfs(args.full_scale_volts))
+    cli.figure("gain_drift_pct", drift.gain_pct)
+    cli.figure("offset_drift_mv", drift.offset_change * 1e3)
     print(f"* carrier bin {tone.carrier_bin}, {tone.carrier_frequency / 1e6:.3f} MHz, "
           f"{tone.carrier_amplitude * 1e3:.4f} mV peak")
     print("* spur  bin  frequency_mhz     dbc")

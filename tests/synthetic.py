@@ -39,10 +39,10 @@ def staircase(start, hold, codes, tau, step, settle_before=5e-9, tail=2e-9, seed
     return (time, *outputs(code))
 
 
-def tone_pair(time, amplitude, cycles, periods, spurs=(), common=1.7):
+def tone_pair(time, amplitude, cycles, periods, spurs=(), common=1.7, phase=0.3):
     """Differential tone of the given peak amplitude, with spurs as (cycles, dBc, phase)."""
     record = periods * PERIOD
-    signal = amplitude * np.sin(2 * np.pi * cycles * time / record + 0.3)
+    signal = amplitude * np.sin(2 * np.pi * cycles * time / record + phase)
     for spur_cycles, dbc, phase in spurs:
         signal += amplitude * 10 ** (dbc / 20) * np.sin(2 * np.pi * spur_cycles * time / record + phase)
     return common - signal / 2, common + signal / 2

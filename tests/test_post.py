@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from synthetic import PERIOD, staircase, tone_pair, uneven_time, write_wrdata
+from slicesteer.model_runner import FULL_SCALE_CODES, Tone, codes
+from synthetic import LSB, PERIOD, staircase, tone_pair, uneven_time, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -61,9 +62,11 @@ def function_record(codes):
     return staircase(6e-9, 2e-9, codes, tau=40e-12, step=10e-12)
 
 
-def tone_record():
-    time = uneven_time(3e-9, 4e-9 + 128 * PERIOD + 1e-9, 10e-12)
-    return (time, *tone_pair(time, 0.05, 27, 128, spurs=[(47, -50.0, 0.4), (13, -57.0, 1.0)]))
+def tone_record(start=4e-9):
+    """Half-scale tone whose level near the end of period n is that of the tone's code n."""
+    time = uneven_time(start - 1e-9, start + 128 * PERIOD + 1e-9, 10e-12)
+    phase = -2 * np.pi * 27 * (start + 0.95 * PERIOD) / (128 * PERIOD)
+    return (time, *tone_pair(time, 0.05, 27, 128, spurs=[(47, -50.0, 0.4), (13, -57.0, 1.0)], phase=phase))
 
 
 @pytest.fixture(scope="module")
@@ -99,9 +102,12 @@ def test_static_full_scale_measured(tmp_path):
 def test_tone_figures(valid):
     done = run("tone_post", TONE, valid)
     result = figures(done)
-    assert set(result) == {"sfdr_dbc", "carrier_dbfs"}
+    assert set(result) == {"sfdr_dbc", "carrier_dbfs", "gain_drift_pct", "offset_drift_mv"}
     assert result["sfdr_dbc"] == pytest.approx(50.0, abs=0.1)
     assert result["carrier_dbfs"] == pytest.approx(-6.0206, abs=0.01)
+    # the sine is not rounded to codes, and its rounding error alone reads as 0.05 %
+    assert abs(result["gain_drift_pct"]) < 0.1
+    assert abs(result["offset_drift_mv"]) < 0.3
 
     # check the spur table rows
     rows = [line.split()[1:] for line in done.stdout.splitlines() if re.match(r"^\*\s+\d", line)]
@@ -110,6 +116,20 @@ def test_tone_figures(valid):
     assert float(rows[1][3]) == pytest.approx(-57.0, abs=0.1)
     if importlib.util.find_spec("matplotlib"):
         assert (valid / "spectrum.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("drift", [0.3, -0.3], ids=["rising", "falling"])
+def test_tone_gain_drift(drift, tmp_path):
+    # scale the unit current quarter by quarter, so the first and last quarters hold exactly 0 and drift
+    scale = 1 + np.repeat(np.linspace(0, drift, 4), 32) / 100
+    tone_codes = codes(Tone(0, 128, (27,), (FULL_SCALE_CODES,)))
+    scaled = FULL_SCALE_CODES + scale * (tone_codes - FULL_SCALE_CODES)
+    write_wrdata(tmp_path / "tone.txt", *staircase(4e-9, PERIOD, scaled, tau=40e-12, step=10e-12))
+    result = figures(run("tone_post", TONE, tmp_path))
+    assert result["gain_drift_pct"] == pytest.approx(drift, abs=0.01)
+
+    # the output turns about mid-scale, so the level of code 0 moves by 31.5 times the LSB change
+    assert result["offset_drift_mv"] == pytest.approx(-31.5 * LSB * drift / 100 * 1e3, abs=0.002)
 
 
 def test_tone_full_scale_argument(valid):
