@@ -18,9 +18,24 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * clock, CML levels through 50 ohm, rising at 0.5 + 2n ns
-vclkp clkp_source 0 pulse({vdd-0.5} {vdd-0.1} 0.45n 100p 100p 0.9n 2n)
-vclkn clkn_source 0 pulse({vdd-0.1} {vdd-0.5} 0.45n 100p 100p 0.9n 2n)
+* The clock starts in its high phase and falls at 1.5 ns, so the operating point
+* is taken with the masters holding and the slaves passing the masters' state.
+vclkp clkp_source 0 pulse({vdd-0.1} {vdd-0.5} 1.45n 100p 100p 0.9n 2n)
+vclkn clkn_source 0 pulse({vdd-0.5} {vdd-0.1} 1.45n 100p 100p 0.9n 2n)
 rclkp clkp_source clkp 50
 rclkn clkn_source clkn 50
+
+* start every latch at code 0
+* The logic's outputs are all 0 V at the operating point, and a latch with no
+* input rests balanced, with both switches of every cell half on. The unit
+* drains then sit 20 mV low, and as the latches resolve their gate-drain
+* capacitance lifts vbn, which returns through the 20 kohm filter in about
+* 100 ns. The masters, which hold at time zero, are therefore started at code 0,
+* the first code of every bench. The values are fixed because a .ic line does not
+* see the corner's vdd; each is released at time zero and settles within 0.2 ns.
+.ic v(xdac.mp0)=1.1 v(xdac.mn0)=1.7 v(xdac.mp1)=1.1 v(xdac.mn1)=1.7 v(xdac.mp2)=1.1 v(xdac.mn2)=1.7
+.ic v(xdac.mp3)=1.1 v(xdac.mn3)=1.7 v(xdac.mp4)=1.1 v(xdac.mn4)=1.7 v(xdac.mp5)=1.1 v(xdac.mn5)=1.7
+.ic v(xdac.mp6)=1.1 v(xdac.mn6)=1.7 v(xdac.mp7)=1.1 v(xdac.mn7)=1.7 v(xdac.mp8)=1.1 v(xdac.mn8)=1.7
+.ic v(xdac.mp9)=1.1 v(xdac.mn9)=1.7
 
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 clkp clkn iref outp outn vdd 0 slicesteer_dac

@@ -90,14 +90,24 @@ def pwl(points, high):
     return " ".join(f"{time:.5g} {f'{{{high}}}' if level else '0'}" for time, level in points)
 
 
+def start_at_code_zero():
+    """Initial conditions that hold every master at code 0, as the bench fixture does.
+
+    The clock starts high, so the masters hold at time zero; a balanced latch would leave
+    both switches of every cell half on, and vbn would settle for 100 ns after the latches resolve.
+    """
+    pairs = [f"v(xdac.mp{cell})=1.1 v(xdac.mn{cell})=1.7" for cell in range(CELLS)]
+    return [".ic " + " ".join(pairs[index:index + 3]) for index in range(0, CELLS, 3)]
+
+
 def transient_deck(header, netlist, root):
     """The whole DAC with its outputs held at mid-scale, each cell switched on and off alone."""
     lines = [f"* model cells, switching of each cell", f'.include "{header}"', f'.include "{netlist}"', dac_body(root),
              "vdd vdd 0 {vdd}", "vref refsupply 0 {vdd}", "iref refsupply iref 50u",
              f"vheldp outp 0 {{vdd-{HELD_DROP}}}", f"vheldn outn 0 {{vdd-{HELD_DROP}}}",
-             "vclkp clkp_source 0 pulse({vdd-0.5} {vdd-0.1} 0.45n 100p 100p 0.9n 2n)",
-             "vclkn clkn_source 0 pulse({vdd-0.1} {vdd-0.5} 0.45n 100p 100p 0.9n 2n)",
-             "rclkp clkp_source clkp 50", "rclkn clkn_source clkn 50"]
+             "vclkp clkp_source 0 pulse({vdd-0.1} {vdd-0.5} 1.45n 100p 100p 0.9n 2n)",
+             "vclkn clkn_source 0 pulse({vdd-0.5} {vdd-0.1} 1.45n 100p 100p 0.9n 2n)",
+             "rclkp clkp_source clkp 50", "rclkn clkn_source clkn 50", *start_at_code_zero()]
     for cell in range(CELLS):
         points = data_source(cell)
         lines += [f"vd{cell} d{cell}_source 0 pwl({pwl(points, 'vdd')})",

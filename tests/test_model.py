@@ -2,6 +2,7 @@
 
 import math
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -221,3 +222,23 @@ def test_error_spur_of_known_tone():
         print(f"shift {shift}: error spur {level:.2f} dBc at bin {index}")
         assert index == 9
         assert level == pytest.approx(20 * math.log10(1e-5 / 2 * SAMPLES * POINTS / carrier), abs=0.3)
+
+
+def test_switching_deck_starts_as_the_fixture():
+    # the switching run must begin from the same clock phase and latch state as the benches
+    root = Path(__file__).resolve().parents[1]
+    fixture = (root / "benches" / "dac_fixture.inc").read_text().splitlines()
+    deck = model_cells.transient_deck("header.spice", "netlist.spice", root).splitlines()
+
+    def start(lines):
+        clock = [line for line in lines if line.startswith(("vclkp", "vclkn"))]
+        values = dict(pair.split("=") for line in lines if line.startswith(".ic") for pair in line.split()[1:])
+        return clock, values
+
+    fixture_clock, fixture_values = start(fixture)
+    deck_clock, deck_values = start(deck)
+    print(f"fixture: {len(fixture_values)} initial conditions, deck: {len(deck_values)}")
+    assert deck_clock == fixture_clock and len(deck_clock) == 2
+    assert deck_values == fixture_values
+    for cell in range(model_cells.CELLS):
+        assert float(deck_values[f"v(xdac.mp{cell})"]) < float(deck_values[f"v(xdac.mn{cell})"])
