@@ -18,21 +18,20 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * clock, CML levels through 50 ohm, rising at 0.5 + 2n ns
-* The clock starts in its high phase and falls at 1.5 ns, so the operating point
-* is taken with the masters holding and the slaves passing the masters' state.
+* The clock starts high and first falls at 1.5 ns, so the masters hold at time zero.
 vclkp clkp_source 0 pulse({vdd-0.1} {vdd-0.5} 1.45n 100p 100p 0.9n 2n)
 vclkn clkn_source 0 pulse({vdd-0.5} {vdd-0.1} 1.45n 100p 100p 0.9n 2n)
 rclkp clkp_source clkp 50
 rclkn clkn_source clkn 50
 
-* start every latch at code 0
-* The logic's outputs are all 0 V at the operating point, and a latch with no
-* input rests balanced, with both switches of every cell half on. The unit
-* drains then sit 20 mV low, and as the latches resolve their gate-drain
-* capacitance lifts vbn, which returns through the 20 kohm filter in about
-* 100 ns. The masters, which hold at time zero, are therefore started at code 0,
-* the first code of every bench. The values are fixed because a .ic line does not
-* see the corner's vdd; each is released at time zero and settles within 0.2 ns.
+* start the masters at code 0
+* The logic drives every d and db to 0 V at the operating point, where a latch
+* rests balanced with both switches of every cell half on. The unit drains then
+* sit 20 mV low, and when the latches resolve they lift vbn through the units'
+* gate-drain capacitance, which takes about 100 ns to return through the vbn
+* filter. Each master is released at time zero and reaches its own levels within
+* 0.2 ns. The values are plain numbers, because a .nodeset line with braces ran
+* the whole deck at the 1.8 V above, whatever the corner.
 .ic v(xdac.mp0)=1.1 v(xdac.mn0)=1.7 v(xdac.mp1)=1.1 v(xdac.mn1)=1.7 v(xdac.mp2)=1.1 v(xdac.mn2)=1.7
 .ic v(xdac.mp3)=1.1 v(xdac.mn3)=1.7 v(xdac.mp4)=1.1 v(xdac.mn4)=1.7 v(xdac.mp5)=1.1 v(xdac.mn5)=1.7
 .ic v(xdac.mp6)=1.1 v(xdac.mn6)=1.7 v(xdac.mp7)=1.1 v(xdac.mn7)=1.7 v(xdac.mp8)=1.1 v(xdac.mn8)=1.7
