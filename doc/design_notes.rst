@@ -592,3 +592,101 @@ fault on function_typical runs the replay again. A 20 ps step limit in the
 model's switching run saved 18 s a run and moved the cells' time constants
 by 4 % (model bench, typical), so it keeps 10 ps. The run time is recorded
 in the README and is not a gate.
+
+Gain drift after the operating point
+------------------------------------
+
+The tone bench fits the settled level of each period, read just before the
+next retiming edge, as offset + LSB x code over the first and the last
+quarter of its 128 samples, and prints the change of the LSB as
+``gain_drift_pct`` (row gain_drift, within ±0.05 %). The first benches
+failed it at typical, slow_cold and slow_hot. At slow_hot the LSB fell from
+3.188 mV to 3.175 mV through the record (-0.40 %) and the offset moved by
+0.41 mV, and the output less its ideal staircase held spurs at bins 26 and
+28 at -61.2 dBc and -61.6 dBc and at bins 29 and 31 at -66 dBc (tone bench
+with extra probes, slow_hot, extracted core).
+
+The slow node is ``vbn``. With the tone bench's probes at slow_hot, averaged
+over 16 ns windows (extracted core):
+
+========================  ===============  ========  ==========  ==========
+node (mV)                 operating point  4-20 ns   92-108 ns   268-284 ns
+========================  ===============  ========  ==========  ==========
+``vbn``                   807.70           808.88    808.13      807.78
+reference gate            807.70           807.73    807.71      807.70
+``vbp``                   589.69           589.64    589.68      589.69
+``vtail``                 815.72           816.34    815.73      815.72
+local bias, cell 0        1388.99          1393.30   1388.94     1389.00
+unit drain, cell 0        433.6            458.0     455.0       455.5
+common source, cell 0     599              759       758         760
+========================  ===============  ========  ==========  ==========
+
+Only ``vbn`` leaves its reference gate. It rises by up to 1.8 mV in the
+first 2 ns and returns with a time constant of 104 ns, which is its 20 kohm
+filter into the array's gates. The local cascode biases and ``vtail`` settle
+within 30 ns, and the clock buffer's outputs reach their running average of
+1.40 V within the first period.
+
+The logic co-simulation drives every ``d`` and ``db`` to 0 V at the
+operating point, and the clock sources stood low at time zero, so the
+masters were transparent with no input and the slaves held their balanced
+state: ``sp`` and ``sn`` at 1.366 V in every cell, both switches half on,
+the common-source nodes 0.16 V low and the cascodes in triode (0.17 V
+across). When the latches resolve, the unit drains rise by 21 mV, and
+their coupling to the units' gates carries about 5.5 % of that step into
+``vbn``, which has no other path than the filter. At the record's first
+sample ``vbn`` was still 0.84 mV high and every unit ran about 0.7 % above
+its settled current, and the excess decayed through the record.
+The cascodes are deepest in triode at slow_hot, so the drift was -0.40 %
+there against -0.13 % at slow_cold, -0.06 % at typical and -0.035 % at
+fast_hot. The step and static benches start the same way, because their
+slaves hold at time zero (``sp0`` at 1.370 V and ``sn0`` at 1.361 V at
+slow_hot). In the product the logic's outputs are complementary from reset
+on, so the latches never rest balanced, and the start-up of the bias is
+judged by the bias rows.
+
+Every bench now starts from the running state. The clock sources start high
+and first fall at 1.5 ns, with the edges unchanged from 0.5 ns on, so the
+masters hold at time zero and the slaves pass the masters' state, and an
+``.ic`` line puts each master at code 0, the first code of every bench. At
+slow_hot the operating point then has the common-source node of cell 0 at
+0.764 V and its unit drain at 0.456 V, against 0.759 V to 0.762 V and
+0.455 V to 0.456 V averaged while running, and ``vbn`` stays within 0.04 mV
+of its reference gate through the record. The model's switching run starts
+the same way. The attempts:
+
+- ``.nodeset`` on the masters' outputs was lost whenever the operating point
+  fell back to gmin stepping, which it did at slow_hot with 1.2 V and 1.7 V,
+  and with brace expressions (``{vdd-0.4}``) the whole deck ran at 1.8 V at
+  every corner.
+- ``.ic`` at 1.3 V and 1.6 V steered the slaves only partly at slow_hot
+  (``sp0`` at 1.129 V against 1.108 V), and ``vbn`` still moved by 0.1 mV
+  in the first nanosecond. 1.1 V and 1.7 V steer them fully at every corner.
+- The circuit was left alone. A faster ``vbn`` filter would trade the
+  noise row's margin for a disturbance that only a bench creates, and a
+  warm-up of five time constants would more than double the tone bench.
+
+The tone bench before and after, one run at a time of each corner with the
+other workers' runs beside it (extracted core):
+
+=========  ==========================  ==================  ===============  =================
+corner     gain_drift_pct (%)          sfdr_dbc (dBc)      power_mw (mW)    run (minutes)
+=========  ==========================  ==================  ===============  =================
+typical    -0.061 before, +0.0003      45.728, 45.728      8.917, 8.917     7.5, 7.5
+slow_cold  -0.129 before, -0.0001      45.729, 45.732      7.541, 7.541     6.9, 7.0
+slow_hot   -0.404 before, +0.0057      45.733, 45.734      7.749, 7.749     7.5, 7.5
+fast_hot   -0.035 before, -0.0003      45.728, 45.728      10.326, 10.326   8.2, 7.9
+=========  ==========================  ==================  ===============  =================
+
+The slow_hot run before the fix is the tone deck with the probes of the
+table above, and the other runs are the tone bench itself. At slow_hot the
+error spurs at bins 26 and 28 fell to -88.5 dBc and -83.9 dBc, and the
+largest error spur is now -68.3 dBc at bin 47, the circuit's own distortion.
+The step bench's figures at typical moved by less than 0.0001 (ns or LSB). At slow_hot its
+settling went from 0.478 ns to 0.473 ns, its hold feedthrough from
+0.262 LSB to 0.260 LSB and its clock kick from 0.171 LSB to 0.142 LSB.
+Before the fix its full-scale levels sat 0.24 LSB high at the first edge and
+0.15 LSB high at the last, so each ten-nanosecond hold, where the kick is
+read, carried 0.03 LSB of the ``vbn`` decay. The static bench gives
+4.006 mA of full scale at typical before and after, and its worst INL moved
+from 0.013 LSB to 0.014 LSB.
