@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# A quarter of the tone record holds 32 periods; fewer than 8 levels give no useful fit.
+# A quarter of the tone record holds 32 periods, and fewer than 8 levels give no useful fit.
 PARTS = 4
 LEAST_PER_PART = 8
 
