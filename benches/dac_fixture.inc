@@ -29,9 +29,9 @@ rclkn clkn_source clkn 50
 * rests balanced with both switches of every cell half on. The unit drains then
 * sit 20 mV low, and when the latches resolve they lift vbn through the units'
 * gate-drain capacitance, which takes about 100 ns to return through the vbn
-* filter. Each master is released at time zero and reaches its own levels within
-* 0.2 ns. The values are plain numbers, because a .nodeset line with braces ran
-* the whole deck at the 1.8 V above, whatever the corner.
+* filter. Each master is released at time zero and comes within 10 mV of its
+* own levels in 0.3 ns. The values are plain numbers, because a .nodeset line
+* with braces ran the whole deck at the 1.8 V above, whatever the corner.
 .ic v(xdac.mp0)=1.1 v(xdac.mn0)=1.7 v(xdac.mp1)=1.1 v(xdac.mn1)=1.7 v(xdac.mp2)=1.1 v(xdac.mn2)=1.7
 .ic v(xdac.mp3)=1.1 v(xdac.mn3)=1.7 v(xdac.mp4)=1.1 v(xdac.mn4)=1.7 v(xdac.mp5)=1.1 v(xdac.mn5)=1.7
 .ic v(xdac.mp6)=1.1 v(xdac.mn6)=1.7 v(xdac.mp7)=1.1 v(xdac.mn7)=1.7 v(xdac.mp8)=1.1 v(xdac.mn8)=1.7
