@@ -93,7 +93,7 @@ def pwl(points, high):
 def start_at_code_zero():
     """Initial conditions that hold every master at code 0, as the bench fixture does.
 
-    The clock starts high, so the masters hold at time zero; a balanced latch would leave
+    The clock starts high, so the masters hold at time zero. A balanced latch would leave
     both switches of every cell half on, and vbn would settle for 100 ns after the latches resolve.
     """
     pairs = [f"v(xdac.mp{cell})=1.1 v(xdac.mn{cell})=1.7" for cell in range(CELLS)]
