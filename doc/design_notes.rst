@@ -689,7 +689,9 @@ Before the fix its full-scale levels sat 0.24 LSB high at the first edge and
 0.15 LSB high at the last, so each ten-nanosecond hold, where the kick is
 read, carried 0.03 LSB of the ``vbn`` decay. The static bench gives
 4.006 mA of full scale at typical before and after, and its worst INL moved
-from 0.013 LSB to 0.014 LSB. With the new start, the model bench at typical
+from 0.013 LSB to 0.014 LSB. At slow_hot, where the staircase bent with the
+``vbn`` decay, its worst INL fell from 0.106 LSB to 0.025 LSB and its full
+scale went from 4.005 mA to 4.003 mA (no mismatch draw). With the new start, the model bench at typical
 (no mismatch draw) gives 48.23 dBc over its sweep and -65.23 dBc of IM3, the
 agreement bench a gap of 0.009 dB (45.719 dBc model, 45.728 dBc extracted)
 with error spurs of -67.43 dBc and -67.57 dBc, and the function bench
