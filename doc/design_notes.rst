@@ -747,3 +747,67 @@ agreement bench a gap of 0.009 dB (45.719 dBc model, 45.728 dBc extracted)
 with error spurs of -67.43 dBc and -67.57 dBc, and the function bench
 0.079 LSB at slow_hot, as in the last sign-off run, whose replay starts
 long after ``vbn`` has settled.
+
+Run time and step limits
+------------------------
+
+The clean-clone CI run of the finished specification took 45.5 minutes on
+an idle machine and 68 minutes in a working session. Four changes bring it
+back under 30 minutes. No row, corner or draw was dropped, and every figure
+below is from ``signoff sim`` with the core extracted.
+
+The whole-DAC decks use ngspice's KLU solver (benches/dac_fixture.inc and
+the model's switching run). Started side by side at typical, the function
+bench took 6.6 minutes with KLU against 8.6 with Sparse 1.3, and its error
+read 0.01387 LSB against 0.01384 LSB. The model bench took 2.0 against 3.0
+minutes to the same sweep (48.232 dBc) and IM3 (-65.2 dBc). On the step
+bench at slow_cold KLU read the clock kick 0.0105 LSB and the feedthrough
+0.016 LSB lower than Sparse, within a tenth of their margins (0.0165 and
+0.025 LSB). The noise deck keeps Sparse, because KLU breaks .noise.
+
+ngspice lowers the truncation tolerance trtol to 1 in any deck with XSPICE
+devices. Restoring it (``set xtrtol=7``) in the tone and function decks
+saved nothing (6.5 against 6.6 minutes), because their step limits, not the
+truncation error, set the steps, so it is not used.
+
+Each bench steps at the limit that its figures need. A run at half the step
+must move every figure by less than a tenth of its margin:
+
+==========  ==========  =======================  =================================================  ====================
+bench       step limit  half-step run            largest move                                       tenth of the margin
+==========  ==========  =======================  =================================================  ====================
+static      100 ps      50 ps, typical           INL 0.1 mLSB, DNL 0.1 mLSB, full scale 0.2 uA      19 mLSB (DNL)
+step        10 ps       5 ps, slow_cold          kick 3.7 mLSB, feedthrough 5.9 mLSB, 0.01 ps       17 mLSB (kick)
+tone        20 ps       10 ps, slow_hot          gain drift 0.002 %, SFDR 5 mdB                     0.0044 % (drift)
+function    50 ps       25 ps, typical           FUNCTION_MOVE                                      24 mLSB
+latch       2 ps        1 ps, fast_hot           skew 3 fs, time constant 0.6 fs                    0.37 ps (skew)
+bias        5 ns        2.5 ns, typical          vbp overshoot 0.003 %                              0.11 % (overshoot)
+model       10 ps       5 ps, typical            sweep and IM3 below 1 mdB                          1 dB (sweep)
+==========  ==========  =======================  =================================================  ====================
+
+The tone bench at 20 ps took 4.0 minutes against 5.8 at 10 ps, and the step
+bench at 10 ps 1.1 against 1.8 minutes at 5 ps. The function bench keeps
+50 ps, because 100 ps took longer (7.5 against 6.6 minutes) and saved
+nothing. The static bench at 100 ps took 2.3 against 2.6 minutes, because
+most of its steps fall at the clock edges.
+
+The model's planted fault is aimed at the row ``sfdr_sweep_typical``, the
+same sweep at typical without mismatch, so it reruns one model run and not
+21. The configurations run side by side (``make signoff``), so the core's
+checks use the cores that the planted faults leave idle.
+
+Overshoot of vbp under-resolved
+-------------------------------
+
+The bias bench stepped at 5 ns with ngspice's default truncation control and
+read the overshoot of the ``vbp`` drive as 2.2 % at typical. The start-up
+device lets go of ``vbp`` within a nanosecond, which leaves a cusp at the
+peak, and a run at half the step read 5.4 %. Smaller steps gave 7.7 %
+(1 ns), 8.5 % (0.5 ns) and 8.8 % (0.25 ns, 12.7 minutes). The deck now keeps
+the 5 ns limit and holds the truncation error tight instead
+(``.options trtol=1 reltol=1e-4``), which reads 8.88 % at 5 ns and 8.88 % at
+2.5 ns in 1.3 minutes. At the other corners it reads 9.49 % at slow_cold,
+8.56 % at slow_hot and 7.27 % at fast_hot (``signoff sim`` of the bias
+bench, core extracted), so the row ``bias_vbp_overshoot`` is met at 10 %
+with 0.5 % to spare at slow_cold. The settling and the other overshoots
+moved by less than 0.01 us and 0.01 %.

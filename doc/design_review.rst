@@ -186,3 +186,101 @@ the plan for the core's layout with it.
      - Minor
      - The fault's entry rebuilds the GDS with ``make layout``.
      - The ``faults`` check of signoff/core.toml.
+
+Review of the finished DAC
+--------------------------
+
+The DAC was reviewed again once every row of the specification was met, from
+its netlists, its benches and the raw waveforms of a sign-off run, and with
+the return-to-zero mode and the Q channel in view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sign-off of the finished DAC needs about 193 core-minutes and 45
+       to 68 minutes of wall clock, because the 20 model draws run again for
+       the model's fault and the memory's serial load takes 384 of the
+       function bench's 455 periods. Every later step adds simulation.
+     - Serious
+     - A ledger of every bench and fault, held at 200 core-minutes with no
+       run over 12 minutes. The model's fault is aimed at a row judged at
+       typical without mismatch. The whole-DAC decks use KLU, and each
+       bench steps at the limit that its figures need, shown by a run at
+       half that step. The configurations run side by side.
+     - The ledger and the clean-clone CI time in the README, and the step
+       limits in doc/design_notes.rst.
+   * - The agreement row compares two SFDRs that both sit at the 6-bit
+       limit on 27/128, so an ideal staircase passes it too.
+     - Serious
+     - The agreement bench also fits each output with its ideal staircase
+       (gain and delay from the carrier) and compares the largest spurs
+       that remain.
+     - The row ``error_spur_agreement`` (3 dB at typical).
+   * - Every bench took its operating point with the latches balanced, so
+       both switches of every cell were half on. As the latches resolved,
+       ``vbn`` rose and returned through its 20 kohm filter in about
+       100 ns, and the tone record's LSB fell by 0.40 % at slow_hot, with
+       error spurs at -61 dBc beside the carrier.
+     - Serious
+     - Every whole-DAC bench, and the model's switching run, starts with
+       the clock high and each master at code 0 by an ``.ic`` line.
+     - The row ``gain_drift`` on the tone bench's ``gain_drift_pct`` at
+       every corner.
+   * - The logic's delays in the co-simulation and the masters' window in
+       the SDC were typed in from one flow run, the masters' margins were
+       printed but not judged, and only the slowest arc reached the
+       transistors.
+     - Serious
+     - The flow writes each Liberty corner's fastest and slowest
+       clock-to-output into benches/logic_delays.inc and fails when a
+       routed run leaves them. The tone bench runs the slowest arc of its
+       corner and the function bench the fastest.
+     - The rows ``setup_margin`` (tone) and ``hold_margin`` (function),
+       0.15 ns at every corner, and the flow bench.
+   * - The noise estimate at mid-scale passes the noise shared by every
+       unit (the ``vbn`` filter, the reference devices, the pre-mirror) as
+       one unit's worth, while a full-scale sine carries it in full.
+     - Minor
+     - The noise bench runs .noise at mid-scale and at full scale and
+       combines them for a full-scale sine.
+     - The row ``noise_snr``.
+   * - The unit drain margin is read in one cell only, while each cell's
+       small local bias devices spread it by about 18 mV.
+     - Minor
+     - The static bench reads every cell's unit drain and prints the least
+       margin.
+     - ``unit_vds_margin_v`` of the static bench, and ``make sweeps`` at
+       ff, 1.98 V, -40 C.
+   * - The sizing script no longer gives the sizes in the netlists, and it
+       splits the clock load evenly where ``ckn`` carries about twice the
+       gate of ``ckp``.
+     - Minor
+     - The sizing script follows the netlists and prints the two clock
+       loads apart.
+     - ``make sizing``.
+   * - The ``cs_capacitance`` row reads the common-source net with the
+       cascodes' sources at AC ground, while the kick follows the
+       capacitance with them free.
+     - Minor
+     - The row says which quantity it reads, and the README prints the
+       effective ratio beside it.
+     - ``cs_node`` prints both ratios; the kick rows hold the effect.
+   * - The feedthrough figure was tested only against bounds, the
+       capacitance tests skipped without ngspice, and the model's cell fit
+       clamped a negative output conductance to zero.
+     - Minor
+     - A known-value feedthrough test on rising and falling steps in both
+       signs, a failure in place of the skip, and a refusal in place of
+       the clamp.
+     - tests/test_step.py, tests/test_cs_node.py and tests/test_model.py.
+   * - The datasheet's pictures carried the absolute path of the sign-off
+       folder, and the typical spectrum had no generator.
+     - Minor
+     - The generator names the run relative to the project, and every
+       picture in doc/ has a make target.
+     - tests/test_datasheet.py, ``make datasheet`` and ``make spectrum``.
