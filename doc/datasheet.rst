@@ -199,27 +199,46 @@ Output noise
 
 The output noise below is an estimate. ngspice has no periodic noise
 analysis and its devices make no noise in a transient run, so the bias and
-the core are held at code 32 (cells 0 to 3 into ``outp``, cells 4 to 9 into
-``outn``) with the switch gates at their CML levels, and the differential
-output is run through a small-signal noise analysis. The latches, the clock
-buffer, the clock's jitter and the switching itself are not in it. The
-figures come from the ``noise`` bench (``benches/noise.sp``), with the bias
-from its schematic and the core extracted.
+the core are held still with the switch gates at their CML levels, and the
+differential output is run through a small-signal noise analysis at two
+codes. At code 32 (cells 0 to 3 into ``outp``, cells 4 to 9 into ``outn``)
+the noise shared by every unit (the 20 kohm ``vbn`` filter, the reference
+devices and the pre-mirror) cancels to one unit's worth, so the analysis
+holds each unit's own noise and the loads'. At code 63 the shared noise
+reaches the output in full. The shared noise scales with the normalised
+output amplitude, whose square averages 1/2 over a full-scale sine, so the
+sine sees the mean of the two noise powers. The latches, the clock buffer,
+the clock's jitter and the switching itself are not in it. The figures come
+from the ``noise`` bench (``benches/noise.sp``), with the bias from its
+schematic and the core extracted.
 
 =========  ===========================  ==========================  ===================
 corner     density at 100 MHz (nV/√Hz)  rms, 1 MHz to 250 MHz (uV)  full-scale SNR (dB)
 =========  ===========================  ==========================  ===================
-typical    1.28                         20.4                        70.8
-slow_cold  1.16                         18.7                        71.5
-slow_hot   1.37                         21.8                        70.2
-fast_hot   1.37                         21.8                        70.2
+typical    1.36                         29.4                        67.6
+slow_cold  1.26                         27.9                        68.1
+slow_hot   1.40                         28.9                        67.8
+fast_hot   1.45                         31.0                        67.2
 =========  ===========================  ==========================  ===================
+
+The two codes alone give the following noise (rms, 1 MHz to 250 MHz) and
+the signal-to-noise ratio that a full-scale sine would have against each.
+
+=========  ===============  ===============  ===============  ===============
+corner     code 32 (uV)     code 32 (dB)     code 63 (uV)     code 63 (dB)
+=========  ===============  ===============  ===============  ===============
+typical    20.4             70.8             36.2             65.8
+slow_cold  18.7             71.5             34.8             66.2
+slow_hot   21.8             70.2             34.5             66.2
+fast_hot   21.8             70.2             37.9             65.4
+=========  ===============  ===============  ===============  ===============
 
 The signal-to-noise ratio is that of a full-scale sine (0.1 V peak
 differential) against the integrated noise. At typical the two 25 ohm loads
-give 14.4 uV of the total and the transistors 14.5 uV, and the bias's
-20 kohm poly filter adds 0.33 uV. This noise lies far below the
-quantisation noise of a 6-bit code, so it does not limit the DAC.
+give 14.4 uV of the sine's 29.4 uV, the bias's 20 kohm poly filter 14.2 uV
+(0.33 uV at code 32 and 20.1 uV at code 63) and the transistors 21.4 uV.
+This noise lies far below the quantisation noise of a 6-bit code, so it
+does not limit the DAC.
 
 Results
 -------
@@ -381,10 +400,10 @@ the same sources.
    * - Output noise against a full-scale sine (dB)
      - noise_snr (project)
      - 58 minimum
-     - 70.8
-     - 71.5
-     - 70.2
-     - 70.2
+     - 67.6
+     - 68.1
+     - 67.8
+     - 67.2
      - noise
      - extracted core, estimate
    * - SFDR over 0.02 to 0.45 fs, worst draw (dBc)
