@@ -97,6 +97,24 @@ def test_spikes_inside_the_band_are_allowed_and_outside_are_not():
         assert late == expect_late
 
 
+
+def test_feedthrough_is_the_bump_before_the_retiming_edge():
+    print("a 0.30 LSB bump before a rising and a falling edge, in both signs")
+    time, signal = staircase()
+    lsb = 0.2 / 63
+    _, clean = steps(time, signal, EDGES, HOLD, 1e-9)
+    assert max(moved for _, _, _, moved, _ in clean) < 0.01
+    for step, sign in ((0, 1), (1, -1), (2, -1), (3, 1)):
+        bumped = signal.copy()
+        centre = EDGES[step] - 0.5e-9
+        near = np.abs(time - centre) < 0.15e-9
+        bumped[near] += sign * 0.30 * lsb * 0.5 * (1 + np.cos(np.pi * (time[near] - centre) / 0.15e-9))
+        _, results = steps(time, bumped, EDGES, HOLD, 1e-9)
+        moves = [moved for _, _, _, moved, _ in results]
+        print(f"  step {step} ({'up' if results[step][1] else 'down'}), sign {sign:+d}: {moves[step]:.4f} LSB")
+        assert moves[step] == pytest.approx(0.30, abs=0.01)
+        assert max(moved for index, moved in enumerate(moves) if index != step) < 0.01
+
 def write(path, time, outp, outn):
     with open(path, "w") as file:
         file.write(" time v(outp) v(outn) v(cs) v(src)\n")
