@@ -312,7 +312,10 @@ def assemble(values, found):
     cells = []
     for cell, (rise, fall, on_current, off_current) in enumerate(found):
         conductance = (values[f"cell{cell}_p"] - values[f"cell{cell}_low_p"]) / CONDUCTANCE_STEP - baseline_conductance
-        cells.append(Cell(on_current=on_current, off_current=off_current, conductance=max(conductance, 0.0),
+        if conductance < 0:
+            raise ValueError(f"cell {cell} has a negative output conductance ({conductance:.4g} S): its current "
+                             f"rose as its output was lowered")
+        cells.append(Cell(on_current=on_current, off_current=off_current, conductance=conductance,
                           rise_delay=rise.delay, rise_tau=rise.tau, rise_charge=rise.charge,
                           fall_delay=fall.delay, fall_tau=fall.tau, fall_charge=fall.charge))
     if not (sum(cell.on_current for cell in cells) > 0 and sum(cell.off_current for cell in cells) > 0):

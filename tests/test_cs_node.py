@@ -8,7 +8,14 @@ import pytest
 from slicesteer.cs_node import measure_lines, probe_lines, read_capacitances, worst_ratio
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def ngspice():
+    """ngspice's path; without it these checks cannot run, so they fail."""
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not installed, so the capacitance reading cannot be checked")
+    return path
+
+
 def test_known_capacitors_are_read_through_their_resistors(tmp_path):
     print("two RC nodes give back their capacitors, not their conductances")
     nodes = {0: "first", 1: "second"}
@@ -17,13 +24,12 @@ def test_known_capacitors_are_read_through_their_resistors(tmp_path):
              ".control", *measure_lines(nodes), ".endc", ".end"]
     deck = tmp_path / "known.sp"
     deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+    done = subprocess.run([ngspice(), "-b", str(deck)], capture_output=True, text=True)
     found = read_capacitances(done.stdout, [0, 1])
     assert found[0] == pytest.approx(50, rel=0.005)
     assert found[1] == pytest.approx(20, rel=0.005)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_grounded_neighbour_hides_its_capacitor(tmp_path):
     print("a node behind 1 kohm adds its capacitor to the reading unless it is grounded")
     nodes = {0: "node"}
@@ -33,7 +39,7 @@ def test_a_grounded_neighbour_hides_its_capacitor(tmp_path):
                  "cbehind behind 0 100f", "rnode node 0 100", ".control", *measure_lines(nodes), ".endc", ".end"]
         deck = tmp_path / f"neighbour{len(grounded)}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+        done = subprocess.run([ngspice(), "-b", str(deck)], capture_output=True, text=True)
         readings[bool(grounded)] = read_capacitances(done.stdout, [0])[0]
     assert readings[True] == pytest.approx(30, rel=0.005)
     assert readings[False] > 40

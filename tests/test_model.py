@@ -130,6 +130,36 @@ def test_values_missing_or_garbled_fail():
         model_cells.read_values("a = 1\na = 2\n", ["a"])
 
 
+
+def conductance_values(drops):
+    """Static-run currents: every cell on outp sinks 1 mA less its drop at the lowered output."""
+    values = {"none_p": 1e-6, "none_low_p": 1e-6 - 1e-9, "output_cap": 1e-12}
+    for cell, drop in enumerate(drops):
+        values[f"cell{cell}_p"] = 1e-3
+        values[f"cell{cell}_low_p"] = 1e-3 - drop
+    return values
+
+
+def conductance_found():
+    step = model_cells.Transition(step=1e-4, delay=1e-10, tau=3e-11, charge=0.0)
+    return [(step, step, 1e-4, 1e-4)] * model_cells.CELLS
+
+
+def test_output_conductance_is_read_per_cell():
+    print("a cell's output conductance is its own current step over the output step, less the baseline")
+    drops = [2e-9 * (cell + 1) for cell in range(model_cells.CELLS)]
+    cells = model_cells.assemble(conductance_values(drops), conductance_found())
+    for cell, drop in zip(cells, drops):
+        assert cell.conductance == pytest.approx((drop - 1e-9) / model_cells.CONDUCTANCE_STEP, rel=1e-6)
+
+
+def test_negative_output_conductance_fails():
+    print("a cell whose current rises as its output is lowered is refused, not clamped")
+    drops = [5e-9] * model_cells.CELLS
+    drops[4] = -3e-9
+    with pytest.raises(ValueError, match="cell 4 has a negative output conductance"):
+        model_cells.assemble(conductance_values(drops), conductance_found())
+
 # model runs
 def test_model_gives_known_spur_of_one_cell(tmp_path):
     needs_icarus()
