@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all packages tables sizing layout picture datasheet test pytest signoff dac sweeps sweep-fast-cold sweep-static-fast-hot crossed clean
+.PHONY: all packages tables sizing layout picture spectrum datasheet test pytest signoff dac sweeps sweep-fast-cold sweep-static-fast-hot crossed clean
 
 all: rtl tables
 
@@ -39,6 +39,12 @@ layout:
 # the picture of the core's layout in the documentation
 picture: layout
 	$(PYTHON) layout/picture.py
+
+# the output spectrum in the documentation, from the tone bench at typical
+spectrum: packages rtl layout
+	$(SIGNOFF) sim signoff/slicesteer.toml tone --corner typical --samples 0 --out build/spectrum
+	cp build/spectrum/spec/tone/typical/spectrum.png doc/spectrum_typical.png
+	@echo "spectrum written to doc/spectrum_typical.png"
 
 # the datasheet's plots from the last sign-off run (make signoff first)
 datasheet: packages picture

@@ -158,15 +158,23 @@ def pyplot():
     return plt
 
 
-def save(figure, path, run, source):
+def run_label(run, root):
+    """The run folder relative to the project's root, as the pictures name it."""
+    run, root = Path(run).resolve(), Path(root).resolve()
+    if not run.is_relative_to(root):
+        raise ValueError(f"{run} is outside the project's root {root}, so the pictures cannot name it")
+    return run.relative_to(root).as_posix()
+
+
+def save(figure, path, label, source):
     figure.tight_layout()
     figure.savefig(path, dpi=100, metadata={"Software": "python3 -m slicesteer.datasheet",
-                                            "Source": f"{run}, {source}"})
+                                            "Source": f"{label}, {source}"})
     pyplot().close(figure)
     cli.progress(NAME, f"wrote {path}")
 
 
-def spectrum_plot(run, out):
+def spectrum_plot(run, out, label):
     # analyse the tone as its post does
     folder = bench_folder(run, "tone")
     time, positive, negative = read_wrdata(folder / "tone.txt", ["v(outp)", "v(outn)"])
@@ -181,10 +189,10 @@ def spectrum_plot(run, out):
     draw_spectrum(axes, tone, FULL_SCALE_VOLTS)
     axes.set_title(f"27/128 tone at typical, extracted core: SFDR {tone.sfdr_dbc:.2f} dBc, "
                    f"carrier {tone.carrier_dbfs(FULL_SCALE_VOLTS):.2f} dBFS", fontsize=10)
-    save(figure, out / "datasheet_spectrum.png", run, "spec/tone/typical")
+    save(figure, out / "datasheet_spectrum.png", label, "spec/tone/typical")
 
 
-def linearity_plot(run, out, draws):
+def linearity_plot(run, out, draws, label):
     # measure every draw
     results = []
     for folder in draw_folders(run, "static", draws):
@@ -214,10 +222,10 @@ def linearity_plot(run, out, draws):
     lower.set_xlabel("code")
     upper.set_title(f"Draw {index + 1} of {draws} (largest |INL|) at typical, extracted core: "
                     f"INL {worst.worst_inl:.3f} LSB, DNL {worst.worst_dnl:.3f} LSB", fontsize=10)
-    save(figure, out / "datasheet_linearity.png", run, f"spec/static/{where} of {draws} draws")
+    save(figure, out / "datasheet_linearity.png", label, f"spec/static/{where} of {draws} draws")
 
 
-def step_plot(run, out):
+def step_plot(run, out, label):
     # measure the steps as their post does
     folder = bench_folder(run, "step")
     time, positive, negative = read_wrdata(folder / "step.txt", ["v(outp)", "v(outn)"])
@@ -254,10 +262,10 @@ def step_plot(run, out):
         zoom.set_title("0.5 LSB band", fontsize=7)
     panels[0].set_ylabel("differential output (mV)")
     figure.suptitle("Full-scale step at typical, extracted core", fontsize=11)
-    save(figure, out / "datasheet_step.png", run, "spec/step/typical")
+    save(figure, out / "datasheet_step.png", label, "spec/step/typical")
 
 
-def sfdr_sweep_plot(run, out, draws):
+def sfdr_sweep_plot(run, out, draws, label):
     # read every draw, each sweep against its printed figure
     figures, sweeps = [], []
     for folder in draw_folders(run, "model", draws):
@@ -288,10 +296,10 @@ def sfdr_sweep_plot(run, out, draws):
                    f"worst {figures[index]:.2f} dBc", fontsize=10)
     axes.legend(loc="lower left")
     axes.grid(alpha=0.3)
-    save(figure, out / "datasheet_sfdr_sweep.png", run, f"spec/model/typical_sample_{index + 1} of {draws} draws")
+    save(figure, out / "datasheet_sfdr_sweep.png", label, f"spec/model/typical_sample_{index + 1} of {draws} draws")
 
 
-def two_tone_plot(run, out):
+def two_tone_plot(run, out, label):
     # read the two-tone spectrum
     folder = bench_folder(run, "model")
     spectrum = read_table(folder / "two_tone.csv", TWO_TONE_COLUMNS)
@@ -310,7 +318,7 @@ def two_tone_plot(run, out):
     axes.set_ylabel("amplitude (dBFS)")
     axes.set_title(f"Two tones near 100 MHz at typical, model: IM3 {im3:.2f} dBc", fontsize=10)
     axes.grid(alpha=0.3)
-    save(figure, out / "datasheet_two_tone.png", run, "spec/model/typical")
+    save(figure, out / "datasheet_two_tone.png", label, "spec/model/typical")
 
 
 def main(argv=None):
@@ -318,6 +326,7 @@ def main(argv=None):
                                      description="Plots of the datasheet from a sign-off run.")
     parser.add_argument("--run", type=Path, required=True, help="folder of the run (build/signoff/slicesteer)")
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
+    parser.add_argument("--root", type=Path, default=ROOT, help="project root, which the run's path is written from")
     parser.add_argument("--draws", type=int, default=20, help="mismatch draws in the run")
     parser.add_argument("--plots", default=",".join(PLOTS), help=f"plots to draw, from {','.join(PLOTS)}")
     args = parser.parse_args(argv)
@@ -329,21 +338,22 @@ def main(argv=None):
         raise ValueError(f"need at least two draws, got {args.draws}")
     if not args.run.is_dir():
         raise ValueError(f"{args.run} is missing: run signoff first")
+    label = run_label(args.run, args.root)
     args.out.mkdir(parents=True, exist_ok=True)
 
     # draw each plot
     cli.progress(NAME, f"reading {args.run}")
     for name in chosen:
         if name == "spectrum":
-            spectrum_plot(args.run, args.out)
+            spectrum_plot(args.run, args.out, label)
         elif name == "linearity":
-            linearity_plot(args.run, args.out, args.draws)
+            linearity_plot(args.run, args.out, args.draws, label)
         elif name == "step":
-            step_plot(args.run, args.out)
+            step_plot(args.run, args.out, label)
         elif name == "sfdr_sweep":
-            sfdr_sweep_plot(args.run, args.out, args.draws)
+            sfdr_sweep_plot(args.run, args.out, args.draws, label)
         else:
-            two_tone_plot(args.run, args.out)
+            two_tone_plot(args.run, args.out, label)
 
 
 if __name__ == "__main__":

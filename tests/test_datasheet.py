@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from slicesteer.datasheet import STEP_EDGES, read_table, worst_draw
+from slicesteer.datasheet import STEP_EDGES, read_table, run_label, worst_draw
 from synthetic import PERIOD, outputs, staircase, tone_pair, uneven_time, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +17,11 @@ DRAWS = 3
 TAU = 0.1e-9
 
 
-def run(arguments):
+def run(arguments, root=True):
+    """The datasheet script; by default the run folder's parent stands as the project's root."""
+    arguments = list(arguments)
+    if root is True:
+        arguments += ["--root", Path(arguments[arguments.index("--run") + 1]).parent]
     done = subprocess.run([sys.executable, "-m", "slicesteer.datasheet", *map(str, arguments)], cwd=ROOT,
                           capture_output=True, text=True, timeout=300)
     print(f"datasheet {' '.join(map(str, arguments))} -> exit {done.returncode}")
@@ -218,3 +222,43 @@ def test_unknown_plot_fails(whole, tmp_path):
     done = run(["--run", whole, "--out", tmp_path / "doc", "--plots", "spectrum,noise"])
     assert done.returncode == 1
     assert "unknown plot 'noise'" in done.stderr
+
+
+def png_text(path):
+    """The PNG's text chunks, keyword to value."""
+    data, found, offset = path.read_bytes(), {}, 8
+    while offset < len(data):
+        length, kind = struct.unpack(">I4s", data[offset:offset + 8])
+        if kind == b"tEXt":
+            keyword, _, value = data[offset + 8:offset + 8 + length].partition(b"\0")
+            found[keyword.decode()] = value.decode("latin-1")
+        offset += 12 + length
+    return found
+
+
+def test_pictures_name_the_run_from_the_root(whole, tmp_path):
+    print("each picture names its run relative to the project's root")
+    out = tmp_path / "doc"
+    done = run(["--run", whole, "--out", out, "--draws", DRAWS, "--plots", "spectrum,step"])
+    assert done.returncode == 0
+    for name, source in (("spectrum", "run, spec/tone/typical"), ("step", "run, spec/step/typical")):
+        text = png_text(out / f"datasheet_{name}.png")
+        assert text["Source"] == source
+        assert str(tmp_path) not in (out / f"datasheet_{name}.png").read_bytes().decode("latin-1")
+
+
+def test_run_label_known_paths(tmp_path):
+    print("the sign-off folder under the root, and a nested run")
+    assert run_label(ROOT / "build" / "signoff" / "slicesteer", ROOT) == "build/signoff/slicesteer"
+    assert run_label(tmp_path / "a" / ".." / "b" / "run", tmp_path) == "b/run"
+    with pytest.raises(ValueError, match="outside the project's root"):
+        run_label(tmp_path / "run", tmp_path / "project")
+
+
+def test_run_outside_the_root_fails(whole, tmp_path):
+    print("must fail: a run folder outside the project, given or by default")
+    for root in ([], ["--root", tmp_path / "project"]):
+        done = run(["--run", whole, "--out", tmp_path / "doc", "--draws", DRAWS, "--plots", "step", *root], root=False)
+        assert done.returncode == 1
+        assert "outside the project's root" in done.stderr
+        assert not (tmp_path / "doc" / "datasheet_step.png").exists()
