@@ -55,13 +55,49 @@ xprobe probe_drain probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9
 
 .control
 set num_threads=1
-save outp outn xdac.xcore.src0 @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
+save outp outn @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
+save xdac.xcore.src0 xdac.xcore.src1 xdac.xcore.src2 xdac.xcore.src3 xdac.xcore.src4
+save xdac.xcore.src5 xdac.xcore.src6 xdac.xcore.src7 xdac.xcore.src8 xdac.xcore.src9
 * Levels are read settled, so a 50 ps step limit does: 10 ps gave the same
 * figures to 0.1 mLSB in three times the run time.
 tran 50p 269.5n
 let vdsat = @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran unit_vds_min_v min xdac.xcore.src0 from=5n
-let unit_vds_margin_v = unit_vds_min_v - vecmax(vdsat)
+
+* least unit drain margin over the ten cells
+* The first 5 ns are lifted out of the minimum by 10 V, while the bias starts.
+let settled = time ge 5n
+let margins = vector(10)
+let margin = vecmin(v(xdac.xcore.src0) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 0 unit drain margin $&margin V"
+let margins[0] = margin
+let margin = vecmin(v(xdac.xcore.src1) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 1 unit drain margin $&margin V"
+let margins[1] = margin
+let margin = vecmin(v(xdac.xcore.src2) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 2 unit drain margin $&margin V"
+let margins[2] = margin
+let margin = vecmin(v(xdac.xcore.src3) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 3 unit drain margin $&margin V"
+let margins[3] = margin
+let margin = vecmin(v(xdac.xcore.src4) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 4 unit drain margin $&margin V"
+let margins[4] = margin
+let margin = vecmin(v(xdac.xcore.src5) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 5 unit drain margin $&margin V"
+let margins[5] = margin
+let margin = vecmin(v(xdac.xcore.src6) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 6 unit drain margin $&margin V"
+let margins[6] = margin
+let margin = vecmin(v(xdac.xcore.src7) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 7 unit drain margin $&margin V"
+let margins[7] = margin
+let margin = vecmin(v(xdac.xcore.src8) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 8 unit drain margin $&margin V"
+let margins[8] = margin
+let margin = vecmin(v(xdac.xcore.src9) + 10 * (1 - settled)) - vecmax(vdsat)
+echo "* cell 9 unit drain margin $&margin V"
+let margins[9] = margin
+let unit_vds_margin_v = vecmin(margins)
 print unit_vds_margin_v
 set wr_singlescale
 set wr_vecnames
