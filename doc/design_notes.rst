@@ -592,3 +592,53 @@ fault on function_typical runs the replay again. A 20 ps step limit in the
 model's switching run saved 18 s a run and moved the cells' time constants
 by 4 % (model bench, typical), so it keeps 10 ps. The run time is recorded
 in the README and is not a gate.
+
+Noise estimate at full scale
+----------------------------
+
+The noise bench first held the core at code 32 alone. There the noise shared
+by every unit (the 20 kohm ``vbn`` filter, the reference devices and the
+pre-mirror) cancels to one unit's worth, so the filter added 0.33 uV and the
+estimate read 70.8 dB at typical. At code 63 the shared noise reaches the
+output in full: the filter gives 20.1 uV, the transistors 26.5 uV against
+14.5 uV at code 32, and the total 36.2 uV (65.8 dB). The bench now runs both
+codes and takes the mean of the two noise powers, which is what a full-scale
+sine sees. The estimate is 67.6 dB at typical, 68.1 dB at slow_cold, 67.8 dB
+at slow_hot and 67.2 dB at fast_hot (noise bench, bias schematic, core
+extracted). The filter alone would have cost 1.7 dB. The reference devices
+and the pre-mirror cost as much again, so the drop is 3.2 dB, and the row
+still holds 58 dB with 9 dB to spare.
+
+Unit drain margin in every cell
+-------------------------------
+
+The static bench read the unit drain of cell 0 only. All ten cells are read
+now, and without mismatch the binary cells sit lowest: at typical cells 0 to
+6 are 0.162 V above the unit's vdsat, cell 7 0.156 V, cell 8 0.148 V and
+cell 9 0.149 V. Their cascodes are 4 um and 2 um fingers, whose threshold is
+higher than that of the 8 um fingers that the replica was tuned against. The
+least margin is 0.148 V at typical, 0.138 V at slow_cold, 0.180 V at
+slow_hot, 0.143 V at fast_hot and 0.103 V at ff, 1.98 V, -40 C (static
+bench, extracted core, no mismatch).
+
+Mismatch moves each cell's margin by 11 mV to 18 mV (one sigma over 20
+draws). Over the 20 draws at typical the least margin runs from 0.119 V to
+0.155 V. At ff, 1.98 V, -40 C it runs from 0.072 V to 0.107 V, and 16 of the
+20 draws fall below the 0.1 V that cell.spice states (static bench, 20
+draws, extracted core). The nominal margin at that corner leaves no room for
+mismatch, so cutting the local bias's spread by area alone cannot bring the
+worst draw back to 0.1 V. The unit drain must also be lifted there, and
+every lift costs the cascode and switch headroom at slow_cold and slow_hot.
+This has not been tried yet, so the margin at ff, -40 C is unmet.
+
+Sizing script against the netlists
+----------------------------------
+
+``make sizing`` had kept the first plan's sizes. It now holds the drawn cell
+(4 um of cascode per unit, a 0.42 um replica, 12 local bias stacks), the
+slaves' own scales and each clock line's load. The ``ckn`` line carries
+116 um of active gate and 42 um of neutralising gate that stays off, against
+69 um and 11 um on ``ckp``, so its estimated load is 138 fF against 89 fF.
+The hand count of the slave's own capacitance (40 % of the switch gates and
+wire) gave 41 ps to 45 ps, while the latch bench reads 61.6 ps to 65.3 ps at
+typical. A factor of 2.1 brings the estimate to 62 ps to 68 ps.
