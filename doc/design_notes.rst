@@ -615,8 +615,9 @@ Unit drain margin in every cell
 The static bench read the unit drain of cell 0 only. All ten cells are read
 now, and without mismatch the binary cells sit lowest: at typical cells 0 to
 6 are 0.162 V above the unit's vdsat, cell 7 0.156 V, cell 8 0.148 V and
-cell 9 0.149 V. Their cascodes are 4 um and 2 um fingers, whose threshold is
-higher than that of the 8 um fingers that the replica was tuned against. The
+cell 9 0.149 V. Every cell has the same replica stack and the same cascode
+density, but cells 7 to 9 have 4 um and 2 um cascode fingers, which need more
+gate-source voltage than the 8 um fingers that the replica was tuned on. The
 least margin is 0.148 V at typical, 0.138 V at slow_cold, 0.180 V at
 slow_hot, 0.143 V at fast_hot and 0.103 V at ff, 1.98 V, -40 C (static
 bench, extracted core, no mismatch).
