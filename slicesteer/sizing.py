@@ -29,9 +29,10 @@ SLAVE_TAU_GOAL = 45e-12
 
 # The slave's own drains, the hold pair's gates, the neutralising overlaps and
 # the load resistors add about as much as the switch gates and wire do. 2.1
-# puts the estimate within 5 % of the latch bench's time constants at typical
+# puts the estimate within 6 % of the latch bench's time constants at typical
 # (61.6 ps at weight 8 to 65.3 ps at weight 2), where a hand count gave 1.4.
 OWN_LOAD_FACTOR = 2.1
+
 CLOCK_AMPS = 1.5e-3
 CLOCK_WIRE = 30e-15
 
@@ -41,6 +42,7 @@ CLOCK_WIRE = 30e-15
 LATCH_CKP_GATE = 1.0
 LATCH_CKN_GATE = 2.5
 LATCH_CKN_NEUTRAL = 2 * 0.5
+
 
 def density_at(table, length, amps_per_um, column, body=0.0):
     """A column read where the current density equals amps_per_um."""
