@@ -627,10 +627,18 @@ draws). Over the 20 draws at typical the least margin runs from 0.119 V to
 0.155 V. At ff, 1.98 V, -40 C it runs from 0.072 V to 0.107 V, and 16 of the
 20 draws fall below the 0.1 V that cell.spice states (static bench, 20
 draws, extracted core). The nominal margin at that corner leaves no room for
-mismatch, so cutting the local bias's spread by area alone cannot bring the
-worst draw back to 0.1 V. The unit drain must also be lifted there, and
-every lift costs the cascode and switch headroom at slow_cold and slow_hot.
-This has not been tried yet, so the margin at ff, -40 C is unmet.
+mismatch.
+
+A trial copy of the cell and the bias with four times the area in the
+replica (0.84 um by 0.6 um) and in the triode device (0.84 um by 2.5 um), at
+the same current, cut the spread only from 13.6 mV to 10.4 mV per cell and
+raised the nominal margin at ff, 1.98 V, -40 C from 0.103 V to 0.109 V. Over
+the 20 draws the least margin ran from 0.085 V to 0.112 V, and 11 draws still
+fell below 0.1 V (static bench, 20 draws, schematic core). The replica stack
+is therefore not the only source of the spread, and area alone cannot bring
+the worst draw back to 0.1 V. The unit drain must also be lifted at that
+corner, and every lift costs the cascode and switch headroom at slow_cold
+and slow_hot, so the cell is unchanged and the margin at ff, -40 C is unmet.
 
 Sizing script against the netlists
 ----------------------------------
