@@ -779,7 +779,7 @@ bench       step limit  half-step run            largest move                   
 static      100 ps      50 ps, typical           INL 0.1 mLSB, DNL 0.1 mLSB, full scale 0.2 uA      19 mLSB (DNL)
 step        10 ps       5 ps, slow_cold          kick 3.7 mLSB, feedthrough 5.9 mLSB, 0.01 ps       17 mLSB (kick)
 tone        20 ps       10 ps, slow_hot          gain drift 0.002 %, SFDR 5 mdB                     0.0044 % (drift)
-function    50 ps       25 ps, typical           FUNCTION_MOVE                                      24 mLSB
+function    50 ps       25 ps, typical           error 0.03 mLSB, hold margin 1.4 ps                24 mLSB
 latch       2 ps        1 ps, fast_hot           skew 3 fs, time constant 0.6 fs                    0.37 ps (skew)
 bias        5 ns        2.5 ns, typical          vbp overshoot 0.003 %                              0.11 % (overshoot)
 model       10 ps       5 ps, typical            sweep and IM3 below 1 mdB                          1 dB (sweep)
