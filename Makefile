@@ -70,8 +70,9 @@ signoff: rtl layout
 	exit $$status
 
 # core-minutes of every bench of the last sign-off run, for the README's ledger
+# The flow script runs the stock flow on two cores.
 ledger:
-	$(PYTHON) -m slicesteer.ledger build/signoff
+	$(PYTHON) -m slicesteer.ledger build/signoff --cores flow=2
 
 # longer runs, recorded in doc/sweeps.rst: every bench at ff, 1.98 V, -40 C, res low,
 # and the 20-draw static run at fast_hot

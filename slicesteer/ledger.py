@@ -67,13 +67,28 @@ def runs(root):
     return found
 
 
-def ledger(found):
-    """One line a configuration, fault and bench: its runs, its longest run and its core-minutes."""
+def ledger(found, cores=None):
+    """One line a configuration, fault and bench: its runs, its longest run and its core-minutes.
+
+    cores gives the cores that one run of a bench takes, where it takes more than one.
+    """
+    cores = cores or {}
     groups = defaultdict(list)
     for run in found:
         groups[(run.config, run.fault, run.bench)].append(run.minutes)
-    return [Line(config, fault, bench, len(minutes), max(minutes), sum(minutes))
+    return [Line(config, fault, bench, len(minutes), max(minutes), sum(minutes) * cores.get(bench, 1))
             for (config, fault, bench), minutes in sorted(groups.items())]
+
+
+def core_counts(pairs):
+    """{bench: cores} from BENCH=N words."""
+    counts = {}
+    for pair in pairs:
+        bench, _, number = pair.partition("=")
+        if not bench or not number.isdigit() or int(number) < 1:
+            raise ValueError(f"--cores takes BENCH=N with N a whole number of 1 or more, not {pair!r}")
+        counts[bench] = int(number)
+    return counts
 
 
 def table(lines):
@@ -92,13 +107,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m slicesteer.ledger",
                                      description="Runs, longest run and core-minutes of every bench of a sign-off run.")
     parser.add_argument("folder", type=Path, help="the sign-off folder, build/signoff, holding one folder a configuration")
+    parser.add_argument("--cores", action="append", default=[], metavar="BENCH=N",
+                        help="cores that one run of a bench takes, where it takes more than one")
     args = parser.parse_args(argv)
+    cores = core_counts(args.cores)
 
     # time every run
     cli.progress(NAME, f"reading {args.folder}")
     found = runs(args.folder)
     cli.progress(NAME, f"{len(found)} runs")
-    print(table(ledger(found)))
+    print(table(ledger(found, cores)))
 
 
 if __name__ == "__main__":

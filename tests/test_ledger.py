@@ -74,3 +74,16 @@ def test_run_outside_a_corner_fails(tmp_path):
     make_run(tmp_path, "slicesteer/spec/tone", 1.0)
     with pytest.raises(ValueError, match="outside spec/BENCH/CORNER"):
         ledger.runs(tmp_path)
+
+
+def test_a_bench_on_two_cores_counts_twice(tmp_path):
+    make_run(tmp_path, "slicesteer/spec/flow/typical", 4.0)
+    make_run(tmp_path, "slicesteer/spec/tone/typical", 3.0)
+    lines = ledger.ledger(ledger.runs(tmp_path), ledger.core_counts(["flow=2"]))
+    assert {line.bench: line.core_minutes for line in lines} == {"flow": pytest.approx(8.0), "tone": pytest.approx(3.0)}
+
+
+@pytest.mark.parametrize("word", ["flow", "flow=", "=2", "flow=0", "flow=two"])
+def test_garbled_core_count_fails(word):
+    with pytest.raises(ValueError, match="BENCH=N"):
+        ledger.core_counts([word])
