@@ -51,16 +51,33 @@ datasheet: packages picture
 	$(PYTHON) -m slicesteer.datasheet --run build/signoff/slicesteer --out doc
 
 # the tests: own measurement code, then sign-off of every configuration
-test: packages rtl layout pytest signoff
+# pytest runs beside the sign-off, and its report is printed once it ends
+test: packages rtl layout
+	@mkdir -p build/logs; \
+	echo "$(PYTHON) -m pytest -q (report in build/logs/pytest.log)"; \
+	$(PYTHON) -m pytest -q > build/logs/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff & checks=$$!; \
+	wait $$tests; tests_status=$$?; cat build/logs/pytest.log; \
+	wait $$checks; checks_status=$$?; \
+	[ $$tests_status -eq 0 ] && [ $$checks_status -eq 0 ]
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-# Every configuration runs side by side, its lines marked with its name, so that
-# the core's checks fill the cores that the planted faults leave idle.
+# The whole DAC's configuration starts first, and every other one once its spec
+# check has ended, so that they run beside its planted faults, which leave most
+# cores idle. Each line is marked with its configuration's name.
+MAIN_CONFIG := signoff/slicesteer.toml
 signoff: rtl layout
-	@pids=""; \
-	for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	rm -f build/logs/slicesteer.log; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	( set -o pipefail; $(SIGNOFF) run $(MAIN_CONFIG) 2>&1 | sed -u "s/^/slicesteer: /" | tee build/logs/slicesteer.log ) & \
+	main=$$!; pids="$$main"; \
+	until grep -Eq "^slicesteer: [A-Z]+ +spec " build/logs/slicesteer.log 2>/dev/null || ! kill -0 $$main 2>/dev/null; do \
+		sleep 5; \
+	done; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
 		( set -o pipefail; $(SIGNOFF) run $$config 2>&1 | sed -u "s/^/$$name: /" ) & pids="$$pids $$!"; \

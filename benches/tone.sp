@@ -26,9 +26,11 @@ foreach cell 0 1 2 3 4 5 6 7 8 9
   save @m.xdac.xmaster{$cell}.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster{$cell}.xkeephold.msky130_fd_pr__nfet_01v8[id]
 end
 save @m.xdac.xclock.xtail.msky130_fd_pr__nfet_01v8[id]
-* The agreement bench reads this record's error spur near -67 dBc, which a
-* 20 ps step limit moves by 0.8 dB, so the deck keeps 10 ps.
-tran 10p 285n
+* The output is resampled 32 times a period after it has settled, so a 20 ps
+* step limit does: 10 ps moved the SFDR by 5 mdB, the gain drift by 0.002 %
+* and the margins by 0.2 ps. The agreement bench runs this deck at 10 ps,
+* because 20 ps moves the error spur that it reads by 0.8 dB.
+tran 20p 285n
 * masters' window: data edge against the buffered clock's rising edges around it
 meas tran data_edge when v(d9)=$&half cross=6
 let early = data_edge - 2.2n

@@ -778,27 +778,31 @@ bench       step limit  half-step run            largest move                   
 ==========  ==========  =======================  =================================================  ====================
 static      100 ps      50 ps, typical           INL 0.1 mLSB, DNL 0.1 mLSB, full scale 0.2 uA      19 mLSB (DNL)
 step        10 ps       5 ps, slow_cold          kick 3.7 mLSB, feedthrough 5.9 mLSB, 0.01 ps       17 mLSB (kick)
-tone        10 ps       5 ps, typical            TONE_MOVE                                          0.29 dB (error spur)
+tone        20 ps       10 ps, slow_hot          gain drift 0.002 %, SFDR 5 mdB                     0.0044 % (drift)
+agreement   10 ps       5 ps, typical            error spur 0.02 dB, drift 0.0002 %, setup 3.4 ps   0.29 dB (error spur)
 function    50 ps       25 ps, typical           error 0.03 mLSB, hold margin 1.4 ps                24 mLSB
 latch       2 ps        1 ps, fast_hot           skew 3 fs, time constant 0.6 fs                    0.37 ps (skew)
 bias        5 ns        2.5 ns, typical          vbp overshoot 0.003 %                              0.11 % (overshoot)
 model       10 ps       5 ps, typical            sweep and IM3 below 1 mdB                          1 dB (sweep)
 ==========  ==========  =======================  =================================================  ====================
 
-A 20 ps limit in the tone bench took 4.0 minutes against 5.8 at 10 ps, and
-moved the gain drift by 0.002 % and the SFDR by 5 mdB at slow_hot, but the
-agreement bench reads the same record's error spur, which it moved from
+The tone bench at 20 ps took 4.0 minutes against 5.8 at 10 ps. The agreement
+bench runs the same deck and reads its error spur, which 20 ps moved from
 -67.48 dBc to -66.71 dBc at typical, more than the tenth of the
-error_spur_agreement row's margin (0.29 dB). The tone bench therefore keeps
-10 ps. The step bench at 10 ps took 1.1 against 1.8 minutes at 5 ps. The function bench keeps
-50 ps, because 100 ps took longer (7.5 against 6.6 minutes) and saved
+error_spur_agreement row's margin (0.29 dB), so the agreement bench sets the
+deck's step limit to 10 ps, where a 5 ps run moves the error spur by
+0.02 dB. A first clean-clone CI run with both at 20 ps took 26.6 minutes,
+and a second with both at 10 ps 31.7 minutes. The step bench at 10 ps took
+1.1 against 1.8 minutes at 5 ps. The function bench keeps 50 ps, because 100 ps took longer (7.5 against 6.6 minutes) and saved
 nothing. The static bench at 100 ps took 2.3 against 2.6 minutes, because
 most of its steps fall at the clock edges.
 
 The model's planted fault is aimed at the row ``sfdr_sweep_typical``, the
 same sweep at typical without mismatch, so it reruns one model run and not
-21. The configurations run side by side (``make signoff``), so the core's
-checks use the cores that the planted faults leave idle.
+21. ``make signoff`` starts the core's configuration once the whole DAC's
+spec check has ended, so that the core's checks use the cores that the
+planted faults leave idle, and ``make test`` runs pytest beside the
+sign-off.
 
 Overshoot of vbp under-resolved
 -------------------------------

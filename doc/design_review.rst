@@ -211,7 +211,7 @@ the return-to-zero mode and the Q channel in view.
        run over 12 minutes. The model's fault is aimed at a row judged at
        typical without mismatch. The whole-DAC decks use KLU, and each
        bench steps at the limit that its figures need, shown by a run at
-       half that step. The configurations run side by side.
+       half that step. pytest and the configurations run side by side.
      - The ledger and the clean-clone CI time in the README, and the step
        limits in doc/design_notes.rst.
    * - The agreement row compares two SFDRs that both sit at the 6-bit

@@ -186,3 +186,31 @@ Before the kick was neutralised, the first schematic kicked by 0.54 LSB at
 ss, -40 C, 1.98 V (8.06 ns of settling) and fed the next code through by
 0.70 LSB at ss, 85 C, 1.62 V with low resistors. doc/design_notes.rst has the
 variants that were tried.
+
+Unit drain margin over the ten cells
+------------------------------------
+
+The static bench now prints the least unit drain margin over all ten cells,
+where the sections above read cell 0 alone, and every whole-DAC bench now
+starts from the running state, steps at its own limit and uses KLU
+(doc/design_notes.rst). The sections above were not run again with this
+version. Two static runs at ff, 1.98 V, -40 C were made with the ten-cell
+reading, before the running-state start, KLU and the 100 ps step limit
+(``signoff sim signoff/slicesteer.toml static --corner fast_hot --at
+temp=-40``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Least margin over the ten cells
+     - Budget
+   * - no mismatch
+     - 0.103 V
+     - 0.1 V
+   * - 20 fixed-seed draws
+     - 0.072 V to 0.107 V, below 0.1 V in 16 draws
+     - 0.1 V
+
+The budget is missed with mismatch at this corner. doc/design_notes.rst has
+the cause and the trial with four times the local bias area.

@@ -1,6 +1,7 @@
 # Agreement bench: the model against the extracted DAC on 27/128
 
 import math
+import re
 import shutil
 import sys
 import time
@@ -23,6 +24,11 @@ POINTS = 32
 # The tone deck's first measured sample is retimed at 28.5 ns.
 TONE_START = 28.5e-9
 IMAGE = "$ROOT/build/rtl/tone.vvp"
+
+# The error spur sits near -67 dBc, and a 20 ps step limit moves it by 0.8 dB
+# where 5 ps moves it by 0.02 dB, so the tone deck runs here at 10 ps.
+TONE_STEP = "10p"
+TRAN = re.compile(r"^tran\s+\S+\s+(\S+)\s*$", re.IGNORECASE)
 
 
 def inline(path, root, image):
@@ -47,6 +53,12 @@ def tone_deck(header, netlist, root, image):
     lines = inline(Path(root) / "benches" / "tone.sp", root, image)
     if not any(image in line for line in lines):
         raise ValueError(f"the tone deck no longer names its logic image {IMAGE}")
+
+    # set the step limit that the error spur needs
+    found = [index for index, line in enumerate(lines) if TRAN.match(line.strip())]
+    if len(found) != 1:
+        raise ValueError(f"the tone deck holds {len(found)} tran lines of the form 'tran STEP STOP', not one")
+    lines[found[0]] = f"tran {TONE_STEP} {TRAN.match(lines[found[0]].strip()).group(1)}"
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:]]) + "\n"
 
 

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from slicesteer import model_cells, model_runner
+from slicesteer import agreement
 from slicesteer.agreement import POINTS, SAMPLES, error_spur
 from slicesteer.model_cells import GRID, PERIOD, WEIGHTS, Cell
 from slicesteer.model_runner import Tone
@@ -272,3 +273,21 @@ def test_switching_deck_starts_as_the_fixture():
     assert deck_values == fixture_values
     for cell in range(model_cells.CELLS):
         assert float(deck_values[f"v(xdac.mp{cell})"]) < float(deck_values[f"v(xdac.mn{cell})"])
+
+
+def test_agreement_runs_the_tone_deck_at_its_own_step(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    deck = agreement.tone_deck("header.spice", "netlist.spice", root, "tone.vvp").splitlines()
+    bench = (root / "benches" / "tone.sp").read_text().splitlines()
+    stop = next(line for line in bench if line.startswith("tran ")).split()[2]
+    print(f"bench stops at {stop}; agreement lines: {[line for line in deck if line.startswith('tran')]}")
+    assert [line for line in deck if line.startswith("tran")] == [f"tran {agreement.TONE_STEP} {stop}"]
+
+
+@pytest.mark.parametrize("lines", [[], ["tran 20p 285n", "tran 10p 100n"]])
+def test_agreement_refuses_a_tone_deck_without_one_tran_line(tmp_path, monkeypatch, lines):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "tone.sp").write_text("\n".join(["* tone", f'.model x d_cosim(sim_args=["{agreement.IMAGE}"])',
+                                                            ".control", *lines, ".endc", ".end"]) + "\n")
+    with pytest.raises(ValueError, match="tran lines"):
+        agreement.tone_deck("header.spice", "netlist.spice", tmp_path, "tone.vvp")

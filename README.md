@@ -90,7 +90,7 @@ Figures that the benches print beside the rows (the slicesteer run above):
 | smallest cascode drain-source voltage in a step (V) | 0.47 | 0.26 | 0.17 | 0.71 |
 | unit source drain above its vdsat, static run (V) | 0.16 | 0.15 | 0.20 | 0.15 |
 
-At typical the DAC's own supply splits into 2.39 mA for the ten slaves, 0.60 mA for the ten masters, 1.47 mA for the clock buffer and 0.49 mA for the bias and local cascode bias (tone run). The output spectrum of the typical tone run is below; `make dac` writes it again.
+At typical the DAC's own supply splits into 2.39 mA for the ten slaves, 0.60 mA for the ten masters, 1.47 mA for the clock buffer and 0.49 mA for the bias and local cascode bias (tone run). The output spectrum of the typical tone run is below; `make spectrum` writes it again.
 
 ![Output spectrum, 27/128 at typical, extracted core](doc/spectrum_typical.png)
 
@@ -114,27 +114,27 @@ To run the tests (pytest on the measurement code and the logic, then `signoff ru
 make test
 ```
 
-Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables under `build/tables`, `make sizing` prints every block's sizes from those tables and the budgets, `make rtl` builds the co-simulation images of the logic, `make layout` draws the core into `build/gds/slicesteer_core.gds` and `make picture` redraws doc/core_layout.png from it. `make datasheet` redraws the datasheet's plots (doc/datasheet_*.png) from the last sign-off run in `build/signoff/slicesteer`, so run `make signoff` first. `make test` and `make dac` install the Python packages that they use (numpy, scipy, matplotlib, pytest and gdstk) and draw the core first, because signoff builds nothing. To run one bench at one corner while you work, use `signoff sim signoff/slicesteer.toml BENCH --corner typical --samples 0`, and add `--schematic` to simulate the core's schematic instead of its layout.
+Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables under `build/tables`, `make sizing` prints every block's sizes from those tables and the budgets, `make rtl` builds the co-simulation images of the logic, `make layout` draws the core into `build/gds/slicesteer_core.gds` and `make picture` redraws doc/core_layout.png from it. `make spectrum` writes doc/spectrum_typical.png from the tone bench at typical, and `make datasheet` redraws the datasheet's plots (doc/datasheet_*.png) from the last sign-off run in `build/signoff/slicesteer`, so run `make signoff` first; the pictures name that run by its path within the project. `make ledger` prints the runs, the longest run and the core-minutes of every bench of the last sign-off run. `make test` and `make dac` install the Python packages that they use (numpy, scipy, matplotlib, pytest and gdstk) and draw the core first, because signoff builds nothing. To run one bench at one corner while you work, use `signoff sim signoff/slicesteer.toml BENCH --corner typical --samples 0`, and add `--schematic` to simulate the core's schematic instead of its layout.
 
 ## Benches
 
 | bench | configuration | deck or command | figures |
 |---|---|---|---|
-| static | slicesteer | benches/static.sp | inl_lsb, dnl_lsb, full_scale_ma, unit_vds_margin_v |
+| static | slicesteer | benches/static.sp | inl_lsb, dnl_lsb, full_scale_ma, unit_vds_margin_v (least of the ten cells) |
 | step | slicesteer | benches/step.sp | settle_ns, clock_kick_lsb, feedthrough_lsb, cs_min_v, cascode_vds_min_v |
-| tone | slicesteer | benches/tone.sp | sfdr_dbc, carrier_dbfs, power_mw, setup_margin_ns, hold_margin_ns |
-| function | slicesteer | benches/function.sp | max_error_lsb, setup_margin_ns, hold_margin_ns |
+| tone | slicesteer | benches/tone.sp | sfdr_dbc, carrier_dbfs, gain_drift_pct, offset_drift_mv, power_mw, logic_delay_ns, setup_margin_ns, hold_margin_ns |
+| function | slicesteer | benches/function.sp | max_error_lsb, logic_delay_ns, setup_margin_ns, hold_margin_ns |
 | latch | slicesteer | benches/latch.sp | tau_ps, skew_ps, swing_v, supply current of each latch group |
 | bias | slicesteer | benches/bias.sp | settling and overshoot of vbn, vbp and vtail after a supply ramp and a reference edge |
 | core_step | core | benches/step.sp | as step, with the core extracted |
 | cs_node | core | `python3 -m slicesteer.cs_node` | cs_cap_ratio, cs_cap_effective_ratio, cs_cap_weight8_ff |
-| noise | slicesteer | benches/noise.sp | noise_density_nv, noise_rms_uv, snr_db, load_noise_uv, poly_noise_uv, transistor_noise_uv |
+| noise | slicesteer | benches/noise.sp | noise_density_nv, noise_rms_uv, snr_db, load_noise_uv, poly_noise_uv, transistor_noise_uv, and the same at code 32 (mid_) and code 63 (full_) |
 | model | slicesteer | `python3 -m slicesteer.model_bench` | sweep_sfdr_dbc, sweep_worst_mhz, im3_dbc |
 | agreement | slicesteer | `python3 -m slicesteer.agreement` | sfdr_gap_db, model_sfdr_dbc, circuit_sfdr_dbc, error_spur_model_dbc, error_spur_circuit_dbc, error_spur_gap_db |
 | logic | slicesteer | `python3 -m slicesteer.logic_bench` | failures, unknown_outputs |
 | flow | slicesteer | `bash flow/run.sh` | setup_slack_ns, hold_slack_ns, route_violations |
 
-Every bench drives the DAC through 50 ohm with 100 ps edges, loads the outputs with 25 ohm and 1 pF, and feeds the reference and the loads from their own supplies, so `power_mw` is the DAC's own supply. tone and function run the logic in Icarus through d_cosim, with the logic's clock-to-output of the bench's supply taken from the kit's Liberty (benches/logic_cosim.inc). The step bench reads the clock kick from half a period after each retiming edge to the next data change, and the feedthrough in the period before each retiming edge. cs_node holds the switches still and reads each cell's common-source capacitance as the imaginary part of its admittance at 1 GHz, in the extracted core and in the schematic, with the cascodes' sources at AC ground (the node's own capacitance) and free (what the source wiring adds through the cascode).
+Every bench drives the DAC through 50 ohm with 100 ps edges, loads the outputs with 25 ohm and 1 pF, and feeds the reference and the loads from their own supplies, so `power_mw` is the DAC's own supply. Every bench of the whole DAC starts with the clock high and each master set to code 0 by an `.ic` line, so its operating point has every switch pair fully steered, as in operation (a balanced start left `vbn` settling through its filter for about 100 ns). tone and function run the logic in Icarus through d_cosim. The logic's delay is the routed clock-to-output at the Liberty corner of the bench's supply and temperature (benches/logic_delays.inc, written by `python3 -m slicesteer.logic_delays write` from the flow's timing logs), less the 50 ps that the bridges' ramps take to reach half of vdd. tone takes the slowest arc, which sets the masters' setup margin, and function the fastest, which sets their hold margin, and the flow bench fails when a routed run leaves those delays. The tone bench also fits the settled level of each period against its code over the first and the last 32 periods, as offset + LSB x code, and prints the change of the LSB (`gain_drift_pct`) and of the offset (`offset_drift_mv`). The step bench reads the clock kick from half a period after each retiming edge to the next data change, and the feedthrough in the period before each retiming edge. cs_node holds the switches still and reads each cell's common-source capacitance as the imaginary part of its admittance at 1 GHz, in the extracted core and in the schematic, with the cascodes' sources at AC ground (the node's own capacitance) and free (what the source wiring adds through the cascode).
 
 Each bench's run time in the sign-off run above, on 8 cores with eight runs at a time (wall-clock minutes of one run): static 2.2 to 2.8 (24 runs, 20 draws and four corners), step 2.5 to 3.0, tone 7.8 to 8.3, function 9.8 to 10.8 (the serial load of the memory takes 384 of its 455 clock periods), model 2.3 to 2.9 (21 runs, 20 draws and the typical corner; about 65 s of ngspice and a minute of Icarus), agreement 10.0, flow 5.2, bias 1.0 to 1.2, latch 0.5, logic 0.2 and noise well under one. The spec check took 34 minutes and the three planted faults 22 minutes, so the run took 56 minutes, against the 30 minutes that CI aims at: the memory's load and the 20 model draws, which the fault on sfdr_sweep runs a second time, cost most of it. The core's configuration takes about 3.5 minutes more: core_step about 3 a corner, cs_node well under one, DRC 18 s, LVS 6 s, extraction 5 s and the layout fault 7 s (previous CI run; the core has not changed since).
 
@@ -146,7 +146,7 @@ The real-number model, model/slicesteer_model.sv, runs in Icarus. Each cell's cu
 
 The model holds no fitted constant. Its bench (`python3 -m slicesteer.model_bench`) first simulates, at the bench's corner and mismatch draw, the whole DAC with the core extracted and both outputs held 50 mV below the supply, and switches each cell on and off alone. Each cell's currents come from the settled levels, and its delay, time constant and glitch charge from a fit of each transition; the glitch charge is what the first-order step leaves over. A second, static run of the bias and core gives each cell's output conductance and the core's output capacitance. The model then runs all 881 odd-bin tones from 0.02 to 0.45 of the sample rate in 4096 samples, and the two-tone test (bins 809 and 829 of 4096, about 98.8 MHz and 101.2 MHz, each half of full scale), in one Icarus process. A run takes about 2.5 minutes on one core: 65 s to 75 s of ngspice and about a minute of Icarus.
 
-The agreement bench (`python3 -m slicesteer.agreement`) runs the same cell figures through the model and the transistor tone deck, with the extracted core, on 27/128 at typical, and prints the gap between the two SFDRs. Both sit at the 6-bit limit on that tone, so it also prints each output's largest error spur, the output less the ideal staircase under a gain and a delay fitted at the carrier, which shows whether the model carries the circuit's own distortion.
+The agreement bench (`python3 -m slicesteer.agreement`) runs the same cell figures through the model and the transistor tone deck, with the extracted core, on 27/128 at typical, and prints the gap between the two SFDRs. Both sit at the 6-bit limit on that tone, where an ideal staircase would pass too, so it also takes each output's largest error spur, the output less the ideal staircase under a gain and a delay fitted at the carrier, and the row error_spur_agreement holds the gap between the two within 3 dB. That shows that the model carries the circuit's own distortion.
 
 ## Planted faults
 
@@ -155,7 +155,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 | patch | configuration | slip | must fail |
 |---|---|---|---|
 | tests/faults/weight1_slave_crossed.patch | slicesteer | the weight-1 slave drives the core with its outputs crossed | function_typical |
-| tests/faults/unary_switch_gates_swapped.patch | slicesteer | the core instance takes the switch gates of unary cell 3 crossed, so that cell steers into the wrong output; the model sees it only through the cell currents that it takes from the transistors | sfdr_sweep |
+| tests/faults/unary_switch_gates_swapped.patch | slicesteer | the core instance takes the switch gates of unary cell 3 crossed, so that cell steers into the wrong output; the model sees it only through the cell currents that it takes from the transistors | sfdr_sweep_typical, the sweep at typical without mismatch, so that the fault reruns one model run |
 | tests/faults/logic_tail_wraps_behind_head.patch | slicesteer | the memory's tail takes the word behind the head, so each rotation drops the head word | logic_bench |
 | tests/faults/core_unit_on_wrong_track.patch | core | the drain via of the weight-1 cell's only unit lands on the weight-2 cell's track (the GDS is drawn again in the copy) | lvs |
 
