@@ -65,8 +65,9 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # The whole DAC's configuration starts first, and every other one once its spec
-# check has ended, so that they run beside its planted faults, which leave most
-# cores idle. Each line is marked with its configuration's name.
+# check has ended, on three cores, so that they run beside its planted faults,
+# which leave most cores idle, without slowing them. Each line is marked with
+# its configuration's name.
 MAIN_CONFIG := signoff/slicesteer.toml
 signoff: rtl layout
 	@mkdir -p build/logs; \
@@ -80,16 +81,17 @@ signoff: rtl layout
 	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		( set -o pipefail; $(SIGNOFF) run $$config 2>&1 | sed -u "s/^/$$name: /" ) & pids="$$pids $$!"; \
+		( set -o pipefail; $(SIGNOFF) run -j 3 $$config 2>&1 | sed -u "s/^/$$name: /" ) & pids="$$pids $$!"; \
 	done; \
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	exit $$status
 
 # core-minutes of every bench of the last sign-off run, for the README's ledger
-# The flow script runs the stock flow on two cores.
+# The flow script runs the stock flow on two cores, and the agreement bench its
+# tone deck beside the model.
 ledger:
-	$(PYTHON) -m slicesteer.ledger build/signoff --cores flow=2
+	$(PYTHON) -m slicesteer.ledger build/signoff --cores flow=2 --cores agreement=2
 
 # longer runs, recorded in doc/sweeps.rst: every bench at ff, 1.98 V, -40 C, res low,
 # and the 20-draw static run at fast_hot

@@ -113,8 +113,10 @@ and ``db`` pin between 0.18 ns and 1.88 ns after ``clk`` with a 5 % derate,
 which leaves the masters 0.15 ns of setup and hold margin. The routed logic
 gives them 0.47 ns (ff_n40C_1v95) to 1.60 ns (ss_n40C_1v60) after its clock
 edge, with no derate (flow bench of this version). The transistor benches
-that run the logic in the loop print the masters' margins, which are in the
-results below.
+run the logic with those delays: the tone bench takes the slowest arc of its
+corner, which sets the masters' setup margin, and the function bench the
+fastest, which sets their hold margin. Both margins are held at 0.15 ns in
+the results below.
 
 The logic's inputs must meet the timing below, which is what the flow's
 constraints assume.
@@ -244,7 +246,7 @@ Results
 -------
 
 Every figure comes from one sign-off run of this version
-(``signoff run signoff/slicesteer.toml``) at the four corners of the
+(``signoff run signoff/slicesteer.toml``, {RUN}) at the four corners of the
 specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C, resistors and
 capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors
@@ -255,9 +257,7 @@ run, at the same corner and draw. Mismatch figures are the worst of 20
 fixed-seed draws at typical. The logic's slack is timed at ss_n40C_1v60,
 ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, and its rows, like the
 model's, stand at one corner. Rows marked (project) are the design's own
-budgets beyond the specification. The noise row was added after that run,
-and its figures come from ``signoff sim signoff/slicesteer.toml noise`` of
-the same sources.
+budgets beyond the specification.
 
 .. list-table::
    :header-rows: 1

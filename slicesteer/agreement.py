@@ -5,6 +5,7 @@ import re
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -99,22 +100,27 @@ def main(argv=None):
     root = Path.cwd()
     started = time.monotonic()
 
-    # take the cell figures and run the model
-    cells_path = cell_figures(folder, NAME)
-    tone = Tone(0, SAMPLES, (CARRIER,), (31.5,))
-    model = run_model(folder, root, cells_path, [tone], POINTS)[0]
-    _, model_signal = record_signal(model, POINTS)
-    model_tone = analyse_tone(np.arange(model_signal.size) * PERIOD / POINTS, model_signal, start=0.0, period=PERIOD,
-                              periods=SAMPLES, points=POINTS, carrier_bin=CARRIER)
-    cli.progress(NAME, f"model: SFDR {model_tone.sfdr_dbc:.2f} dBc")
-
-    # run the transistor tone deck
+    # start the transistor tone deck
+    # It runs beside the cell run and the model, on a second core, because it is the longest run of the sign-off.
     image = root / "build" / "rtl" / "tone.vvp"
     if not image.is_file():
         raise ValueError(f"{image.relative_to(root)} is missing; build it with make rtl")
     shutil.copyfile(image, folder / "tone.vvp")
-    cli.progress(NAME, "simulating the tone deck, which takes about ten minutes")
-    simulate(folder / "tone.sp", tone_deck(header, netlist, root, "tone.vvp"))
+    deck = tone_deck(header, netlist, root, "tone.vvp")
+    with ThreadPoolExecutor(1) as pool:
+        cli.progress(NAME, "simulating the tone deck beside the model, which takes about five minutes")
+        circuit_run = pool.submit(simulate, folder / "tone.sp", deck)
+
+        # take the cell figures and run the model
+        cells_path = cell_figures(folder, NAME)
+        tone = Tone(0, SAMPLES, (CARRIER,), (31.5,))
+        model = run_model(folder, root, cells_path, [tone], POINTS)[0]
+        _, model_signal = record_signal(model, POINTS)
+        model_tone = analyse_tone(np.arange(model_signal.size) * PERIOD / POINTS, model_signal, start=0.0,
+                                  period=PERIOD, periods=SAMPLES, points=POINTS, carrier_bin=CARRIER)
+        cli.progress(NAME, f"model: SFDR {model_tone.sfdr_dbc:.2f} dBc")
+        circuit_run.result()
+
     time_points, positive, negative = read_wrdata(folder / "tone.txt", ["v(outp)", "v(outn)"])
     circuit_tone = analyse_tone(time_points, positive, negative, start=TONE_START, period=PERIOD, periods=SAMPLES,
                                 points=POINTS, carrier_bin=CARRIER)

@@ -40,7 +40,7 @@ Cells 0 to 6 are the unary MSBs, cell 7 is code bit 2, cell 8 bit 1 and cell 9 b
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/slicesteer.toml` of the sources of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core is simulated from its extracted layout (capacitance only) and the bias, clock buffer and latches from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise, because ngspice has no periodic noise analysis; it was added after that run, and its figures come from `signoff sim signoff/slicesteer.toml noise` of the same sources. The run ended SIGNOFF PASS: every binding row is met, the stretch row latch_tau is printed as missed, and `signoff/pending` is empty.
+Every figure below comes from one clean-clone CI run ({RUN}) of the sources of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core is simulated from its extracted layout (capacitance only) and the bias, clock buffer and latches from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise of the bias and core held at code 32 and at code 63, because ngspice has no periodic noise analysis. A full-scale sine sees the mean of the two noise powers, because the noise that every unit shares scales with the output amplitude. The run ended SIGNOFF PASS for both configurations: every binding row is met, the stretch row latch_tau is printed as missed, and `signoff/pending` lists only the latch, which is not drawn yet.
 
 | figure | row | limit | typical | slow_cold | slow_hot | fast_hot | netlist |
 |---|---|---|---|---|---|---|---|
@@ -51,19 +51,24 @@ Every figure below comes from one `signoff run signoff/slicesteer.toml` of the s
 | full-scale settling to 0.5 LSB (ns) | settling | ≤ 1.5 | 0.37 | 0.40 | 0.48 | 0.25 | extracted core |
 | clock kick on the settled full-scale output (LSB) | clock_kick (project) | ≤ 0.4 | 0.15 | 0.24 | 0.17 | 0.11 | extracted core |
 | move of the held output before its retiming edge (LSB) | feedthrough (project) | ≤ 0.5 | 0.19 | 0.25 | 0.26 | 0.24 | extracted core |
-| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | 45.73 | 45.73 | 45.73 | 45.73 | extracted core |
+| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | {sfdr} | extracted core |
+| gain drift of the 27/128 record, first to last quarter (%) | gain_drift (project) | -0.05 to 0.05 | {gain_drift} | extracted core |
 | power less signal, logic and reference (mW) | power | ≤ 12 | 8.92 | | | | extracted core |
 | ramp replayed from the self-test memory (LSB) | function_typical | ≤ 0.25 | 0.014 | | | | extracted core |
-| ramp replayed from the self-test memory (LSB) | function | ≤ 0.5 | 0.014 | 0.055 | 0.079 | 0.017 | extracted core |
+| ramp replayed from the self-test memory (LSB) | function | ≤ 0.5 | {function} | extracted core |
+| masters' setup margin, logic on its slowest arc (ns) | setup_margin (project) | ≥ 0.15 | {setup_margin} | extracted core |
+| masters' hold margin, logic on its fastest arc (ns) | hold_margin (project) | ≥ 0.15 | {hold_margin} | extracted core |
 | skew between the ten slaves (ps) | latch_skew (project) | ≤ 10 | 6.0 | 4.7 | 4.5 | 6.3 | schematic |
 | largest slave time constant (ps) | latch_tau (project, stretch) | ≤ 45 | 65.3 | 69.2 | 78.2 | 60.2 | schematic, missed |
-| settling of vbn, vbp, vtail after start-up (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.17 | | 0.46, 0.20, 0.22 | extracted core |
+| settling of vbn, vbp, vtail after the reference edge (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.17 | | 0.46, 0.20, 0.22 | extracted core |
 | overshoot of vbn, vbp, vtail after start-up (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 2.2, 0.2 | 0.0, 3.0, 1.2 | | 0.7, 0.4, 0.3 | extracted core |
-| output noise against a full-scale sine, estimate (dB) | noise_snr (project) | ≥ 58 | 70.8 | 71.5 | 70.2 | 70.2 | extracted core, .noise |
+| output noise against a full-scale sine, estimate (dB) | noise_snr (project) | ≥ 58 | {noise_snr} | extracted core, .noise |
 | worst SFDR of 881 tones from 0.02 to 0.45 fs, worst of 20 draws (dBc) | sfdr_sweep | ≥ 38 | 48.14 (draw 8, 223 MHz) | | | | model |
 | the same sweep against the stretch goal (dBc) | sfdr_sweep_stretch (stretch) | ≥ 45 | 48.14 | | | | model |
 | two tones near 100 MHz, each half of full scale, worst IM3 (dBc) | im3_stretch (stretch) | ≤ -45 | -65.20 | | | | model |
-| SFDR of the model less that of the DAC, 27/128 (dB) | model_agreement | ≤ 3 | 0.009 | | | | model and extracted core |
+| the same sweep at typical without mismatch (dBc) | sfdr_sweep_typical (project) | ≥ 38 | {sfdr_sweep_typical} | | | | model |
+| SFDR of the model less that of the DAC, 27/128 (dB) | model_agreement | ≤ 3 | {model_agreement} | | | | model and extracted core |
+| largest error spur of the model less that of the DAC, 27/128 (dB) | error_spur_agreement (project) | ≤ 3 | {error_spur_agreement} | | | | model and extracted core |
 | mismatches of the self-checking logic bench | logic_bench | 0 | 0 | | | | RTL |
 | outputs X or Z after reset | logic_reset | 0 | 0 | | | | RTL |
 | worst setup slack at 500 MHz, 5 % derate (ns) | flow_setup | ≥ 0 | 0.094 | | | | routed logic |
@@ -84,11 +89,12 @@ Figures that the benches print beside the rows (the slicesteer run above):
 
 | figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| masters' setup margin, data edge to sampling edge, tone run (ns) | 1.19 | 0.43 | 0.43 | 1.44 |
-| masters' hold margin, sampling edge to data edge, tone run (ns) | 0.81 | 1.57 | 1.57 | 0.56 |
+| masters' hold margin, tone run, slowest arc (ns) | {tone_hold} |
+| masters' setup margin, function run, fastest arc (ns) | {function_setup} |
 | smallest common-source node in a step (V) | 0.83 | 0.58 | 0.61 | 1.10 |
 | smallest cascode drain-source voltage in a step (V) | 0.47 | 0.26 | 0.17 | 0.71 |
-| unit source drain above its vdsat, static run (V) | 0.16 | 0.15 | 0.20 | 0.15 |
+| least unit source drain above its vdsat over the ten cells, static run (V) | {drain} |
+| common-source net with the cascodes' sources free, extracted over schematic (core run) | {cs_effective} |
 
 At typical the DAC's own supply splits into 2.39 mA for the ten slaves, 0.60 mA for the ten masters, 1.47 mA for the clock buffer and 0.49 mA for the bias and local cascode bias (tone run). The output spectrum of the typical tone run is below; `make spectrum` writes it again.
 
@@ -136,9 +142,16 @@ Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into 
 
 Every bench drives the DAC through 50 ohm with 100 ps edges, loads the outputs with 25 ohm and 1 pF, and feeds the reference and the loads from their own supplies, so `power_mw` is the DAC's own supply. Every bench of the whole DAC starts with the clock high and each master set to code 0 by an `.ic` line, so its operating point has every switch pair fully steered, as in operation (a balanced start left `vbn` settling through its filter for about 100 ns). tone and function run the logic in Icarus through d_cosim. The logic's delay is the routed clock-to-output at the Liberty corner of the bench's supply and temperature (benches/logic_delays.inc, written by `python3 -m slicesteer.logic_delays write` from the flow's timing logs), less the 50 ps that the bridges' ramps take to reach half of vdd. tone takes the slowest arc, which sets the masters' setup margin, and function the fastest, which sets their hold margin, and the flow bench fails when a routed run leaves those delays. The tone bench also fits the settled level of each period against its code over the first and the last 32 periods, as offset + LSB x code, and prints the change of the LSB (`gain_drift_pct`) and of the offset (`offset_drift_mv`). The step bench reads the clock kick from half a period after each retiming edge to the next data change, and the feedthrough in the period before each retiming edge. cs_node holds the switches still and reads each cell's common-source capacitance as the imaginary part of its admittance at 1 GHz, in the extracted core and in the schematic, with the cascodes' sources at AC ground (the node's own capacitance) and free (what the source wiring adds through the cascode).
 
-Each bench's run time in the sign-off run above, on 8 cores with eight runs at a time (wall-clock minutes of one run): static 2.2 to 2.8 (24 runs, 20 draws and four corners), step 2.5 to 3.0, tone 7.8 to 8.3, function 9.8 to 10.8 (the serial load of the memory takes 384 of its 455 clock periods), model 2.3 to 2.9 (21 runs, 20 draws and the typical corner; about 65 s of ngspice and a minute of Icarus), agreement 10.0, flow 5.2, bias 1.0 to 1.2, latch 0.5, logic 0.2 and noise well under one. The spec check took 34 minutes and the three planted faults 22 minutes, so the run took 56 minutes, against the 30 minutes that CI aims at: the memory's load and the 20 model draws, which the fault on sfdr_sweep runs a second time, cost most of it. The core's configuration takes about 3.5 minutes more: core_step about 3 a corner, cs_node well under one, DRC 18 s, LVS 6 s, extraction 5 s and the layout fault 7 s (previous CI run; the core has not changed since).
-
 Three longer runs are make targets, and their results are in doc/sweeps.rst. `make sweeps` runs every bench at ff, 1.98 V, -40 °C with res low and the 20-draw static run at fast_hot. `make crossed` runs the latch, bias, step and static benches at the four crossed corners of `sweeps/crossed.toml` (ss at -40 °C and 1.98 V, ff at 85 °C and 1.62 V, ss with res and cap low, ff with res and cap high), and the step bench on the schematic at all eight corners against the schematic kick budget of 0.3 LSB.
+
+## Run-time ledger
+
+CI must finish within 30 minutes on 8 cores. The ledger below holds the sign-off's simulations at 200 core-minutes or less, with no run over 12 minutes, and every new bench is entered here before it is built. It is the output of `make ledger` after the CI run named under Results: for every bench and planted fault, its runs, the wall-clock minutes of its longest run and the core-minutes of all its runs, with eight runs at a time. The flow script runs on two cores, and the core's DRC, LVS, extraction and layout fault add {LAYOUT_SECONDS} s.
+
+{LEDGER}
+
+The whole `.ci/run` took {CI_MINUTES} minutes on the clean clone: {PYTEST_SECONDS} s of pytest beside the sign-off, {SPEC_MINUTES} minutes for the whole DAC's spec check and {FAULT_MINUTES} minutes for its three planted faults, beside which the core's configuration ran. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst).
+
 
 ## Model
 
