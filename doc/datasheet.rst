@@ -246,8 +246,8 @@ Results
 -------
 
 Every figure comes from one sign-off run of this version
-(``signoff run signoff/slicesteer.toml``, {RUN}) at the four corners of the
-specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+(``signoff run signoff/slicesteer.toml`` in the clean-clone CI run of
+commit 75ee6aa on 2026-12-20) at the four corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C, resistors and
 capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors
 low). The transistor benches simulate the whole DAC with the core extracted
@@ -274,7 +274,7 @@ budgets beyond the specification.
    * - Worst \|INL\| (LSB)
      - inl
      - 0.5
-     - 0.131
+     - 0.124
      -
      -
      -
@@ -283,7 +283,7 @@ budgets beyond the specification.
    * - Worst \|DNL\| (LSB)
      - dnl
      - 0.3
-     - 0.111
+     - 0.112
      -
      -
      -
@@ -293,15 +293,15 @@ budgets beyond the specification.
      - full_scale
      - 3.8 to 4.2
      - 4.006
-     - 3.996
-     - 4.005
-     - 4.017
+     - 3.995
+     - 4.003
+     - 4.016
      - static
      - extracted core
    * - Full scale over the draws (mA)
      - full_scale_spread (project)
      - 3.9 to 4.1
-     - 3.952 to 4.053
+     - 3.951 to 4.053
      -
      -
      -
@@ -310,9 +310,9 @@ budgets beyond the specification.
    * - Full-scale settling to 0.5 LSB (ns)
      - settling
      - 1.5
-     - 0.36
+     - 0.37
      - 0.40
-     - 0.48
+     - 0.47
      - 0.25
      - step
      - extracted core
@@ -320,8 +320,8 @@ budgets beyond the specification.
      - clock_kick (project)
      - 0.4
      - 0.15
-     - 0.24
-     - 0.17
+     - 0.22
+     - 0.14
      - 0.11
      - step
      - extracted core
@@ -329,18 +329,27 @@ budgets beyond the specification.
      - feedthrough (project)
      - 0.5
      - 0.19
-     - 0.25
+     - 0.23
      - 0.26
-     - 0.24
+     - 0.23
      - step
      - extracted core
    * - SFDR, 27 cycles in 128 samples (dBc)
      - sfdr
      - 40 minimum
      - 45.73
+     - 45.70
+     - 45.74
      - 45.73
-     - 45.73
-     - 45.73
+     - tone
+     - extracted core
+   * - Gain drift of the 27/128 record (%)
+     - gain_drift (project)
+     - -0.05 to 0.05
+     - +0.0003
+     - -0.0002
+     - +0.0044
+     - -0.0003
      - tone
      - extracted core
    * - Power (mW)
@@ -365,8 +374,8 @@ budgets beyond the specification.
      - function
      - 0.5
      - 0.014
-     - 0.055
-     - 0.079
+     - 0.017
+     - 0.013
      - 0.017
      - function
      - extracted core
@@ -388,6 +397,24 @@ budgets beyond the specification.
      - 60.2
      - latch
      - schematic
+   * - Masters' setup margin, slowest logic arc (ns)
+     - setup_margin (project)
+     - 0.15 minimum
+     - 1.19
+     - 0.42
+     - 0.52
+     - 1.44
+     - tone
+     - extracted core
+   * - Masters' hold margin, fastest logic arc (ns)
+     - hold_margin (project)
+     - 0.15 minimum
+     - 0.66
+     - 1.20
+     - 1.23
+     - 0.48
+     - function
+     - extracted core
    * - Bias settling after start-up, vbn (us)
      - bias_vbn_settling (project)
      - 2
@@ -427,7 +454,7 @@ budgets beyond the specification.
    * - Two-tone IM3 near 100 MHz (dBc)
      - im3_stretch (stretch)
      - -45
-     - -65.20
+     - -65.23
      -
      -
      -
@@ -437,6 +464,15 @@ budgets beyond the specification.
      - model_agreement
      - 3
      - 0.009
+     -
+     -
+     -
+     - agreement
+     - model and extracted core
+   * - Error spur of the model less that of the DAC (dB)
+     - error_spur_agreement (project)
+     - 3
+     - 0.14
      -
      -
      -

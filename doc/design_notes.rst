@@ -792,7 +792,14 @@ bench runs the same deck and reads its error spur, which 20 ps moved from
 error_spur_agreement row's margin (0.29 dB), so the agreement bench sets the
 deck's step limit to 10 ps, where a 5 ps run moves the error spur by
 0.02 dB. A first clean-clone CI run with both at 20 ps took 26.6 minutes,
-and a second with both at 10 ps 31.7 minutes. The step bench at 10 ps took
+and a second with both at 10 ps 31.7 minutes. With the tone bench at 20 ps
+and the agreement's deck at 10 ps, two more took 30.6 and 31.3 minutes, just
+over the 30-minute aim. signoff starts the runs in the order of the rows,
+locked rows first, so the agreement bench (6.8 minutes) starts about 16
+minutes into the spec check, and the planted fault on function_typical
+(6 to 8 minutes) then sets the length of the fault phase. Running the
+agreement's tone deck beside its model and the core's configuration on three
+cores beside the faults did not shorten the last run. The step bench at 10 ps took
 1.1 against 1.8 minutes at 5 ps. The function bench keeps 50 ps, because 100 ps took longer (7.5 against 6.6 minutes) and saved
 nothing. The static bench at 100 ps took 2.3 against 2.6 minutes, because
 most of its steps fall at the clock edges.

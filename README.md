@@ -40,61 +40,65 @@ Cells 0 to 6 are the unary MSBs, cell 7 is code bit 2, cell 8 bit 1 and cell 9 b
 
 ## Results
 
-Every figure below comes from one clean-clone CI run ({RUN}) of the sources of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core is simulated from its extracted layout (capacitance only) and the bias, clock buffer and latches from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise of the bias and core held at code 32 and at code 63, because ngspice has no periodic noise analysis. A full-scale sine sees the mean of the two noise powers, because the noise that every unit shares scales with the output amplitude. The run ended SIGNOFF PASS for both configurations: every binding row is met, the stretch row latch_tau is printed as missed, and `signoff/pending` lists only the latch, which is not drawn yet.
+Every figure below comes from the clean-clone CI run of commit 75ee6aa on 2026-12-20, whose sources are those of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core is simulated from its extracted layout (capacitance only) and the bias, clock buffer and latches from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise of the bias and core held at code 32 and at code 63, because ngspice has no periodic noise analysis. A full-scale sine sees the mean of the two noise powers, because the noise that every unit shares scales with the output amplitude. The run ended SIGNOFF PASS for both configurations: every binding row is met, the stretch row latch_tau is printed as missed, and `signoff/pending` lists only the latch, which is not drawn yet.
 
 | figure | row | limit | typical | slow_cold | slow_hot | fast_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| worst \|INL\|, 20 mismatch draws (LSB) | inl | ≤ 0.5 | 0.131 (worst draw) | | | | extracted core |
-| worst \|DNL\|, 20 mismatch draws (LSB) | dnl | ≤ 0.3 | 0.111 (worst draw) | | | | extracted core |
-| full-scale current (mA) | full_scale | 3.8 to 4.2 | 4.006 | 3.996 | 4.005 | 4.017 | extracted core |
-| full scale over the 20 draws (mA) | full_scale_spread (project) | 3.9 to 4.1 | 3.952 to 4.053 | | | | extracted core |
-| full-scale settling to 0.5 LSB (ns) | settling | ≤ 1.5 | 0.37 | 0.40 | 0.48 | 0.25 | extracted core |
-| clock kick on the settled full-scale output (LSB) | clock_kick (project) | ≤ 0.4 | 0.15 | 0.24 | 0.17 | 0.11 | extracted core |
-| move of the held output before its retiming edge (LSB) | feedthrough (project) | ≤ 0.5 | 0.19 | 0.25 | 0.26 | 0.24 | extracted core |
-| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | {sfdr} | extracted core |
-| gain drift of the 27/128 record, first to last quarter (%) | gain_drift (project) | -0.05 to 0.05 | {gain_drift} | extracted core |
-| power less signal, logic and reference (mW) | power | ≤ 12 | 8.92 | | | | extracted core |
-| ramp replayed from the self-test memory (LSB) | function_typical | ≤ 0.25 | 0.014 | | | | extracted core |
-| ramp replayed from the self-test memory (LSB) | function | ≤ 0.5 | {function} | extracted core |
-| masters' setup margin, logic on its slowest arc (ns) | setup_margin (project) | ≥ 0.15 | {setup_margin} | extracted core |
-| masters' hold margin, logic on its fastest arc (ns) | hold_margin (project) | ≥ 0.15 | {hold_margin} | extracted core |
+| worst \|INL\|, 20 mismatch draws (LSB) | inl | ≤ 0.5 | 0.124 (draw 14) |  |  |  | extracted core |
+| worst \|DNL\|, 20 mismatch draws (LSB) | dnl | ≤ 0.3 | 0.112 (draw 15) |  |  |  | extracted core |
+| full-scale current (mA) | full_scale | 3.8 to 4.2 | 4.006 | 3.995 | 4.003 | 4.016 | extracted core |
+| full scale over the 20 draws (mA) | full_scale_spread (project) | 3.9 to 4.1 | 3.951 to 4.053 |  |  |  | extracted core |
+| full-scale settling to 0.5 LSB (ns) | settling | ≤ 1.5 | 0.37 | 0.40 | 0.47 | 0.25 | extracted core |
+| clock kick on the settled full-scale output (LSB) | clock_kick (project) | ≤ 0.4 | 0.15 | 0.22 | 0.14 | 0.11 | extracted core |
+| move of the held output before its retiming edge (LSB) | feedthrough (project) | ≤ 0.5 | 0.19 | 0.23 | 0.26 | 0.23 | extracted core |
+| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | 45.73 | 45.70 | 45.74 | 45.73 | extracted core |
+| gain drift of the 27/128 record, first to last quarter (%) | gain_drift (project) | -0.05 to 0.05 | +0.0003 | -0.0002 | +0.0044 | -0.0003 | extracted core |
+| power less signal, logic and reference (mW) | power | ≤ 12 | 8.92 |  |  |  | extracted core |
+| ramp replayed from the self-test memory (LSB) | function_typical | ≤ 0.25 | 0.014 |  |  |  | extracted core |
+| ramp replayed from the self-test memory (LSB) | function | ≤ 0.5 | 0.014 | 0.017 | 0.013 | 0.017 | extracted core |
+| masters' setup margin, logic on its slowest arc (ns) | setup_margin (project) | ≥ 0.15 | 1.19 | 0.42 | 0.52 | 1.44 | extracted core |
+| masters' hold margin, logic on its fastest arc (ns) | hold_margin (project) | ≥ 0.15 | 0.66 | 1.20 | 1.23 | 0.48 | extracted core |
 | skew between the ten slaves (ps) | latch_skew (project) | ≤ 10 | 6.0 | 4.7 | 4.5 | 6.3 | schematic |
 | largest slave time constant (ps) | latch_tau (project, stretch) | ≤ 45 | 65.3 | 69.2 | 78.2 | 60.2 | schematic, missed |
-| settling of vbn, vbp, vtail after the reference edge (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.17 | | 0.46, 0.20, 0.22 | extracted core |
-| overshoot of vbn, vbp, vtail after start-up (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 2.2, 0.2 | 0.0, 3.0, 1.2 | | 0.7, 0.4, 0.3 | extracted core |
-| output noise against a full-scale sine, estimate (dB) | noise_snr (project) | ≥ 58 | {noise_snr} | extracted core, .noise |
-| worst SFDR of 881 tones from 0.02 to 0.45 fs, worst of 20 draws (dBc) | sfdr_sweep | ≥ 38 | 48.14 (draw 8, 223 MHz) | | | | model |
-| the same sweep against the stretch goal (dBc) | sfdr_sweep_stretch (stretch) | ≥ 45 | 48.14 | | | | model |
-| two tones near 100 MHz, each half of full scale, worst IM3 (dBc) | im3_stretch (stretch) | ≤ -45 | -65.20 | | | | model |
-| the same sweep at typical without mismatch (dBc) | sfdr_sweep_typical (project) | ≥ 38 | {sfdr_sweep_typical} | | | | model |
-| SFDR of the model less that of the DAC, 27/128 (dB) | model_agreement | ≤ 3 | {model_agreement} | | | | model and extracted core |
-| largest error spur of the model less that of the DAC, 27/128 (dB) | error_spur_agreement (project) | ≤ 3 | {error_spur_agreement} | | | | model and extracted core |
+| settling of vbn, vbp, vtail after the reference edge (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.17 |  | 0.46, 0.20, 0.22 | extracted core |
+| overshoot of vbn, vbp, vtail after start-up (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 8.9, 0.2 | 0.0, 9.5, 1.2 |  | 0.7, 7.3, 0.3 | extracted core |
+| output noise against a full-scale sine, estimate (dB) | noise_snr (project) | ≥ 58 | 67.6 | 68.1 | 67.8 | 67.2 | extracted core, .noise |
+| worst SFDR of 881 tones from 0.02 to 0.45 fs, worst of 20 draws (dBc) | sfdr_sweep | ≥ 38 | 48.14 (draw 8, 223 MHz) |  |  |  | model |
+| the same sweep against the stretch goal (dBc) | sfdr_sweep_stretch (stretch) | ≥ 45 | 48.14 |  |  |  | model |
+| two tones near 100 MHz, each half of full scale, worst IM3 (dBc) | im3_stretch (stretch) | ≤ -45 | -65.23 |  |  |  | model |
+| the same sweep at typical without mismatch (dBc) | sfdr_sweep_typical (project) | ≥ 38 | 48.23 | | | | model |
+| SFDR of the model less that of the DAC, 27/128 (dB) | model_agreement | ≤ 3 | 0.009 | | | | model and extracted core |
+| largest error spur of the model less that of the DAC, 27/128 (dB) | error_spur_agreement (project) | ≤ 3 | 0.14 | | | | model and extracted core |
 | mismatches of the self-checking logic bench | logic_bench | 0 | 0 | | | | RTL |
 | outputs X or Z after reset | logic_reset | 0 | 0 | | | | RTL |
-| worst setup slack at 500 MHz, 5 % derate (ns) | flow_setup | ≥ 0 | 0.094 | | | | routed logic |
-| worst hold slack, 5 % derate (ns) | flow_hold | ≥ 0 | 0.134 | | | | routed logic |
+| worst setup slack at 500 MHz, 5 % derate (ns) | flow_setup | ≥ 0 | 0.094 |  |  |  | routed logic |
+| worst hold slack, 5 % derate (ns) | flow_hold | ≥ 0 | 0.134 |  |  |  | routed logic |
 | violations left by the detailed router | flow_route | 0 | 0 | | | | routed logic |
 
-The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives worst INL from 0.03 to 0.13 LSB and worst DNL from 0.03 to 0.11 LSB over the draws. The model's sweep gives 48.14 dBc to 48.29 dBc over the 20 draws, always at a tone near 223 MHz, and its two-tone IM3 lies between -58.3 dBc and -70.6 dBc over the draws (-65.2 dBc without mismatch). The agreement bench gives 45.72 dBc for the model and 45.73 dBc for the extracted DAC, and the largest error spur (the output less the ideal staircase) is -67.40 dBc in the model and -67.48 dBc in the DAC, both at bin 47, so the model carries the circuit's own distortion. The routed logic is timed at ss_n40C_1v60 (setup 0.094 ns, hold 0.174 ns), ss_100C_1v60 (0.265 ns, 0.176 ns) and ff_n40C_1v95 (0.248 ns, 0.134 ns); it has 641 cells, 468 of them registers.
+The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives worst INL from 0.04 to 0.12 LSB and worst DNL from 0.03 to 0.11 LSB over the draws. The model's sweep gives 48.14 dBc to 48.29 dBc over the 20 draws, always at a tone near 223 MHz, and its two-tone IM3 lies between -58.4 dBc and -76.3 dBc over the draws (-65.2 dBc without mismatch). The agreement bench gives 45.72 dBc for the model and 45.73 dBc for the extracted DAC, and the largest error spur (the output less the ideal staircase) is -67.43 dBc in the model and -67.57 dBc in the DAC, both at bin 47, so the model carries the circuit's own distortion. The routed logic is timed at ss_n40C_1v60 (setup 0.094 ns, hold 0.174 ns), ss_100C_1v60 (0.265 ns, 0.176 ns) and ff_n40C_1v95 (0.248 ns, 0.134 ns); it has 641 cells, 468 of them registers.
 
 The drawn core has its own configuration, `signoff/core.toml`, which ends SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match (170 devices after parallel merging), and the rows below on the extracted core. Its `core_step` bench is the whole DAC's full-scale step with the core extracted, clock running.
 
 | figure | row | limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| full-scale settling to 0.5 LSB (ns) | core_settling | ≤ 1.5 | 0.36 | 0.40 | 0.48 | 0.25 |
-| clock kick (LSB) | core_clock_kick (project) | ≤ 0.4 | 0.15 | 0.24 | 0.17 | 0.11 |
+| full-scale settling to 0.5 LSB (ns) | core_settling | ≤ 1.5 | 0.37 | 0.40 | 0.47 | 0.25 |
+| clock kick (LSB) | core_clock_kick (project) | ≤ 0.4 | 0.15 | 0.22 | 0.14 | 0.11 |
 | common-source net, extracted over schematic | cs_capacitance (project) | ≤ 1.1 | 1.083 | 1.076 | 1.072 | 1.089 |
+
+The cs_capacitance row reads each cell's common-source net on its own, with the cascodes' sources at AC ground. With the sources free, the wiring of the trunks reaches the net through the cascode and the ratio is 1.17 to 1.21 (below), and the clock-kick rows hold that effect on the output.
 
 Figures that the benches print beside the rows (the slicesteer run above):
 
 | figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| masters' hold margin, tone run, slowest arc (ns) | {tone_hold} |
-| masters' setup margin, function run, fastest arc (ns) | {function_setup} |
+| masters' hold margin, tone run, slowest arc (ns) | 0.81 | 1.58 | 1.48 | 0.56 |
+| masters' setup margin, function run, fastest arc (ns) | 1.34 | 0.80 | 0.77 | 1.52 |
 | smallest common-source node in a step (V) | 0.83 | 0.58 | 0.61 | 1.10 |
 | smallest cascode drain-source voltage in a step (V) | 0.47 | 0.26 | 0.17 | 0.71 |
-| least unit source drain above its vdsat over the ten cells, static run (V) | {drain} |
-| common-source net with the cascodes' sources free, extracted over schematic (core run) | {cs_effective} |
+| least unit source drain above its vdsat over the ten cells, static run (V) | 0.148 | 0.138 | 0.182 | 0.143 |
+| common-source net with the cascodes' sources free, extracted over schematic (core run) | 1.178 | 1.175 | 1.207 | 1.186 |
+
+The unit drain is sized to stay 0.1 V above its vdsat. That budget is missed with mismatch at ff, 1.98 V, -40 °C: the least margin of the ten cells is 0.103 V without mismatch and 0.072 V to 0.107 V over 20 draws, below 0.1 V in 16 of them (doc/sweeps.rst). Four times the local bias area did not bring it back (doc/design_notes.rst), so it stays open.
 
 At typical the DAC's own supply splits into 2.39 mA for the ten slaves, 0.60 mA for the ten masters, 1.47 mA for the clock buffer and 0.49 mA for the bias and local cascode bias (tone run). The output spectrum of the typical tone run is below; `make spectrum` writes it again.
 
@@ -146,20 +150,37 @@ Three longer runs are make targets, and their results are in doc/sweeps.rst. `ma
 
 ## Run-time ledger
 
-CI must finish within 30 minutes on 8 cores. The ledger below holds the sign-off's simulations at 200 core-minutes or less, with no run over 12 minutes, and every new bench is entered here before it is built. It is the output of `make ledger` after the CI run named under Results: for every bench and planted fault, its runs, the wall-clock minutes of its longest run and the core-minutes of all its runs, with eight runs at a time. The flow script runs on two cores, and the core's DRC, LVS, extraction and layout fault add {LAYOUT_SECONDS} s.
+CI must finish within 30 minutes on 8 cores. The ledger below holds the sign-off's simulations at 200 core-minutes or less, with no run over 12 minutes, and every new bench is entered here before it is built. It is the output of `make ledger` after the CI run named under Results: for every bench and planted fault, its runs, the wall-clock minutes of its longest run and the core-minutes of all its runs, with eight runs at a time. The flow script and the agreement bench count two cores each, and the core's DRC, LVS, extraction and layout fault add 40 s.
 
-{LEDGER}
+| configuration | fault | bench | runs | longest run (min) | core-minutes |
+|---|---|---|---|---|---|
+| core | - | core_step | 4 | 1.7 | 5.9 |
+| core | - | cs_node | 4 | 0.3 | 1.0 |
+| slicesteer | - | agreement | 1 | 6.8 | 13.6 |
+| slicesteer | - | bias | 3 | 2.0 | 5.0 |
+| slicesteer | - | flow | 1 | 5.2 | 10.5 |
+| slicesteer | - | function | 4 | 7.9 | 30.8 |
+| slicesteer | - | latch | 4 | 0.6 | 2.3 |
+| slicesteer | - | logic | 1 | 0.3 | 0.3 |
+| slicesteer | - | model | 21 | 2.8 | 53.3 |
+| slicesteer | - | noise | 4 | 0.1 | 0.3 |
+| slicesteer | - | static | 24 | 1.7 | 38.8 |
+| slicesteer | - | step | 4 | 1.3 | 5.2 |
+| slicesteer | - | tone | 4 | 3.9 | 15.1 |
+| slicesteer | logic_tail_wraps_behind_head | logic | 1 | 0.3 | 0.3 |
+| slicesteer | unary_switch_gates_swapped | model | 1 | 2.4 | 2.4 |
+| slicesteer | weight1_slave_crossed | function | 1 | 8.0 | 8.0 |
+| total | | | 82 | 8.0 | 192.6 |
 
-The whole `.ci/run` took {CI_MINUTES} minutes on the clean clone: {PYTEST_SECONDS} s of pytest beside the sign-off, {SPEC_MINUTES} minutes for the whole DAC's spec check and {FAULT_MINUTES} minutes for its three planted faults, beside which the core's configuration ran. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst).
-
+The whole `.ci/run` took 31.3 minutes on the clean clone, just over the 30-minute aim: 80 s of pytest beside the sign-off, 23.1 minutes for the whole DAC's spec check and 8.1 minutes for its three planted faults, beside which the core's configuration ran. The agreement bench (6.8 minutes) starts late in the spec check, and the planted fault on function_typical (8.0 minutes) sets the length of the fault phase. Earlier clean-clone runs of this work took 26.6 minutes (with the agreement's tone deck at 20 ps, which its error spur does not allow), 31.7 and 30.6 minutes, so the time varies by about a minute from run to run. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst).
 
 ## Model
 
 The real-number model, model/slicesteer_model.sv, runs in Icarus. Each cell's current steps with its own delay from the clock edge and its own first-order time constant, and adds its own glitch charge at each transition; both pass the pole of the 25 ohm load with 1 pF and the core's own output capacitance. The settled level of each code includes every cell's output conductance against the 25 ohm loads. The model gives the mean of the differential output over each of eight equal parts of every period, and the project's spectrum code takes the SFDR from that record as it does from the transistor runs.
 
-The model holds no fitted constant. Its bench (`python3 -m slicesteer.model_bench`) first simulates, at the bench's corner and mismatch draw, the whole DAC with the core extracted and both outputs held 50 mV below the supply, and switches each cell on and off alone. Each cell's currents come from the settled levels, and its delay, time constant and glitch charge from a fit of each transition; the glitch charge is what the first-order step leaves over. A second, static run of the bias and core gives each cell's output conductance and the core's output capacitance. The model then runs all 881 odd-bin tones from 0.02 to 0.45 of the sample rate in 4096 samples, and the two-tone test (bins 809 and 829 of 4096, about 98.8 MHz and 101.2 MHz, each half of full scale), in one Icarus process. A run takes about 2.5 minutes on one core: 65 s to 75 s of ngspice and about a minute of Icarus.
+The model holds no fitted constant. Its bench (`python3 -m slicesteer.model_bench`) first simulates, at the bench's corner and mismatch draw, the whole DAC with the core extracted and both outputs held 50 mV below the supply, and switches each cell on and off alone. Each cell's currents come from the settled levels, and its delay, time constant and glitch charge from a fit of each transition; the glitch charge is what the first-order step leaves over. A second, static run of the bias and core gives each cell's output conductance and the core's output capacitance. The model then runs all 881 odd-bin tones from 0.02 to 0.45 of the sample rate in 4096 samples, and the two-tone test (bins 809 and 829 of 4096, about 98.8 MHz and 101.2 MHz, each half of full scale), in one Icarus process. A run takes 2 to 2.8 minutes with eight runs at a time: about 75 s of ngspice (KLU) and 55 s of Icarus.
 
-The agreement bench (`python3 -m slicesteer.agreement`) runs the same cell figures through the model and the transistor tone deck, with the extracted core, on 27/128 at typical, and prints the gap between the two SFDRs. Both sit at the 6-bit limit on that tone, where an ideal staircase would pass too, so it also takes each output's largest error spur, the output less the ideal staircase under a gain and a delay fitted at the carrier, and the row error_spur_agreement holds the gap between the two within 3 dB. That shows that the model carries the circuit's own distortion.
+The agreement bench (`python3 -m slicesteer.agreement`) runs the same cell figures through the model and, beside it on a second core, the transistor tone deck at 10 ps, with the extracted core, on 27/128 at typical, and prints the gap between the two SFDRs. Both sit at the 6-bit limit on that tone, where an ideal staircase would pass too, so it also takes each output's largest error spur, the output less the ideal staircase under a gain and a delay fitted at the carrier, and the row error_spur_agreement holds the gap between the two within 3 dB. That shows that the model carries the circuit's own distortion.
 
 ## Planted faults
 
