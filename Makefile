@@ -65,9 +65,8 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # The whole DAC's configuration starts first, and every other one once its spec
-# check has ended, on three cores, so that they run beside its planted faults,
-# which leave most cores idle, without slowing them. Each line is marked with
-# its configuration's name.
+# check has ended, on three cores, beside its planted faults, which leave most
+# cores idle. Each line is marked with its configuration's name.
 MAIN_CONFIG := signoff/slicesteer.toml
 signoff: rtl layout
 	@mkdir -p build/logs; \

@@ -67,36 +67,11 @@ let vdsat = @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
 * The first 5 ns are lifted out of the minimum by 10 V, while the bias starts.
 let settled = time ge 5n
 let margins = vector(10)
-let margin = vecmin(v(xdac.xcore.src0) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 0 unit drain margin $&margin V"
-let margins[0] = margin
-let margin = vecmin(v(xdac.xcore.src1) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 1 unit drain margin $&margin V"
-let margins[1] = margin
-let margin = vecmin(v(xdac.xcore.src2) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 2 unit drain margin $&margin V"
-let margins[2] = margin
-let margin = vecmin(v(xdac.xcore.src3) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 3 unit drain margin $&margin V"
-let margins[3] = margin
-let margin = vecmin(v(xdac.xcore.src4) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 4 unit drain margin $&margin V"
-let margins[4] = margin
-let margin = vecmin(v(xdac.xcore.src5) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 5 unit drain margin $&margin V"
-let margins[5] = margin
-let margin = vecmin(v(xdac.xcore.src6) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 6 unit drain margin $&margin V"
-let margins[6] = margin
-let margin = vecmin(v(xdac.xcore.src7) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 7 unit drain margin $&margin V"
-let margins[7] = margin
-let margin = vecmin(v(xdac.xcore.src8) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 8 unit drain margin $&margin V"
-let margins[8] = margin
-let margin = vecmin(v(xdac.xcore.src9) + 10 * (1 - settled)) - vecmax(vdsat)
-echo "* cell 9 unit drain margin $&margin V"
-let margins[9] = margin
+foreach cell 0 1 2 3 4 5 6 7 8 9
+  let margin = vecmin(v(xdac.xcore.src{$cell}) + 10 * (1 - settled)) - vecmax(vdsat)
+  echo "* cell $cell unit drain margin $&margin V"
+  let margins[$cell] = margin
+end
 let unit_vds_margin_v = vecmin(margins)
 print unit_vds_margin_v
 set wr_singlescale

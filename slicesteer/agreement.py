@@ -56,10 +56,11 @@ def tone_deck(header, netlist, root, image):
         raise ValueError(f"the tone deck no longer names its logic image {IMAGE}")
 
     # set the step limit that the error spur needs
-    found = [index for index, line in enumerate(lines) if TRAN.match(line.strip())]
+    found = [(index, match) for index, line in enumerate(lines) if (match := TRAN.match(line.strip()))]
     if len(found) != 1:
         raise ValueError(f"the tone deck holds {len(found)} tran lines of the form 'tran STEP STOP', not one")
-    lines[found[0]] = f"tran {TONE_STEP} {TRAN.match(lines[found[0]].strip()).group(1)}"
+    index, match = found[0]
+    lines[index] = f"tran {TONE_STEP} {match.group(1)}"
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:]]) + "\n"
 
 
@@ -101,7 +102,7 @@ def main(argv=None):
     started = time.monotonic()
 
     # start the transistor tone deck
-    # It runs beside the cell run and the model, on a second core, because it is the longest run of the sign-off.
+    # It runs beside the cell run and the model, on a second core, because this bench starts late in the sign-off.
     image = root / "build" / "rtl" / "tone.vvp"
     if not image.is_file():
         raise ValueError(f"{image.relative_to(root)} is missing; build it with make rtl")

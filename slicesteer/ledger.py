@@ -19,7 +19,6 @@ class Run:
     config: str
     fault: str
     bench: str
-    where: str
     minutes: float
 
 
@@ -50,10 +49,7 @@ def runs(root):
     if not root.is_dir():
         raise ValueError(f"{root} is not a folder")
     found = []
-    for start in sorted(path for name in STARTS for path in root.rglob(name)):
-        folder = start.parent
-        if any(run.where == str(folder) for run in found):
-            continue
+    for folder in sorted({path.parent for name in STARTS for path in root.rglob(name)}):
         parts = folder.relative_to(root).parts
         if "spec" not in parts:
             continue
@@ -61,7 +57,7 @@ def runs(root):
         if spec + 2 >= len(parts):
             raise ValueError(f"{folder} is a run folder outside spec/BENCH/CORNER")
         fault = parts[parts.index("faults") + 1] if "faults" in parts[:spec] else ""
-        found.append(Run(parts[0], fault, parts[spec + 1], str(folder), run_minutes(folder)))
+        found.append(Run(parts[0], fault, parts[spec + 1], run_minutes(folder)))
     if not found:
         raise ValueError(f"no bench run under {root}")
     return found

@@ -90,14 +90,19 @@ def pwl(points, high):
     return " ".join(f"{time:.5g} {f'{{{high}}}' if level else '0'}" for time, level in points)
 
 
-def start_at_code_zero():
-    """Initial conditions that hold every master at code 0, as the bench fixture does.
+def fixture_start(root):
+    """The clock sources and the initial conditions of benches/dac_fixture.inc, so that this run starts as the benches do.
 
-    The clock starts high, so the masters hold at time zero. A balanced latch would leave
-    both switches of every cell half on, and vbn would settle for 100 ns after the latches resolve.
+    The clock starts high, so the masters hold at time zero, and each master starts at code 0. A balanced latch
+    would leave both switches of every cell half on, and vbn would settle for 100 ns after the latches resolve.
     """
-    pairs = [f"v(xdac.mp{cell})=1.1 v(xdac.mn{cell})=1.7" for cell in range(CELLS)]
-    return [".ic " + " ".join(pairs[index:index + 3]) for index in range(0, CELLS, 3)]
+    path = Path(root) / "benches" / "dac_fixture.inc"
+    starts = ("vclkp ", "vclkn ", "rclkp ", "rclkn ", ".ic ")
+    lines = [line for line in path.read_text().splitlines() if line.lower().startswith(starts)]
+    missing = [start.strip() for start in starts if not any(line.lower().startswith(start) for line in lines)]
+    if missing:
+        raise ValueError(f"{path} holds no {', '.join(missing)} line")
+    return lines
 
 
 def transient_deck(header, netlist, root):
@@ -105,9 +110,7 @@ def transient_deck(header, netlist, root):
     lines = [f"* model cells, switching of each cell", f'.include "{header}"', f'.include "{netlist}"', dac_body(root),
              ".options klu", "vdd vdd 0 {vdd}", "vref refsupply 0 {vdd}", "iref refsupply iref 50u",
              f"vheldp outp 0 {{vdd-{HELD_DROP}}}", f"vheldn outn 0 {{vdd-{HELD_DROP}}}",
-             "vclkp clkp_source 0 pulse({vdd-0.1} {vdd-0.5} 1.45n 100p 100p 0.9n 2n)",
-             "vclkn clkn_source 0 pulse({vdd-0.5} {vdd-0.1} 1.45n 100p 100p 0.9n 2n)",
-             "rclkp clkp_source clkp 50", "rclkn clkn_source clkn 50", *start_at_code_zero()]
+             *fixture_start(root)]
     for cell in range(CELLS):
         points = data_source(cell)
         lines += [f"vd{cell} d{cell}_source 0 pwl({pwl(points, 'vdd')})",

@@ -291,3 +291,13 @@ def test_agreement_refuses_a_tone_deck_without_one_tran_line(tmp_path, monkeypat
                                                             ".control", *lines, ".endc", ".end"]) + "\n")
     with pytest.raises(ValueError, match="tran lines"):
         agreement.tone_deck("header.spice", "netlist.spice", tmp_path, "tone.vvp")
+
+
+def test_switching_deck_refuses_a_fixture_without_initial_conditions(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    (tmp_path / "benches").mkdir()
+    fixture = (root / "benches" / "dac_fixture.inc").read_text().splitlines()
+    (tmp_path / "benches" / "dac_fixture.inc").write_text(
+        "\n".join(line for line in fixture if not line.startswith(".ic")) + "\n")
+    with pytest.raises(ValueError, match="no .ic line"):
+        model_cells.fixture_start(tmp_path)
