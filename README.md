@@ -172,7 +172,7 @@ CI must finish within 30 minutes on 8 cores. The ledger below holds the sign-off
 | slicesteer | weight1_slave_crossed | function | 1 | 8.0 | 8.0 |
 | total | | | 82 | 8.0 | 192.6 |
 
-The whole `.ci/run` took 31.3 minutes on the clean clone, just over the 30-minute aim: 80 s of pytest beside the sign-off, 23.1 minutes for the whole DAC's spec check and 8.1 minutes for its three planted faults, beside which the core's configuration ran. The agreement bench (6.8 minutes) starts late in the spec check, and the planted fault on function_typical (8.0 minutes) sets the length of the fault phase. Earlier clean-clone runs of this work took 26.6 minutes (with the agreement's tone deck at 20 ps, which its error spur does not allow), 31.7 and 30.6 minutes, so the time varies by about a minute from run to run. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst).
+The whole `.ci/run` took 31.3 minutes on the clean clone, just over the 30-minute aim: 80 s of pytest beside the sign-off, 23.1 minutes for the whole DAC's spec check and 8.1 minutes for its three planted faults, beside which the core's configuration ran. The agreement bench (6.8 minutes) starts late in the spec check, and the planted fault on function_typical (8.0 minutes) sets the length of the fault phase. Earlier clean-clone runs of this work took 26.6 minutes (with the agreement's tone deck at 20 ps, which its error spur does not allow), 31.7 and 30.6 minutes, and a later one of commit 21ab05b, which only restructures the static deck, the ledger script and the model's switching-run start to the same deck text and figures, 30.0 minutes, so the time varies by about a minute from run to run. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst).
 
 ## Model
 
