@@ -45,9 +45,9 @@ cloadp_reference outp_reference 0 1p
 cloadn_reference outn_reference 0 1p
 
 xsupply 0 0 0 0 0 0 0 0 0 0 supply supply supply supply supply supply supply supply supply supply
-+ clkp_supply clkn_supply iref_supply outp_supply outn_supply supply 0 slicesteer_dac
++ clkp_supply clkn_supply 0 iref_supply outp_supply outn_supply supply 0 slicesteer_dac
 xreference 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ clkp_reference clkn_reference iref_reference outp_reference outn_reference vdd 0 slicesteer_dac
++ clkp_reference clkn_reference 0 iref_reference outp_reference outn_reference vdd 0 slicesteer_dac
 
 .control
 set num_threads=1

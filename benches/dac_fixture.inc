@@ -42,4 +42,7 @@ rclkn clkn_source clkn 50
 .ic v(xdac.mp6)=1.1 v(xdac.mn6)=1.7 v(xdac.mp7)=1.1 v(xdac.mn7)=1.7 v(xdac.mp8)=1.1 v(xdac.mn8)=1.7
 .ic v(xdac.mp9)=1.1 v(xdac.mn9)=1.7
 
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 clkp clkn iref outp outn vdd 0 slicesteer_dac
+* mode pin through 50 ohm, its source in each bench
+rrz rz_source rz 50
+
+xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 clkp clkn rz iref outp outn vdd 0 slicesteer_dac

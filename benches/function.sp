@@ -5,6 +5,9 @@
 * leaves the logic at edge 387 + k and is retimed by the DAC at 780.5 + 2k ns,
 * and its level is read just before the next retiming edge.
 .include dac_fixture.inc
+
+* return-to-zero mode off
+vrz rz_source 0 0
 .csparam supply={vdd}
 .csparam half={vdd/2}
 

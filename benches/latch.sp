@@ -3,24 +3,27 @@ CML retiming latches and clock buffer at 500 MS/s
 .include ../circuits/latch.spice
 .include ../circuits/clock_buffer.spice
 
-* build one retimed cell
-* The gate line is met1 at about 0.1 fF/um with its neighbours: 30 um to a weight-1
-* switch pair (3 fF), rising to 80 um along the fingers of a weight-8 pair (8 fF).
-.subckt retimed_cell datp datn clkp clkn vtail vmaster vslave vcell vss weight=8 wire=8f
+* drive the master through 50 ohm
+.subckt master_stage datp datn clkp clkn mp mn vtail vmaster vss
 rdatap datp dp 50
 rdatan datn dn 50
-xmaster dp dn clkn clkp mp mn vtail vmaster vss slicesteer_latch weight=1
-xslave mp mn clkp clkn qp qn vtail vslave vss slicesteer_latch weight={weight}
+xlatch dp dn clkn clkp mp mn vss vtail vmaster vss slicesteer_latch1
+.ends master_stage
+
+* load the slave with its gate line, switch pair and cell current
+* The gate line is met1 at about 0.1 fF/um with its neighbours: 30 um to a weight-1
+* switch pair (3 fF), rising to 80 um along the fingers of a weight-8 pair (8 fF).
+* The switches are the core's drawn fingers (finger wide, weight x 2 um in all),
+* and the sink carries weight x 63.49 uA.
+.subckt switch_load qp qn vtail vcell vss weight=8 finger=8 wire=8f
 cwirep qp vss {wire}
 cwiren qn vss {wire}
-
-* load the slave with its switch pair and cell current (weight x 63.49 uA)
-xswitchp outp qp common vss sky130_fd_pr__nfet_01v8_lvt w={2*weight} l=0.15 nf={weight} ad={0.29*(weight+1)} as={0.29*(weight+1)} pd={2.29*(weight+1)} ps={2.29*(weight+1)}
-xswitchn outn qn common vss sky130_fd_pr__nfet_01v8_lvt w={2*weight} l=0.15 nf={weight} ad={0.29*(weight+1)} as={0.29*(weight+1)} pd={2.29*(weight+1)} ps={2.29*(weight+1)}
+xswitchp outp qp common vss sky130_fd_pr__nfet_01v8_lvt w={finger} l=0.15 m={2*weight/finger} ad={0.24*finger} as={0.21*finger} pd={1.5*finger+0.48} ps={finger+0.42}
+xswitchn outn qn common vss sky130_fd_pr__nfet_01v8_lvt w={finger} l=0.15 m={2*weight/finger} ad={0.24*finger} as={0.21*finger} pd={1.5*finger+0.48} ps={finger+0.42}
 rloadp vcell outp 25
 rloadn vcell outn 25
 xsink common vtail vss vss sky130_fd_pr__nfet_01v8 w={6.349*weight} l=0.5 nf={weight} ad={0.92*(weight+1)} as={0.92*(weight+1)} pd={6.639*(weight+1)} ps={6.639*(weight+1)}
-.ends retimed_cell
+.ends switch_load
 
 * supply each group on its own source
 vmaster vdd_master 0 {vdd}
@@ -48,22 +51,45 @@ vdatap datp 0 pulse(0 {vdd} 1.95n 100p 100p 1.9n 4n)
 vdatan datn 0 pulse({vdd} 0 1.95n 100p 100p 1.9n 4n)
 
 * place cells 0 to 6 (unary) and 7 to 9 (binary)
-xcell0 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
-xcell1 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
-xcell2 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
-xcell3 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
-xcell4 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
-xcell5 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
-xcell6 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=8 wire=8f
-xcell7 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=4 wire=5.5f
-xcell8 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=2 wire=4f
-xcell9 datp datn clkp clkn vtail vdd_master vdd_slave vdd_cell 0 retimed_cell weight=1 wire=3f
+xmaster0 datp datn clkp clkn mp0 mn0 vtail vdd_master 0 master_stage
+xslave0 mp0 mn0 clkp clkn qp0 qn0 rz vtail vdd_slave 0 slicesteer_latch8
+xload0 qp0 qn0 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xmaster1 datp datn clkp clkn mp1 mn1 vtail vdd_master 0 master_stage
+xslave1 mp1 mn1 clkp clkn qp1 qn1 rz vtail vdd_slave 0 slicesteer_latch8
+xload1 qp1 qn1 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xmaster2 datp datn clkp clkn mp2 mn2 vtail vdd_master 0 master_stage
+xslave2 mp2 mn2 clkp clkn qp2 qn2 rz vtail vdd_slave 0 slicesteer_latch8
+xload2 qp2 qn2 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xmaster3 datp datn clkp clkn mp3 mn3 vtail vdd_master 0 master_stage
+xslave3 mp3 mn3 clkp clkn qp3 qn3 rz vtail vdd_slave 0 slicesteer_latch8
+xload3 qp3 qn3 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xmaster4 datp datn clkp clkn mp4 mn4 vtail vdd_master 0 master_stage
+xslave4 mp4 mn4 clkp clkn qp4 qn4 rz vtail vdd_slave 0 slicesteer_latch8
+xload4 qp4 qn4 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xmaster5 datp datn clkp clkn mp5 mn5 vtail vdd_master 0 master_stage
+xslave5 mp5 mn5 clkp clkn qp5 qn5 rz vtail vdd_slave 0 slicesteer_latch8
+xload5 qp5 qn5 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xmaster6 datp datn clkp clkn mp6 mn6 vtail vdd_master 0 master_stage
+xslave6 mp6 mn6 clkp clkn qp6 qn6 rz vtail vdd_slave 0 slicesteer_latch8
+xload6 qp6 qn6 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xmaster7 datp datn clkp clkn mp7 mn7 vtail vdd_master 0 master_stage
+xslave7 mp7 mn7 clkp clkn qp7 qn7 rz vtail vdd_slave 0 slicesteer_latch4
+xload7 qp7 qn7 vtail vdd_cell 0 switch_load weight=4 finger=4 wire=5.5f
+xmaster8 datp datn clkp clkn mp8 mn8 vtail vdd_master 0 master_stage
+xslave8 mp8 mn8 clkp clkn qp8 qn8 rz vtail vdd_slave 0 slicesteer_latch2
+xload8 qp8 qn8 vtail vdd_cell 0 switch_load weight=2 finger=2 wire=4f
+xmaster9 datp datn clkp clkn mp9 mn9 vtail vdd_master 0 master_stage
+xslave9 mp9 mn9 clkp clkn qp9 qn9 rz vtail vdd_slave 0 slicesteer_latch1
+xload9 qp9 qn9 vtail vdd_cell 0 switch_load weight=1 finger=2 wire=3f
+
+* hold the return-to-zero mode off
+vrz rz 0 0
 
 .control
 * save only the probed nodes
 save clkp clkn clock_inp clock_inn i(vmaster) i(vslave) i(vclock)
 foreach cell 0 1 2 3 4 5 6 7 8 9
-  save xcell{$cell}.qp xcell{$cell}.qn xcell{$cell}.xslave.ntail xcell{$cell}.xmaster.ntail
+  save qp{$cell} qn{$cell} xslave{$cell}.ntail xmaster{$cell}.xlatch.ntail
 end
 tran 1p 12.5n 0 2p
 
@@ -90,7 +116,7 @@ let tail_master = vector(10)*0
 
 * measure every slave, rising after 7 ns and falling after 9 ns
 foreach cell 0 1 2 3 4 5 6 7 8 9
-  let out{$cell} = v(xcell{$cell}.qp) - v(xcell{$cell}.qn)
+  let out{$cell} = v(qp{$cell}) - v(qn{$cell})
 
   * read the settled levels, holding before each edge and transparent after it
   meas tran hold_low{$cell} find out{$cell} at=6.9n
@@ -125,8 +151,8 @@ foreach cell 0 1 2 3 4 5 6 7 8 9
   let rise_down[$cell] = down_late{$cell} - down_early{$cell}
 
   * find the lowest tail node of either latch
-  meas tran slave_tail{$cell} min v(xcell{$cell}.xslave.ntail) from=4n to=12n
-  meas tran master_tail{$cell} min v(xcell{$cell}.xmaster.ntail) from=4n to=12n
+  meas tran slave_tail{$cell} min v(xslave{$cell}.ntail) from=4n to=12n
+  meas tran master_tail{$cell} min v(xmaster{$cell}.xlatch.ntail) from=4n to=12n
   let tail_slave[$cell] = slave_tail{$cell}
   let tail_master[$cell] = master_tail{$cell}
 end

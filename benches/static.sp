@@ -5,6 +5,9 @@
 * retimed at 12.5 + 4k ns and its level is read just before the next edge.
 .include dac_fixture.inc
 
+* return-to-zero mode off
+vrz rz_source 0 0
+
 * cell data through 50 ohm with 100 ps edges
 * bit 0 toggles every code; the thermometer bits rise at their own codes and fall at the wrap
 vd0 d0_source 0 pulse(0 {vdd} 43.45n 100p 100p 223.9n 256n)

@@ -5,6 +5,9 @@
 * 12.5 + 10k ns.
 .include dac_fixture.inc
 
+* return-to-zero mode off
+vrz rz_source 0 0
+
 * cell data through 50 ohm with 100 ps edges, all cells together
 vd0 d0_source 0 pulse(0 {vdd} 11.45n 100p 100p 9.9n 20n)
 vdb0 db0_source 0 pulse({vdd} 0 11.45n 100p 100p 9.9n 20n)

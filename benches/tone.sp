@@ -4,6 +4,9 @@
 * logic at edge 11 (26.5 ns) and is retimed by the DAC at 28.5 ns; 128
 * samples follow, after 8 warm-up samples.
 .include dac_fixture.inc
+
+* return-to-zero mode off
+vrz rz_source 0 0
 .csparam supply={vdd}
 .csparam half={vdd/2}
 

@@ -3,8 +3,8 @@
 .subckt slicesteer_clock_buffer inp inn outp outn vtail vdd vss
 
 * pull up with the loads
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=5 l=2.8 $ 0.40 V swing at 1.5 mA, wide for a small head share
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=5 l=2.8 $ 0.40 V swing at 1.5 mA, wide for a small head share
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=3.39 $ 0.40 V swing at 1.5 mA, the widest kit width for a small head share
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=3.39 $ 0.40 V swing at 1.5 mA, the widest kit width for a small head share
 
 * steer with the input clock
 xinp outn inp ntail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03 $ 50 uA/um, steers fully on the 0.4 V input

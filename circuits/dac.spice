@@ -5,7 +5,7 @@
 .include latch.spice
 .include core.spice
 
-.subckt slicesteer_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 clkp clkn iref outp outn vdd vss
+.subckt slicesteer_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 clkp clkn rz iref outp outn vdd vss
 
 * bias and clock
 xbias iref vbn vbp vtail vdd vss slicesteer_bias
@@ -14,29 +14,29 @@ xclock clkp clkn ckp ckn vtail vdd vss slicesteer_clock_buffer
 cckp ckp vss 30f
 cckn ckn vss 30f
 
-* masters, transparent while clkp is low, so their clock pins are swapped
-xmaster0 d0 db0 ckn ckp mp0 mn0 vtail vdd vss slicesteer_latch weight=1
-xmaster1 d1 db1 ckn ckp mp1 mn1 vtail vdd vss slicesteer_latch weight=1
-xmaster2 d2 db2 ckn ckp mp2 mn2 vtail vdd vss slicesteer_latch weight=1
-xmaster3 d3 db3 ckn ckp mp3 mn3 vtail vdd vss slicesteer_latch weight=1
-xmaster4 d4 db4 ckn ckp mp4 mn4 vtail vdd vss slicesteer_latch weight=1
-xmaster5 d5 db5 ckn ckp mp5 mn5 vtail vdd vss slicesteer_latch weight=1
-xmaster6 d6 db6 ckn ckp mp6 mn6 vtail vdd vss slicesteer_latch weight=1
-xmaster7 d7 db7 ckn ckp mp7 mn7 vtail vdd vss slicesteer_latch weight=1
-xmaster8 d8 db8 ckn ckp mp8 mn8 vtail vdd vss slicesteer_latch weight=1
-xmaster9 d9 db9 ckn ckp mp9 mn9 vtail vdd vss slicesteer_latch weight=1
+* masters, transparent while clkp is low, so their clock pins are swapped; rz tied low
+xmaster0 d0 db0 ckn ckp mp0 mn0 vss vtail vdd vss slicesteer_latch1
+xmaster1 d1 db1 ckn ckp mp1 mn1 vss vtail vdd vss slicesteer_latch1
+xmaster2 d2 db2 ckn ckp mp2 mn2 vss vtail vdd vss slicesteer_latch1
+xmaster3 d3 db3 ckn ckp mp3 mn3 vss vtail vdd vss slicesteer_latch1
+xmaster4 d4 db4 ckn ckp mp4 mn4 vss vtail vdd vss slicesteer_latch1
+xmaster5 d5 db5 ckn ckp mp5 mn5 vss vtail vdd vss slicesteer_latch1
+xmaster6 d6 db6 ckn ckp mp6 mn6 vss vtail vdd vss slicesteer_latch1
+xmaster7 d7 db7 ckn ckp mp7 mn7 vss vtail vdd vss slicesteer_latch1
+xmaster8 d8 db8 ckn ckp mp8 mn8 vss vtail vdd vss slicesteer_latch1
+xmaster9 d9 db9 ckn ckp mp9 mn9 vss vtail vdd vss slicesteer_latch1
 
-* slaves, weighted, transparent while clkp is high
-xslave0 mp0 mn0 ckp ckn sp0 sn0 vtail vdd vss slicesteer_latch weight=8
-xslave1 mp1 mn1 ckp ckn sp1 sn1 vtail vdd vss slicesteer_latch weight=8
-xslave2 mp2 mn2 ckp ckn sp2 sn2 vtail vdd vss slicesteer_latch weight=8
-xslave3 mp3 mn3 ckp ckn sp3 sn3 vtail vdd vss slicesteer_latch weight=8
-xslave4 mp4 mn4 ckp ckn sp4 sn4 vtail vdd vss slicesteer_latch weight=8
-xslave5 mp5 mn5 ckp ckn sp5 sn5 vtail vdd vss slicesteer_latch weight=8
-xslave6 mp6 mn6 ckp ckn sp6 sn6 vtail vdd vss slicesteer_latch weight=8
-xslave7 mp7 mn7 ckp ckn sp7 sn7 vtail vdd vss slicesteer_latch weight=4
-xslave8 mp8 mn8 ckp ckn sp8 sn8 vtail vdd vss slicesteer_latch weight=2
-xslave9 mp9 mn9 ckp ckn sp9 sn9 vtail vdd vss slicesteer_latch weight=1
+* slaves, weighted, transparent while clkp is high, released by rz while it is low
+xslave0 mp0 mn0 ckp ckn sp0 sn0 rz vtail vdd vss slicesteer_latch8
+xslave1 mp1 mn1 ckp ckn sp1 sn1 rz vtail vdd vss slicesteer_latch8
+xslave2 mp2 mn2 ckp ckn sp2 sn2 rz vtail vdd vss slicesteer_latch8
+xslave3 mp3 mn3 ckp ckn sp3 sn3 rz vtail vdd vss slicesteer_latch8
+xslave4 mp4 mn4 ckp ckn sp4 sn4 rz vtail vdd vss slicesteer_latch8
+xslave5 mp5 mn5 ckp ckn sp5 sn5 rz vtail vdd vss slicesteer_latch8
+xslave6 mp6 mn6 ckp ckn sp6 sn6 rz vtail vdd vss slicesteer_latch8
+xslave7 mp7 mn7 ckp ckn sp7 sn7 rz vtail vdd vss slicesteer_latch4
+xslave8 mp8 mn8 ckp ckn sp8 sn8 rz vtail vdd vss slicesteer_latch2
+xslave9 mp9 mn9 ckp ckn sp9 sn9 rz vtail vdd vss slicesteer_latch1
 
 * master to slave, short
 cmp0 mp0 vss 2f

@@ -117,7 +117,7 @@ def transient_deck(header, netlist, root):
                   f"vdb{cell} db{cell}_source 0 pwl({pwl([(t, 1 - v) for t, v in points], 'vdd')})",
                   f"rd{cell} d{cell}_source d{cell} 50", f"rdb{cell} db{cell}_source db{cell} 50"]
     lines.append("xdac " + " ".join(f"d{cell}" for cell in range(CELLS)) + " "
-                 + " ".join(f"db{cell}" for cell in range(CELLS)) + " clkp clkn iref outp outn vdd 0 slicesteer_dac")
+                 + " ".join(f"db{cell}" for cell in range(CELLS)) + " clkp clkn 0 iref outp outn vdd 0 slicesteer_dac")
     gates = " ".join(f"xdac.sp{cell} xdac.sn{cell}" for cell in range(CELLS))
     lines += [".control", "set num_threads=1", f"save vheldp#branch vheldn#branch {gates}",
               f"tran {STEP * 1e12:.3g}p {STOP * 1e9:.4g}n", "set wr_singlescale", "set wr_vecnames",
