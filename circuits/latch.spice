@@ -23,13 +23,15 @@ xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=4.16 l=0.15 ad=1.205 as=1.2
 xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=4.16 l=0.15 ad=1.205 as=1.205 pd=8.9 ps=8.9 $ 60 uA/um, keeps ntail high enough to turn the track side off at ss, 1.62 V, res low
 
 * release the hold pair in return-to-zero mode
-* With rz high the hold current leaves through this device instead of the hold
-* pair, so both outputs rise towards vdd while the clock holds, and both switches
-* of the cell conduct. The pair and this device see the same gate-source voltage,
-* so the split follows their widths. At half this width the released pair left
-* 36 mV between the outputs at the end of the hold (schematic, typical), and at a
-* quarter it regenerated. With rz low the device is off and only loads nhold.
-xmode vdd rz nhold vss sky130_fd_pr__nfet_01v8_lvt w=16.64 l=0.15 nf=4 ad=3.015 as=3.015 pd=22.25 ps=22.25 $ twice the hold pair's width
+* With rz high the pfet lifts nhold to about 0.15 V below vdd, so the hold pair
+* is cut off while the clock holds, the hold current flows into vdd, both outputs
+* rise to vdd and both switches of the cell conduct. An nfet from vdd sees the same
+* gate-source voltage as the hold pair, which then kept a fifth of the current and
+* let the outputs part again with a time constant of 0.3 ns (schematic, typical).
+* With rz low the pfet is off and only loads nhold.
+xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.26 as=2.26 pd=16.18 ps=16.18 $ 0.15 V drop at the hold and keep-alive currents
+xinvertp rzb rz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static, least size
+xinvertn rzb rz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static, least size
 
 * neutralise the hold pair's source swing
 * At each clock edge nhold moves by about 0.2 V, and the on hold device's
@@ -76,7 +78,9 @@ xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.995 l=0.15 ad=0.58 as=0
 xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.995 l=0.15 ad=0.58 as=0.58 pd=4.57 ps=4.57
 xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=2.28 l=0.15 ad=0.66 as=0.66 pd=5.14 ps=5.14
 xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=2.28 l=0.15 ad=0.66 as=0.66 pd=5.14 ps=5.14
-xmode vdd rz nhold vss sky130_fd_pr__nfet_01v8_lvt w=9.12 l=0.15 nf=2 ad=1.985 as=1.985 pd=14.55 ps=14.55
+xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=4.275 l=0.15 ad=1.24 as=1.24 pd=9.13 ps=9.13
+xinvertp rzb rz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvertn rzb rz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * neutralise the kick
 xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w=1.425 l=0.15 ad=0.415 as=0.415 pd=3.43 ps=3.43
@@ -105,7 +109,9 @@ xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.225 l=0.15 ad=0.355 as=
 xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.225 l=0.15 ad=0.355 as=0.355 pd=3.03 ps=3.03
 xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.405 as=0.405 pd=3.38 ps=3.38
 xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.405 as=0.405 pd=3.38 ps=3.38
-xmode vdd rz nhold vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.15 nf=2 ad=1.22 as=1.22 pd=9.27 ps=9.27
+xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.15 ad=0.76 as=0.76 pd=5.83 ps=5.83
+xinvertp rzb rz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvertn rzb rz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * neutralise the kick
 xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.15 ad=0.255 as=0.255 pd=2.33 ps=2.33
@@ -134,7 +140,9 @@ xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w=0.755 l=0.15 ad=0.22 as=0
 xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w=0.755 l=0.15 ad=0.22 as=0.22 pd=2.09 ps=2.09
 xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=0.865 l=0.15 ad=0.25 as=0.25 pd=2.31 ps=2.31
 xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=0.865 l=0.15 ad=0.25 as=0.25 pd=2.31 ps=2.31
-xmode vdd rz nhold vss sky130_fd_pr__nfet_01v8_lvt w=3.46 l=0.15 ad=1.005 as=1.005 pd=7.5 ps=7.5
+xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=1.62 l=0.15 ad=0.47 as=0.47 pd=3.82 ps=3.82
+xinvertp rzb rz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvertn rzb rz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * neutralise the kick
 xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w=0.54 l=0.15 ad=0.155 as=0.155 pd=1.66 ps=1.66
