@@ -1,12 +1,14 @@
 * CML retiming latches
 
 * One subcircuit per weight, each drawn on its own. Every device scales with the
-* slave's load (switch gates, gate line and its own devices), so slicesteer_latch4,
-* 2 and 1 run at 2.85, 1.75 and 1.08 times the current of an eighth of
-* slicesteer_latch8 (scale 5.2) and every slave settles with the same time constant.
+* slave's load (switch gates, the core's gate lines, the lines from the latch row
+* and its own devices), so slicesteer_latch4, 2 and 1 run at 3.42, 2.625 and 1.73
+* times the current of an eighth of slicesteer_latch8 (scale 5.2). The core's own
+* switch-gate lines load every cell by about the same 5 to 8 fF, so the small
+* slaves need more than their share to reach the output with the unary cells.
 * slicesteer_latch1 is also the master, which ties rz low.
 * The loads are res_high_po at the kit's widths (0.35, 0.69, 1.41 um), each as long
-* as its weight's resistance needs: 1.55, 2.87, 4.77 and 7.47 kohm at 8, 4, 2 and 1.
+* as its weight's resistance needs: 1.55, 2.36, 3.07 and 4.66 kohm at 8, 4, 2 and 1.
 
 .subckt slicesteer_latch8 dp dn ckp ckn qp qn rz vtail vdd vss
 
@@ -66,95 +68,95 @@ xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 ad=1.13 as=1.1
 xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=5 ad=4.525 as=4.525 pd=32.94 ps=32.94 $ 10 uA/um, fingers near the 5 um bias diode to hold the mirror ratio over corners
 .ends slicesteer_latch8
 
-* slicesteer_latch8 at scale 2.85
+* slicesteer_latch8 at scale 3.42
 .subckt slicesteer_latch4 dp dn ckp ckn qp qn rz vtail vdd vss
 
 * pull up with the loads
-xloadp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=4.97 $ 2.87 kohm
-xloadn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=4.97 $ 2.87 kohm
+xloadp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=3.88 $ 2.36 kohm
+xloadn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=3.88 $ 2.36 kohm
 
 * track, hold and release
-xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.995 l=0.15 ad=0.58 as=0.58 pd=4.57 ps=4.57
-xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.995 l=0.15 ad=0.58 as=0.58 pd=4.57 ps=4.57
-xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=2.28 l=0.15 ad=0.66 as=0.66 pd=5.14 ps=5.14
-xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=2.28 l=0.15 ad=0.66 as=0.66 pd=5.14 ps=5.14
-xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=4.275 l=0.15 ad=1.24 as=1.24 pd=9.13 ps=9.13
+xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w=2.395 l=0.15 ad=0.695 as=0.695 pd=5.37 ps=5.37
+xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w=2.395 l=0.15 ad=0.695 as=0.695 pd=5.37 ps=5.37
+xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=2.735 l=0.15 ad=0.795 as=0.795 pd=6.05 ps=6.05
+xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=2.735 l=0.15 ad=0.795 as=0.795 pd=6.05 ps=6.05
+xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=5.13 l=0.15 ad=1.49 as=1.49 pd=10.84 ps=10.84
 xinvertp rzb rz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinvertn rzb rz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * neutralise the kick
-xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w=1.425 l=0.15 ad=0.415 as=0.415 pd=3.43 ps=3.43
-xneutraln qn ntrack qn vss sky130_fd_pr__nfet_01v8_lvt w=1.425 l=0.15 ad=0.415 as=0.415 pd=3.43 ps=3.43
-xclockneutralp qp ckn qp vss sky130_fd_pr__nfet_01v8 w=1.425 l=0.15 ad=0.415 as=0.415 pd=3.43 ps=3.43
-xclockneutraln qn ckn qn vss sky130_fd_pr__nfet_01v8 w=1.425 l=0.15 ad=0.415 as=0.415 pd=3.43 ps=3.43
+xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w=1.71 l=0.15 ad=0.495 as=0.495 pd=4 ps=4
+xneutraln qn ntrack qn vss sky130_fd_pr__nfet_01v8_lvt w=1.71 l=0.15 ad=0.495 as=0.495 pd=4 ps=4
+xclockneutralp qp ckn qp vss sky130_fd_pr__nfet_01v8 w=1.71 l=0.15 ad=0.495 as=0.495 pd=4 ps=4
+xclockneutraln qn ckn qn vss sky130_fd_pr__nfet_01v8 w=1.71 l=0.15 ad=0.495 as=0.495 pd=4 ps=4
 
 * steer with the clock
-xclockp ntrack ckp ntail vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.825 as=0.825 pd=6.28 ps=6.28
-xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w=7.125 l=0.15 nf=3 ad=1.375 as=1.375 pd=10.66 ps=10.66
+xclockp ntrack ckp ntail vss sky130_fd_pr__nfet_01v8 w=3.42 l=0.15 ad=0.99 as=0.99 pd=7.42 ps=7.42
+xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w=8.55 l=0.15 nf=3 ad=1.655 as=1.655 pd=12.56 ps=12.56
 
 * keep the hold pair alive and sink the tail
-xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w=2.14 l=0.5 ad=0.62 as=0.62 pd=4.86 ps=4.86
-xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=14.25 l=0.5 nf=3 ad=2.755 as=2.755 pd=20.16 ps=20.16
+xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w=2.565 l=0.5 ad=0.745 as=0.745 pd=5.71 ps=5.71
+xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=17.1 l=0.5 nf=3 ad=3.305 as=3.305 pd=23.96 ps=23.96
 .ends slicesteer_latch4
 
-* slicesteer_latch8 at scale 1.75
+* slicesteer_latch8 at scale 2.625
 .subckt slicesteer_latch2 dp dn ckp ckn qp qn rz vtail vdd vss
 
 * pull up with the loads
-xloadp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=9.0 $ 4.77 kohm
-xloadn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=9.0 $ 4.77 kohm
+xloadp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=5.4 $ 3.07 kohm
+xloadn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=5.4 $ 3.07 kohm
 
 * track, hold and release
-xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.225 l=0.15 ad=0.355 as=0.355 pd=3.03 ps=3.03
-xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.225 l=0.15 ad=0.355 as=0.355 pd=3.03 ps=3.03
-xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.405 as=0.405 pd=3.38 ps=3.38
-xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.405 as=0.405 pd=3.38 ps=3.38
-xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.15 ad=0.76 as=0.76 pd=5.83 ps=5.83
+xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.84 l=0.15 ad=0.535 as=0.535 pd=4.26 ps=4.26
+xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.84 l=0.15 ad=0.535 as=0.535 pd=4.26 ps=4.26
+xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=3.94 l=0.15 ad=1.145 as=1.145 pd=8.46 ps=8.46
 xinvertp rzb rz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinvertn rzb rz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * neutralise the kick
-xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.15 ad=0.255 as=0.255 pd=2.33 ps=2.33
-xneutraln qn ntrack qn vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.15 ad=0.255 as=0.255 pd=2.33 ps=2.33
-xclockneutralp qp ckn qp vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.255 as=0.255 pd=2.33 ps=2.33
-xclockneutraln qn ckn qn vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.255 as=0.255 pd=2.33 ps=2.33
+xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2
+xneutraln qn ntrack qn vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2
+xclockneutralp qp ckn qp vss sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2
+xclockneutraln qn ckn qn vss sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2
 
 * steer with the clock
-xclockp ntrack ckp ntail vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.505 as=0.505 pd=4.08 ps=4.08
-xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w=4.375 l=0.15 nf=2 ad=0.95 as=0.95 pd=7.43 ps=7.43
+xclockp ntrack ckp ntail vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.76 as=0.76 pd=5.83 ps=5.83
+xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w=6.56 l=0.15 nf=3 ad=1.27 as=1.27 pd=9.905 ps=9.905
 
 * keep the hold pair alive and sink the tail
-xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=0.5 ad=0.38 as=0.38 pd=3.2 ps=3.2
-xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=0.5 nf=2 ad=1.905 as=1.905 pd=14 ps=14
+xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w=1.97 l=0.5 ad=0.57 as=0.57 pd=4.52 ps=4.52
+xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=13.12 l=0.5 nf=3 ad=2.54 as=2.54 pd=18.66 ps=18.66
 .ends slicesteer_latch2
 
-* slicesteer_latch8 at scale 1.08
+* slicesteer_latch8 at scale 1.73
 .subckt slicesteer_latch1 dp dn ckp ckn qp qn rz vtail vdd vss
 
 * pull up with the loads
-xloadp vdd qp vss sky130_fd_pr__res_high_po w=0.35 l=6.52 $ 7.47 kohm
-xloadn vdd qn vss sky130_fd_pr__res_high_po w=0.35 l=6.52 $ 7.47 kohm
+xloadp vdd qp vss sky130_fd_pr__res_high_po w=0.35 l=3.71 $ 4.66 kohm
+xloadn vdd qn vss sky130_fd_pr__res_high_po w=0.35 l=3.71 $ 4.66 kohm
 
 * track, hold and release
-xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w=0.755 l=0.15 ad=0.22 as=0.22 pd=2.09 ps=2.09
-xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w=0.755 l=0.15 ad=0.22 as=0.22 pd=2.09 ps=2.09
-xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=0.865 l=0.15 ad=0.25 as=0.25 pd=2.31 ps=2.31
-xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=0.865 l=0.15 ad=0.25 as=0.25 pd=2.31 ps=2.31
-xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=1.62 l=0.15 ad=0.47 as=0.47 pd=3.82 ps=3.82
+xtrackp qn dp ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.21 l=0.15 ad=0.35 as=0.35 pd=3 ps=3
+xtrackn qp dn ntrack vss sky130_fd_pr__nfet_01v8_lvt w=1.21 l=0.15 ad=0.35 as=0.35 pd=3 ps=3
+xholdp qn qp nhold vss sky130_fd_pr__nfet_01v8_lvt w=1.385 l=0.15 ad=0.4 as=0.4 pd=3.35 ps=3.35
+xholdn qp qn nhold vss sky130_fd_pr__nfet_01v8_lvt w=1.385 l=0.15 ad=0.4 as=0.4 pd=3.35 ps=3.35
+xmode nhold rzb vdd vdd sky130_fd_pr__pfet_01v8 w=2.595 l=0.15 ad=0.755 as=0.755 pd=5.77 ps=5.77
 xinvertp rzb rz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinvertn rzb rz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * neutralise the kick
-xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w=0.54 l=0.15 ad=0.155 as=0.155 pd=1.66 ps=1.66
-xneutraln qn ntrack qn vss sky130_fd_pr__nfet_01v8_lvt w=0.54 l=0.15 ad=0.155 as=0.155 pd=1.66 ps=1.66
-xclockneutralp qp ckn qp vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.155 as=0.155 pd=1.66 ps=1.66
-xclockneutraln qn ckn qn vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.155 as=0.155 pd=1.66 ps=1.66
+xneutralp qp ntrack qp vss sky130_fd_pr__nfet_01v8_lvt w=0.865 l=0.15 ad=0.25 as=0.25 pd=2.31 ps=2.31
+xneutraln qn ntrack qn vss sky130_fd_pr__nfet_01v8_lvt w=0.865 l=0.15 ad=0.25 as=0.25 pd=2.31 ps=2.31
+xclockneutralp qp ckn qp vss sky130_fd_pr__nfet_01v8 w=0.865 l=0.15 ad=0.25 as=0.25 pd=2.31 ps=2.31
+xclockneutraln qn ckn qn vss sky130_fd_pr__nfet_01v8 w=0.865 l=0.15 ad=0.25 as=0.25 pd=2.31 ps=2.31
 
 * steer with the clock
-xclockp ntrack ckp ntail vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 ad=0.315 as=0.315 pd=2.74 ps=2.74
-xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=1 ad=0.785 as=0.785 pd=5.98 ps=5.98
+xclockp ntrack ckp ntail vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 ad=0.5 as=0.5 pd=4.04 ps=4.04
+xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w=4.325 l=0.15 nf=2 ad=0.94 as=0.94 pd=7.36 ps=7.36
 
 * keep the hold pair alive and sink the tail
-xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w=0.81 l=0.5 ad=0.235 as=0.235 pd=2.2 ps=2.2
-xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=1 ad=1.565 as=1.565 pd=11.38 ps=11.38
+xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w=1.295 l=0.5 ad=0.375 as=0.375 pd=3.17 ps=3.17
+xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=8.65 l=0.5 nf=2 ad=1.88 as=1.88 pd=13.85 ps=13.85
 .ends slicesteer_latch1

@@ -284,3 +284,35 @@ the return-to-zero mode and the Q channel in view.
      - The generator names the run relative to the project, and every
        picture in doc/ has a make target.
      - tests/test_datasheet.py, ``make datasheet`` and ``make spectrum``.
+   * - The clock kick was to be balanced on a latch that is not drawn. Each
+       femtofarad of stray coupling from ``nhold``, ``ntrack`` or the hold
+       clock into a slave output moves the kick by 0.3 to 0.4 LSB, and about
+       0.6 fF takes it to 0.5 LSB, where settling jumps from 0.3 ns to about
+       8 ns.
+     - Serious
+     - The four latch weights are drawn with the return-to-zero device, and
+       every whole-DAC bench simulates them extracted.
+     - ``latch_settling`` and ``latch_clock_kick`` in signoff/latch.toml,
+       the ``latch_coupling`` row (0.3 fF), and ``clock_kick`` at every
+       corner.
+   * - The latch and clock-buffer loads could not be drawn, because
+       res_high_po comes at 0.35, 0.69, 1.41, 2.85 and 5.73 um only and
+       Magic's DRC checks only the minimum.
+     - Serious
+     - Every load is re-sized at a kit width with its length set for the
+       same resistance (1.41, 0.69, 0.69 and 0.35 um in the latches, 5.73 um
+       in the clock buffer).
+     - The latch's LVS, and the latch bench at every corner.
+   * - The unary switch gates carry about 1 kohm of poly that no simulation
+       sees, about 11 ps of extra delay against the binary fingers.
+     - Serious
+     - Every switch gate is contacted at both ends, and the latch bench
+       loads each slave with the drawn switch fingers.
+     - The hand calculation in doc/core_layout.rst, and ``latch_skew``.
+   * - The edges line up at the slave outputs but not at the output: the
+       binary cells' output currents come 7 to 26 ps after the unary ones.
+     - Serious
+     - The ``cell_timing`` bench reads every cell's output-current delay
+       in both directions at every corner, with the switch gates' RC added
+       by hand.
+     - The ``cell_skew`` row (10 ps).

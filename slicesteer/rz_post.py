@@ -37,7 +37,7 @@ class Result:
 
 
 def window_mean(time, signal, start, stop):
-    inside = (time >= start) & (time <= stop)
+    inside = (time >= start) & (time < stop)
     if np.count_nonzero(inside) < 2:
         raise ValueError(f"fewer than two points from {start:.6g} s to {stop:.6g} s")
     return float(np.mean(signal[inside]))

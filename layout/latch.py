@@ -1,0 +1,484 @@
+# slicesteer latch layout
+
+import math
+import pathlib
+import re
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "circuits" / "latch.spice"
+CELLS = ("slicesteer_latch8", "slicesteer_latch4", "slicesteer_latch2", "slicesteer_latch1")
+
+DIFF, TAP = (65, 20), (65, 44)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
+POLYRES, RPM = (66, 13), (86, 20)
+LI, MCON = (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# diffusion beside a gate (um)
+END = 0.30
+INNER = 0.36
+
+# gate pads below a strip: licon centre and poly pad, from the strip's bottom edge
+PAD_Y = -0.395
+PAD_LOW, PAD_HIGH = -0.53, -0.26
+
+# rails (met2) and trunks (met3)
+RAIL = 0.3
+RAIL_PITCH = 0.5
+TRUNK = 0.4
+FIRST_RAIL = 0.55
+ROW_ABOVE_RAIL = 0.85
+
+# loads
+RES_GAP = 0.48
+RES_END = 2.08
+RES_SLOT = 2.0
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Drawing:
+    """One latch cell with its rails and trunks."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.wanted = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    def column_of_cuts(self, layer, size, pitch, x, y0, y1):
+        """Cuts of one size centred on x, spread evenly from y0 to y1."""
+        count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        first = (y0 + y1) / 2 - ((count - 1) * pitch + size) / 2
+        for step in range(count):
+            y = snap(first + step * pitch)
+            self.rect(layer, x - size / 2, y, x + size / 2, y + size)
+
+    def via1(self, x, y):
+        self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def via2(self, x, y):
+        self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def need(self, net, y, x):
+        self.wanted.setdefault((net, round(y, 3)), []).append(x)
+
+    def column(self, net, x, y_from, rail_y):
+        """A met1 column from a contact at y_from to a rail, with its via."""
+        if rail_y < y_from:
+            self.rect(MET1, x - 0.13, rail_y - 0.16, x + 0.13, y_from)
+        else:
+            self.rect(MET1, x - 0.13, y_from, x + 0.13, rail_y + 0.16)
+        self.via1(x, rail_y)
+        self.need(net, rail_y, x)
+
+    def trunk(self, net, x, y0, y1, rails):
+        self.rect(MET3, x - TRUNK / 2, y0, x + TRUNK / 2, y1)
+        for y in rails:
+            self.via2(x, y)
+            self.need(net, y, x)
+
+    def draw_rails(self):
+        """Each rail from its first to its last connection; rails sharing a level must not meet."""
+        spans = {}
+        for (net, y), xs in self.wanted.items():
+            x0, x1 = min(xs) - 0.25, max(xs) + 0.25
+            for other, (a, b) in spans.get(y, {}).items():
+                assert x1 + 0.14 <= a or b + 0.14 <= x0, f"rails {net} and {other} meet at y = {y}"
+            spans.setdefault(y, {})[net] = (x0, x1)
+            self.rect(MET2, x0, y - RAIL / 2, x1, y + RAIL / 2)
+
+
+class Strip:
+    """A row of fingers on one diffusion: regions[k] lies left of gates[k]."""
+
+    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15, lengths=None):
+        self.drawing = drawing
+        self.y0, self.width, self.length = y0, width, length
+        self.regions, self.gates = regions, gates
+        lengths = lengths or [END if k in (0, len(regions) - 1) else INNER for k in range(len(regions))]
+        self.centres, self.fingers = [], []
+        x = x0
+        for k, net in enumerate(regions):
+            self.centres.append(x + lengths[k] / 2)
+            x += lengths[k]
+            if k < len(gates):
+                self.fingers.append(x)
+                x += length
+        self.x0, self.x1 = x0, x
+        self.draw()
+
+    def draw(self):
+        d, y0, y1 = self.drawing, self.y0, self.y0 + self.width
+        d.rect(DIFF, self.x0, y0, self.x1, y1)
+        for x in self.fingers:
+            d.rect(POLY, x, y0 + PAD_LOW, x + self.length, y1 + 0.13)
+        for x in self.centres:
+            d.column_of_cuts(LICON, 0.17, 0.34, x, y0 + 0.06, y1 - 0.06)
+            d.column_of_cuts(MCON, 0.17, 0.36, x, y0 + 0.06, y1 - 0.06)
+            d.rect(LI, x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
+
+    def trim(self, finger):
+        """Finger without a pad of its own ends at the plain end cap."""
+        x = self.fingers[finger]
+        self.drawing.rect(POLY, x, self.y0 - 0.13, x + self.length, self.y0)
+
+    def up(self, region, rail_y):
+        x = self.centres[region]
+        self.drawing.column(self.regions[region], x, self.y0, rail_y)
+
+    def down(self, region, rail_y):
+        x = self.centres[region]
+        self.drawing.column(self.regions[region], x, self.y0 + self.width, rail_y)
+
+    def pad(self, x, fingers, rail_y):
+        """Gate pad at x below the strip, joined to the fingers by a poly bar, and its column to a rail."""
+        d, y0 = self.drawing, self.y0
+        left = min([x - 0.165] + [self.fingers[f] for f in fingers])
+        right = max([x + 0.165] + [self.fingers[f] + self.length for f in fingers])
+        d.rect(POLY, left, y0 + PAD_LOW, right, y0 + PAD_HIGH)
+        yc = y0 + PAD_Y
+        d.rect(LICON, x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+        d.rect(LI, x - 0.085, yc - 0.165, x + 0.085, yc + 0.165)
+        d.rect(MCON, x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+        d.rect(MET1, x - 0.13, yc + 0.145, x + 0.13, yc - 0.145)
+        d.column(self.gates[fingers[0]], x, yc + 0.145, rail_y)
+        return x
+
+    def pads_under(self, net, rail_y):
+        """One pad under every region of net, joining the fingers on either side."""
+        placed = []
+        for k, region in enumerate(self.regions):
+            if region != net:
+                continue
+            fingers = [f for f in (k - 1, k) if 0 <= f < len(self.gates)]
+            placed.append(self.pad(self.centres[k], fingers, rail_y))
+        return placed
+
+    def npc(self, xs):
+        yc = self.y0 + PAD_Y
+        self.drawing.rect(NPC, min(xs) - 0.185, yc - 0.185, max(xs) + 0.185, yc + 0.185)
+
+
+def read_schematic():
+    """Device sizes of every latch cell, by instance name."""
+    cells, current = {}, None
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = cells.setdefault(words[1], {})
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0].lower().startswith("x"):
+            sizes = dict(re.findall(r"(\w+)=([\d.]+)", line.split("$")[0]))
+            current[words[0].lower()] = {key: float(value) for key, value in sizes.items()}
+    return cells
+
+
+def mirrored_pair(fingers, drain_left, drain_right, source, gate_left, gate_right):
+    """Regions and gates of a pair in two mirrored halves around a shared source."""
+    left_regions, left_gates = [source], []
+    for k in range(1, fingers + 1):
+        left_gates.append(gate_left)
+        left_regions.append(drain_left if k % 2 else source)
+    regions = list(reversed(left_regions))
+    gates = list(reversed(left_gates))
+    for k in range(1, fingers + 1):
+        gates.append(gate_right)
+        regions.append(drain_right if k % 2 else source)
+    return regions, gates
+
+
+def even_split(width, counts):
+    """Largest finger count from counts whose finger width is on the 5 nm grid and legal for lvt."""
+    for count in counts:
+        finger = width / count
+        if finger >= 0.42 and abs(finger * 200 - round(finger * 200)) < 1e-6:
+            return count, round(finger, 3)
+    return 1, width
+
+
+def implants(drawing, boxes, lvt_boxes=()):
+    x0 = min(box[0] for box in boxes)
+    y0 = min(box[1] for box in boxes)
+    x1 = max(box[2] for box in boxes)
+    y1 = max(box[3] for box in boxes)
+    drawing.rect(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if lvt_boxes:
+        x0 = min(box[0] for box in lvt_boxes)
+        y0 = min(box[1] for box in lvt_boxes)
+        x1 = max(box[2] for box in lvt_boxes)
+        y1 = max(box[3] for box in lvt_boxes)
+        drawing.rect(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+
+def box(strip):
+    return (strip.x0, strip.y0, strip.x1, strip.y0 + strip.width)
+
+
+def load(drawing, xc, y0, width, length):
+    """One res_high_po body of the kit's width, from its bottom poly edge; returns terminal met1 spans."""
+    d = drawing
+    top = y0 + 2 * RES_END + length
+    body = (y0 + RES_END, y0 + RES_END + length)
+    d.rect(POLY, xc - width / 2, y0, xc + width / 2, top)
+    d.rect(POLYRES, xc - width / 2, body[0], xc + width / 2, body[1])
+    slots = [0.0] if width < 1.0 else [-(width / 2 - 0.355), width / 2 - 0.355]
+    mcon_half = {0.35: 0.0, 0.69: 0.18, 1.41: 0.54}[round(width, 2)]
+    metal_half = {0.35: 0.125, 0.69: 0.295, 1.41: 0.655}[round(width, 2)]
+    spans = []
+    for low, high in ((y0 + 0.08, body[0]), (body[1], top - 0.08)):
+        for slot in slots:
+            d.rect(LICON, xc + slot - 0.095, low, xc + slot + 0.095, high)
+        d.rect(LI, xc - width / 2, low - 0.08 if low == body[1] else low - 0.08, xc + width / 2,
+               high + 0.08 if high == top - 0.08 else high + 0.08)
+        for x in ([0.0] if mcon_half == 0 else [-mcon_half, -mcon_half / 3, mcon_half / 3, mcon_half]):
+            d.column_of_cuts(MCON, 0.17, 0.36, xc + x, low + 0.01, high - 0.01)
+        d.rect(MET1, xc - metal_half, low - 0.055, xc + metal_half, high + 0.05)
+        spans.append((low - 0.055, high + 0.05))
+    return spans
+
+
+def span(count, length):
+    return 2 * END + (count - 1) * INNER + count * length
+
+
+def tap_strap(drawing, x0, x1, y):
+    """A p-tap along the cell, with li and a met1 strap over it."""
+    d = drawing
+    d.rect(TAP, x0, y, x1, y + 0.41)
+    d.rect(PSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
+    count = int((x1 - x0 - 0.24 - 0.17) / 0.34) + 1
+    first = (x0 + x1) / 2 - ((count - 1) * 0.34 + 0.17) / 2
+    for k in range(count):
+        x = first + k * 0.34
+        d.rect(LICON, x, y + 0.12, x + 0.17, y + 0.29)
+    d.rect(LI, first - 0.08, y + 0.12, first + (count - 1) * 0.34 + 0.25, y + 0.29)
+    count = int((x1 - x0 - 0.3 - 0.17) / 0.36) + 1
+    first = (x0 + x1) / 2 - ((count - 1) * 0.36 + 0.17) / 2
+    for k in range(count):
+        x = first + k * 0.36
+        d.rect(MCON, x, y + 0.12, x + 0.17, y + 0.29)
+    d.rect(MET1, x0, y - 0.1, x1, y + 0.51)
+
+
+def draw_cell(name, sizes):
+    d = Drawing(name)
+
+    def size(device):
+        return sizes[device]["w"], sizes[device]["l"]
+
+    # choose the fingers
+    track_n, track_f = even_split(size("xtrackp")[0], (2, 3, 1))
+    hold_n, hold_f = even_split(size("xholdp")[0], (2, 1))
+    neutral_f = size("xneutralp")[0]
+    clock_f = size("xclockp")[0] / 2
+    assert abs(size("xclockn")[0] - 5 * clock_f) < 1e-6, "the clock pair needs 2 and 5 equal fingers"
+    tail_w, tail_l = size("xtail")
+    keep_w, keep_l = size("xkeephold")
+    tail_f, keep_f = tail_w / 10, keep_w / 2
+    mode_f = size("xmode")[0] / 4
+    res_w, res_l = size("xloadp")
+
+    # trunk columns of the bottom pins and the nhold riser
+    trunk_x = {"ckp": -2.4, "dp": -1.6, "rz": -0.8, "nhold": 0.0, "vtail": 0.8, "dn": 1.6, "ckn": 2.4}
+
+    # draw the tail row: ten tail fingers and a keephold finger at either end
+    y_tail = 2.0
+    length = span(10, tail_l)
+    tail = Strip(d, -length / 2, y_tail, tail_f, ["vss"] + ["ntail", "vss"] * 5, ["vtail"] * 10, length=tail_l)
+    keep_left = Strip(d, tail.x0 - 0.6 - span(1, keep_l), y_tail, keep_f, ["nhold", "vss"], ["vtail"], length=keep_l)
+    keep_right = Strip(d, tail.x1 + 0.6, y_tail, keep_f, ["vss", "nhold"], ["vtail"], length=keep_l)
+    implants(d, [box(tail), box(keep_left), box(keep_right)])
+    row_top = y_tail + max(tail_f, keep_f)
+    rail_vtail = y_tail - ROW_ABOVE_RAIL
+    rail_ntail = row_top + FIRST_RAIL
+    rail_keep = rail_ntail + RAIL_PITCH
+    rail_ckp = rail_keep + RAIL_PITCH
+    rail_ckn = rail_ckp + RAIL_PITCH
+    pads = tail.pads_under("ntail", rail_vtail)
+    pads += keep_left.pads_under("nhold", rail_vtail) + keep_right.pads_under("nhold", rail_vtail)
+    tail.npc(pads)
+    for strip in (tail, keep_left, keep_right):
+        for k, net in enumerate(strip.regions):
+            x = strip.centres[k]
+            if net == "vss":
+                d.rect(MET1, x - 0.13, 0.5, x + 0.13, y_tail + strip.width)
+            else:
+                strip.up(k, rail_ntail if net == "ntail" else rail_keep)
+    d.need("vtail", rail_vtail, trunk_x["vtail"])
+    d.need("nhold", rail_keep, trunk_x["nhold"])
+
+    # draw the clock pair, the hold side's five fingers around the track side's two
+    y_clock = rail_ckn + ROW_ABOVE_RAIL
+    regions = ["nhold", "ntail", "nhold", "ntail", "ntrack", "ntail", "nhold", "ntail"]
+    gates = ["ckn", "ckn", "ckn", "ckp", "ckp", "ckn", "ckn"]
+    length = span(7, 0.15)
+    clock = Strip(d, -length / 2, y_clock, clock_f, regions, gates)
+    implants(d, [box(clock)])
+    clock_top = y_clock + clock_f
+    rail_nhold_low = clock_top + FIRST_RAIL
+    rail_ntrack = rail_nhold_low + RAIL_PITCH
+    rail_ckn_high = rail_ntrack + RAIL_PITCH
+    rail_inputs = rail_ckn_high + RAIL_PITCH
+    pads = clock.pads_under("nhold", rail_ckn) + clock.pads_under("ntrack", rail_ckp)
+    clock.npc(pads)
+    for k, net in enumerate(regions):
+        if net == "ntail":
+            clock.down(k, rail_ntail)
+        else:
+            clock.up(k, rail_nhold_low if net == "nhold" else rail_ntrack)
+    d.need("ckp", rail_ckp, trunk_x["ckp"])
+    d.need("ckn", rail_ckn, trunk_x["ckn"])
+    d.need("nhold", rail_nhold_low, trunk_x["nhold"])
+
+    # draw the track pair with the neutralisers outside it, ntrack ones inside the clock ones
+    y_track = rail_inputs + ROW_ABOVE_RAIL
+    regions, gates = mirrored_pair(track_n, "qn", "qp", "ntrack", "dp", "dn")
+    length = span(len(gates), 0.15)
+    track = Strip(d, -length / 2, y_track, track_f, regions, gates)
+    island = span(1, 0.15)
+    neutral_left = Strip(d, track.x0 - 0.5 - island, y_track, neutral_f, ["qn", "qn"], ["ntrack"])
+    neutral_right = Strip(d, track.x1 + 0.5, y_track, neutral_f, ["qp", "qp"], ["ntrack"])
+    clock_left = Strip(d, neutral_left.x0 - 0.6 - island, y_track, neutral_f, ["qn", "qn"], ["ckn"])
+    clock_right = Strip(d, neutral_right.x1 + 0.6, y_track, neutral_f, ["qp", "qp"], ["ckn"])
+    lvt = [box(track), box(neutral_left), box(neutral_right)]
+    implants(d, lvt + [box(clock_left), box(clock_right)], lvt)
+    track_top = y_track + max(track_f, neutral_f)
+    rail_low = track_top + FIRST_RAIL
+    pads = track.pads_under("qn", rail_inputs) + track.pads_under("qp", rail_inputs)
+    for strip, rail in ((neutral_left, rail_ntrack), (neutral_right, rail_ntrack),
+                        (clock_left, rail_ckn_high), (clock_right, rail_ckn_high)):
+        pads.append(strip.pad(strip.fingers[0] + 0.075, [0], rail))
+    track.npc(pads)
+    for net in ("dp", "dn"):
+        d.need(net, rail_inputs, trunk_x[net])
+    for strip in (track, neutral_left, neutral_right, clock_left, clock_right):
+        for k, net in enumerate(strip.regions):
+            if net == "ntrack":
+                strip.down(k, rail_ntrack)
+            else:
+                strip.up(k, rail_low)
+    d.need("ckn", rail_ckn_high, trunk_x["ckn"])
+
+    # draw the hold pair above the outputs' rails, its gates and drains facing down
+    rail_qn_high = rail_low + RAIL_PITCH
+    rail_qp_high = rail_qn_high + RAIL_PITCH
+    y_hold = rail_qp_high + ROW_ABOVE_RAIL
+    if hold_n == 2:
+        regions, gates = mirrored_pair(2, "qn", "qp", "nhold", "qp", "qn")
+        hold = Strip(d, -span(4, 0.15) / 2, y_hold, hold_f, regions, gates)
+        left_pad = hold.pad(hold.centres[0], [0, 1], rail_qp_high)
+        right_pad = hold.pad(hold.centres[4], [2, 3], rail_qn_high)
+    else:
+        regions, gates = ["qn", "nhold", "qp"], ["qp", "qn"]
+        lengths = [END, 0.86, END]
+        hold = Strip(d, -(2 * END + 0.86 + 0.3) / 2, y_hold, hold_f, regions, gates, lengths=lengths)
+        left_pad = hold.pad(hold.centres[1] - 0.28, [0], rail_qp_high)
+        right_pad = hold.pad(hold.centres[1] + 0.28, [1], rail_qn_high)
+    hold.npc([left_pad, right_pad])
+    implants(d, [box(hold)], [box(hold)])
+    hold_top = y_hold + hold_f
+    rail_nhold_high = hold_top + FIRST_RAIL
+    rail_rz = rail_nhold_high + RAIL_PITCH
+    for k, net in enumerate(regions):
+        if net == "nhold":
+            hold.up(k, rail_nhold_high)
+        else:
+            hold.down(k, rail_qn_high if net == "qn" else rail_qp_high)
+
+    # draw the mode device above the hold pair
+    y_mode = rail_rz + ROW_ABOVE_RAIL
+    regions = ["nhold", "vdd", "nhold", "vdd", "nhold"]
+    mode = Strip(d, -span(4, 0.15) / 2, y_mode, mode_f, regions, ["rz"] * 4)
+    implants(d, [box(mode)], [box(mode)])
+    mode.npc(mode.pads_under("vdd", rail_rz))
+    mode_top = y_mode + mode_f
+    rail_vdd = mode_top + 0.6
+    for k, net in enumerate(regions):
+        if net == "nhold":
+            mode.down(k, rail_nhold_high)
+        else:
+            mode.up(k, rail_vdd)
+    d.need("nhold", rail_nhold_high, trunk_x["nhold"])
+    d.need("rz", rail_rz, trunk_x["rz"])
+
+    # draw the loads between dummies tied to vss
+    y_res = rail_vdd + 1.2
+    pitch = res_w + RES_GAP
+    centres = {"dummy_left": -1.5 * pitch, "qn": -0.5 * pitch, "qp": 0.5 * pitch, "dummy_right": 1.5 * pitch}
+    res_top = y_res + 2 * RES_END + res_l
+    outer = 1.5 * pitch + res_w / 2
+    d.rect(RPM, -outer - 0.2, y_res - 0.2, outer + 0.2, res_top + 0.2)
+    d.rect(PSDM, -outer - 0.11, y_res - 0.11, outer + 0.11, res_top + 0.11)
+    d.rect(NPC, -outer - 0.095, y_res - 0.095, outer + 0.095, res_top + 0.095)
+    y_tap = res_top + 0.8
+    terminals = {net: load(d, x, y_res, res_w, res_l) for net, x in centres.items()}
+    x_out = max(hold.x1, mode.x1, outer, track.x1) + 0.8
+    for net, x in centres.items():
+        bottom, top = terminals[net]
+        if net.startswith("dummy"):
+            d.rect(MET1, x - 0.13, bottom[0], x + 0.13, y_tap)
+        else:
+            d.column("vdd", x, bottom[0], rail_vdd)
+            middle = (top[0] + top[1]) / 2
+            d.via1(x, middle)
+            d.need(net, middle, x)
+            d.need(net, middle, x_out if net == "qp" else -x_out)
+
+    # find the cell's extent and draw the supplies across it
+    left = min(clock_left.x0, keep_left.x0, -x_out) - 0.6
+    right = max(clock_right.x1, keep_right.x1, x_out) + 0.6
+    tap_strap(d, left + 0.2, right - 0.2, 0.1)
+    tap_strap(d, left + 0.2, right - 0.2, y_tap)
+    d.need("vdd", rail_vdd, left + 0.25)
+    d.need("vdd", rail_vdd, right - 0.25)
+    top_edge = y_tap + 0.61
+
+    # run the trunks and close every rail
+    for net in ("ckp", "dp", "rz", "vtail", "dn", "ckn"):
+        rails = [y for (rail_net, y) in d.wanted if rail_net == net]
+        d.trunk(net, trunk_x[net], 0.0, max(rails) + 0.25, rails)
+        d.label(MET3, net, trunk_x[net], 0.25)
+    rails = [y for (rail_net, y) in d.wanted if rail_net == "nhold"]
+    d.trunk("nhold", 0.0, min(rails) - 0.25, max(rails) + 0.25, rails)
+    for net, x in (("qn", -x_out), ("qp", x_out)):
+        d.need(net, rail_low, x)
+        rails = [y for (rail_net, y) in d.wanted if rail_net == net]
+        d.trunk(net, x, rail_low - 0.25, top_edge, rails)
+        d.label(MET3, net, x, top_edge - 0.25)
+    d.draw_rails()
+    d.label(MET1, "vss", 0.0, 0.3)
+    d.label(MET2, "vdd", 0.0, rail_vdd)
+    print(f"{name}: {right - left:.2f} by {top_edge:.2f} um, track {track_n} x {track_f}, hold {hold_n} x {hold_f}")
+    return d
+
+
+def main():
+    sizes = read_schematic()
+    out = ROOT / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    for name in CELLS:
+        library = gdstk.Library("slicesteer", unit=1e-6, precision=1e-9)
+        drawing = draw_cell(name, sizes[name])
+        library.add(drawing.cell)
+        path = out / f"{name}.gds"
+        library.write_gds(path)
+        print(f"wrote {path.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
