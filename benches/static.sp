@@ -1,8 +1,8 @@
 * slicesteer static linearity
 
-* Every code from 0 to 63 is held for two clock periods. Data change 1 ns after
+* Every code from 0 to 63 is held for one clock period. Data change 1 ns after
 * a rising clock edge, in the middle of the masters' window, so code k is
-* retimed at 12.5 + 4k ns and its level is read just before the next edge.
+* retimed at 12.5 + 2k ns and its level is read just before the next edge.
 .include dac_fixture.inc
 
 * return-to-zero mode off
@@ -10,26 +10,26 @@ vrz rz_source 0 0
 
 * cell data through 50 ohm with 100 ps edges
 * bit 0 toggles every code; the thermometer bits rise at their own codes and fall at the wrap
-vd0 d0_source 0 pulse(0 {vdd} 43.45n 100p 100p 223.9n 256n)
-vdb0 db0_source 0 pulse({vdd} 0 43.45n 100p 100p 223.9n 256n)
-vd1 d1_source 0 pulse(0 {vdd} 75.45n 100p 100p 191.9n 256n)
-vdb1 db1_source 0 pulse({vdd} 0 75.45n 100p 100p 191.9n 256n)
-vd2 d2_source 0 pulse(0 {vdd} 107.45n 100p 100p 159.9n 256n)
-vdb2 db2_source 0 pulse({vdd} 0 107.45n 100p 100p 159.9n 256n)
-vd3 d3_source 0 pulse(0 {vdd} 139.45n 100p 100p 127.9n 256n)
-vdb3 db3_source 0 pulse({vdd} 0 139.45n 100p 100p 127.9n 256n)
-vd4 d4_source 0 pulse(0 {vdd} 171.45n 100p 100p 95.9n 256n)
-vdb4 db4_source 0 pulse({vdd} 0 171.45n 100p 100p 95.9n 256n)
-vd5 d5_source 0 pulse(0 {vdd} 203.45n 100p 100p 63.9n 256n)
-vdb5 db5_source 0 pulse({vdd} 0 203.45n 100p 100p 63.9n 256n)
-vd6 d6_source 0 pulse(0 {vdd} 235.45n 100p 100p 31.9n 256n)
-vdb6 db6_source 0 pulse({vdd} 0 235.45n 100p 100p 31.9n 256n)
-vd7 d7_source 0 pulse(0 {vdd} 27.45n 100p 100p 15.9n 32n)
-vdb7 db7_source 0 pulse({vdd} 0 27.45n 100p 100p 15.9n 32n)
-vd8 d8_source 0 pulse(0 {vdd} 19.45n 100p 100p 7.9n 16n)
-vdb8 db8_source 0 pulse({vdd} 0 19.45n 100p 100p 7.9n 16n)
-vd9 d9_source 0 pulse(0 {vdd} 15.45n 100p 100p 3.9n 8n)
-vdb9 db9_source 0 pulse({vdd} 0 15.45n 100p 100p 3.9n 8n)
+vd0 d0_source 0 pulse(0 {vdd} 27.45n 100p 100p 111.9n 128n)
+vdb0 db0_source 0 pulse({vdd} 0 27.45n 100p 100p 111.9n 128n)
+vd1 d1_source 0 pulse(0 {vdd} 43.45n 100p 100p 95.9n 128n)
+vdb1 db1_source 0 pulse({vdd} 0 43.45n 100p 100p 95.9n 128n)
+vd2 d2_source 0 pulse(0 {vdd} 59.45n 100p 100p 79.9n 128n)
+vdb2 db2_source 0 pulse({vdd} 0 59.45n 100p 100p 79.9n 128n)
+vd3 d3_source 0 pulse(0 {vdd} 75.45n 100p 100p 63.9n 128n)
+vdb3 db3_source 0 pulse({vdd} 0 75.45n 100p 100p 63.9n 128n)
+vd4 d4_source 0 pulse(0 {vdd} 91.45n 100p 100p 47.9n 128n)
+vdb4 db4_source 0 pulse({vdd} 0 91.45n 100p 100p 47.9n 128n)
+vd5 d5_source 0 pulse(0 {vdd} 107.45n 100p 100p 31.9n 128n)
+vdb5 db5_source 0 pulse({vdd} 0 107.45n 100p 100p 31.9n 128n)
+vd6 d6_source 0 pulse(0 {vdd} 123.45n 100p 100p 15.9n 128n)
+vdb6 db6_source 0 pulse({vdd} 0 123.45n 100p 100p 15.9n 128n)
+vd7 d7_source 0 pulse(0 {vdd} 19.45n 100p 100p 7.9n 16n)
+vdb7 db7_source 0 pulse({vdd} 0 19.45n 100p 100p 7.9n 16n)
+vd8 d8_source 0 pulse(0 {vdd} 15.45n 100p 100p 3.9n 8n)
+vdb8 db8_source 0 pulse({vdd} 0 15.45n 100p 100p 3.9n 8n)
+vd9 d9_source 0 pulse(0 {vdd} 13.45n 100p 100p 1.9n 4n)
+vdb9 db9_source 0 pulse({vdd} 0 13.45n 100p 100p 1.9n 4n)
 rd0 d0_source d0 50
 rdb0 db0_source db0 50
 rd1 d1_source d1 50
@@ -63,7 +63,7 @@ save xdac.xcore.src0 xdac.xcore.src1 xdac.xcore.src2 xdac.xcore.src3 xdac.xcore.
 save xdac.xcore.src5 xdac.xcore.src6 xdac.xcore.src7 xdac.xcore.src8 xdac.xcore.src9
 * Levels are read settled, so a 100 ps step limit does: 50 ps moved INL and
 * DNL by 0.1 mLSB and full scale by 0.2 uA.
-tran 100p 269.5n
+tran 100p 141n
 let vdsat = @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
 
 * least unit drain margin over the ten cells

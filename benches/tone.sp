@@ -24,11 +24,6 @@ rreset reset_source rst_n 50
 .control
 set num_threads=1
 save outp outn d9 xdac.ckp xdac.ckn vdd#branch
-foreach cell 0 1 2 3 4 5 6 7 8 9
-  save @m.xdac.xslave{$cell}.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xslave{$cell}.xkeephold.msky130_fd_pr__nfet_01v8[id]
-  save @m.xdac.xmaster{$cell}.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmaster{$cell}.xkeephold.msky130_fd_pr__nfet_01v8[id]
-end
-save @m.xdac.xclock.xtail.msky130_fd_pr__nfet_01v8[id]
 * The output is resampled 32 times a period after it has settled, so a 20 ps
 * step limit does: 10 ps moved the SFDR by 5 mdB, the gain drift by 0.002 %
 * and the margins by 0.2 ps. The agreement bench runs this deck at 10 ps,
@@ -45,24 +40,6 @@ print setup_margin_ns hold_margin_ns
 meas tran supply_a avg vdd#branch from=28.5n to=284.5n
 let power_mw = -supply_a * supply * 1000
 print power_mw
-
-* supply current of each group: latch and buffer tails with the hold pairs' keep-alive sinks, and the rest (bias, local bias, leakage)
-let slave_a = 0
-let master_a = 0
-foreach cell 0 1 2 3 4 5 6 7 8 9
-  meas tran slave_tail{$cell} avg @m.xdac.xslave{$cell}.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-  meas tran slave_keep{$cell} avg @m.xdac.xslave{$cell}.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-  meas tran master_tail{$cell} avg @m.xdac.xmaster{$cell}.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-  meas tran master_keep{$cell} avg @m.xdac.xmaster{$cell}.xkeephold.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-  let slave_a = slave_a + slave_tail{$cell} + slave_keep{$cell}
-  let master_a = master_a + master_tail{$cell} + master_keep{$cell}
-end
-meas tran clock_tail avg @m.xdac.xclock.xtail.msky130_fd_pr__nfet_01v8[id] from=28.5n to=284.5n
-let slave_ma = slave_a * 1000
-let master_ma = master_a * 1000
-let clock_buffer_ma = clock_tail * 1000
-let other_ma = -supply_a * 1000 - slave_ma - master_ma - clock_buffer_ma
-print slave_ma master_ma clock_buffer_ma other_ma
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(outp) v(outn)

@@ -49,6 +49,7 @@ class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.wanted = {}
+        self.vias = set()
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
@@ -60,15 +61,21 @@ class Drawing:
     def column_of_cuts(self, layer, size, pitch, x, y0, y1):
         """Cuts of one size centred on x, spread evenly from y0 to y1."""
         count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        first = (y0 + y1) / 2 - ((count - 1) * pitch + size) / 2
+        first = snap((y0 + y1) / 2 - ((count - 1) * pitch + size) / 2)
         for step in range(count):
-            y = snap(first + step * pitch)
+            y = first + step * pitch
             self.rect(layer, x - size / 2, y, x + size / 2, y + size)
 
     def via1(self, x, y):
+        """A via1, left out where a column of the same rail already has one close by."""
+        x, y = snap(x), snap(y)
+        if any(abs(x - other) < 0.32 and abs(y - level) < 0.01 for other, level in self.vias):
+            return
+        self.vias.add((x, y))
         self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     def via2(self, x, y):
+        x, y = snap(x), snap(y)
         self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
     def need(self, net, y, x):
@@ -211,6 +218,13 @@ def even_split(width, counts):
     return 1, width
 
 
+def finger(width, count, chosen=None):
+    """Finger width on the 5 nm grid; the fingers together stay within LVS's 1 % of the schematic."""
+    chosen = chosen or snap(width / count)
+    assert abs(chosen * count / width - 1) < 0.005, f"{count} fingers of {chosen} do not make {width}"
+    return chosen
+
+
 def implants(drawing, boxes, lvt_boxes=()):
     x0 = min(box[0] for box in boxes)
     y0 = min(box[1] for box in boxes)
@@ -237,15 +251,14 @@ def load(drawing, xc, y0, width, length):
     d.rect(POLY, xc - width / 2, y0, xc + width / 2, top)
     d.rect(POLYRES, xc - width / 2, body[0], xc + width / 2, body[1])
     slots = [0.0] if width < 1.0 else [-(width / 2 - 0.355), width / 2 - 0.355]
-    mcon_half = {0.35: 0.0, 0.69: 0.18, 1.41: 0.54}[round(width, 2)]
-    metal_half = {0.35: 0.125, 0.69: 0.295, 1.41: 0.655}[round(width, 2)]
+    metal_half = {0.35: 0.13, 0.69: 0.295, 1.41: 0.655}[round(width, 2)]
     spans = []
     for low, high in ((y0 + 0.08, body[0]), (body[1], top - 0.08)):
         for slot in slots:
             d.rect(LICON, xc + slot - 0.095, low, xc + slot + 0.095, high)
         d.rect(LI, xc - width / 2, low - 0.08 if low == body[1] else low - 0.08, xc + width / 2,
                high + 0.08 if high == top - 0.08 else high + 0.08)
-        for x in ([0.0] if mcon_half == 0 else [-mcon_half, -mcon_half / 3, mcon_half / 3, mcon_half]):
+        for x in {0.35: [0.0], 0.69: [-0.18, 0.18], 1.41: [-0.54, -0.18, 0.18, 0.54]}[round(width, 2)]:
             d.column_of_cuts(MCON, 0.17, 0.36, xc + x, low + 0.01, high - 0.01)
         d.rect(MET1, xc - metal_half, low - 0.055, xc + metal_half, high + 0.05)
         spans.append((low - 0.055, high + 0.05))
@@ -275,6 +288,17 @@ def tap_strap(drawing, x0, x1, y):
     d.rect(MET1, x0, y - 0.1, x1, y + 0.51)
 
 
+def side_tap(drawing, x, y0, y1):
+    """A p-tap up one side of the cell, strapped on li and met1."""
+    d = drawing
+    d.rect(TAP, x, y0, x + 0.41, y1)
+    d.rect(PSDM, x - 0.125, y0 - 0.125, x + 0.535, y1 + 0.125)
+    d.column_of_cuts(LICON, 0.17, 0.34, x + 0.205, y0 + 0.7, y1 - 0.7)
+    d.rect(LI, x + 0.12, y0 + 0.04, x + 0.29, y1 - 0.04)
+    d.column_of_cuts(MCON, 0.17, 0.36, x + 0.205, y0 + 0.7, y1 - 0.7)
+    d.rect(MET1, x + 0.06, y0, x + 0.35, y1)
+
+
 def draw_cell(name, sizes):
     d = Drawing(name)
 
@@ -285,11 +309,11 @@ def draw_cell(name, sizes):
     track_n, track_f = even_split(size("xtrackp")[0], (2, 3, 1))
     hold_n, hold_f = even_split(size("xholdp")[0], (2, 1))
     neutral_f = size("xneutralp")[0]
-    clock_f = size("xclockp")[0] / 2
-    assert abs(size("xclockn")[0] - 5 * clock_f) < 1e-6, "the clock pair needs 2 and 5 equal fingers"
+    clock_f = finger(size("xclockp")[0], 2)
+    finger(size("xclockn")[0], 5, clock_f)
     tail_w, tail_l = size("xtail")
     keep_w, keep_l = size("xkeephold")
-    tail_f, keep_f = tail_w / 10, keep_w / 2
+    tail_f, keep_f = finger(tail_w, 10), finger(keep_w, 2)
     mode_f = size("xmode")[0] / 4
     res_w, res_l = size("xloadp")
 
@@ -440,10 +464,12 @@ def draw_cell(name, sizes):
             d.need(net, middle, x_out if net == "qp" else -x_out)
 
     # find the cell's extent and draw the supplies across it
-    left = min(clock_left.x0, keep_left.x0, -x_out) - 0.6
-    right = max(clock_right.x1, keep_right.x1, x_out) + 0.6
+    left = min(clock_left.x0, keep_left.x0, -x_out) - 1.1
+    right = max(clock_right.x1, keep_right.x1, x_out) + 1.1
     tap_strap(d, left + 0.2, right - 0.2, 0.1)
     tap_strap(d, left + 0.2, right - 0.2, y_tap)
+    for x in (left + 0.2, right - 0.61):
+        side_tap(d, x, 0.1, y_tap + 0.41)
     d.need("vdd", rail_vdd, left + 0.25)
     d.need("vdd", rail_vdd, right - 0.25)
     top_edge = y_tap + 0.61
