@@ -127,7 +127,7 @@ xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w=6.56 l=0.15 nf=3 ad=1.27 a
 
 * keep the hold pair alive and sink the tail
 xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w=1.97 l=0.5 ad=0.57 as=0.57 pd=4.52 ps=4.52
-xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=13.12 l=0.5 nf=3 ad=2.54 as=2.54 pd=18.66 ps=18.66
+xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=13.125 l=0.5 nf=3 ad=2.54 as=2.54 pd=18.66 ps=18.66
 .ends slicesteer_latch2
 
 * slicesteer_latch8 at scale 1.73
@@ -158,5 +158,5 @@ xclockn nhold ckn ntail vss sky130_fd_pr__nfet_01v8 w=4.325 l=0.15 nf=2 ad=0.94 
 
 * keep the hold pair alive and sink the tail
 xkeephold nhold vtail vss vss sky130_fd_pr__nfet_01v8 w=1.295 l=0.5 ad=0.375 as=0.375 pd=3.17 ps=3.17
-xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=8.65 l=0.5 nf=2 ad=1.88 as=1.88 pd=13.85 ps=13.85
+xtail ntail vtail vss vss sky130_fd_pr__nfet_01v8 w=8.65 l=0.5 nf=2 ad=1.88 as=1.88 pd=13.845 ps=13.845
 .ends slicesteer_latch1

@@ -885,3 +885,77 @@ slaves' own scales and each clock line's load. The ``ckn`` line carries
 The hand count of the slave's own capacitance (40 % of the switch gates and
 wire) gave 41 ps to 45 ps, while the latch bench reads 61.6 ps to 65.3 ps at
 typical. A factor of 2.1 brings the estimate to 62 ps to 68 ps.
+
+Latch loads at the kit's resistor widths
+----------------------------------------
+
+The latch loads were written 1.725, 0.925, 0.56 and 0.37 um wide and the
+clock buffer's 5 um, none of them a res_high_po width that the kit offers.
+Each load now takes the nearest kit width (1.41, 0.69, 0.69 and 0.35 um in
+the latches, 5.73 um in the clock buffer) and the length that gives the same
+resistance from the kit's model, so the swing and the time constant did not
+move. With the new widths and the return-to-zero device off, the latch bench
+read a skew of 5.8 ps and time constants of 60.0 ps to 64.2 ps, against 6.0 ps
+and 61.6 ps to 65.3 ps before (schematic, typical).
+
+Return-to-zero device
+---------------------
+
+The first mode device was an lvt nfet from vdd to ``nhold`` with its gate on
+``rz``. It sees the same gate-source voltage as the hold pair, so the two share
+the hold current by width. At the hold pair's width the released pair still
+regenerated (0.19 V between the outputs at the end of the zero half), and at
+four times its width it kept about a fifth of the current, with a loop gain
+near 0.8. The outputs then parted with a time constant of 0.3 ns, and at the
+end of each zero half the DAC output still held 8 % of the code's level:
+``rz_zero`` read 3.38 LSB (schematic, typical).
+
+A pfet from vdd with its gate on the inverted ``rz`` lifts ``nhold`` to
+0.15 V below vdd instead, which cuts the hold pair off. The slave outputs now
+meet within 2 mV in 0.4 ns, and ``rz_zero`` reads 0.28 LSB (schematic,
+typical). What is left follows the next code: with the clock low, the track
+clock device still leaks about 0.3 % of the tail into the track pair, which
+the masters steer, and with no hold pair to fight it this leaves about 1 mV
+between a slave's outputs. The worst zero half is the wrap from code 63 to
+code 0, where every master changes.
+
+Binary cells late at the output
+-------------------------------
+
+With the slaves lined up within 6 ps in the latch bench, the cells' output
+currents still spread 21 ps to 25 ps over the four corners (``cell_timing``,
+extracted core, slaves from their schematic), the binary cells late. Almost
+all of it was in the slaves. The extracted core puts 3.5 fF to 4.8 fF of
+wiring on every switch-gate net (5.3 fF to 8.0 fF once the gates are
+contacted at both ends), about the same for every weight, and the slaves'
+scales had not counted it. The weight-1 slave's load is 4.7 times the unary
+one's, so the same few femtofarads slow it most. The switch pair and the
+common-source node add less than 2 ps: with the binary cells' common-source
+wiring removed, the spread moved by 0.2 ps, and with the core's gate lines
+removed it fell to 6.7 ps.
+
+The scales of slicesteer_latch4, 2 and 1 were raised from 2.85, 1.75 and
+1.08 to 3.42, 2.625 and 1.73 (factors of 1.2, 1.5 and 1.6), with each load
+shortened at its kit width for the same swing. The spread at typical fell
+from 22.2 ps to 5.6 ps with the hand-added gate delays (schematic latches,
+extracted core before the gates were contacted at both ends). The masters
+are slicesteer_latch1 too, so they grew with it.
+
+Static bench held one period a code
+-----------------------------------
+
+The static bench held every code for two periods. The level is read in the
+last tenth of the hold, where the next code has already reached the masters
+in either case, so one period does. At typical the worst INL moved from
+0.0140 LSB to 0.0137 LSB, the DNL from 0.0160 LSB to 0.0154 LSB and full scale
+by 0.6 uA, and over draws 1 and 2 the worst INL moved by 0.9 mLSB and the DNL
+by 0.5 mLSB (schematic latches, extracted core). Each run simulates 141 ns
+instead of 270 ns.
+
+Supply split of the tone bench
+------------------------------
+
+The tone bench read each latch's tail current from its devices by name. An
+extracted latch has its devices renumbered, so the split into slaves,
+masters and clock buffer now comes from the latch bench, which feeds each
+group from its own supply, and the tone bench prints the DAC's power alone.

@@ -25,12 +25,13 @@ def test_clock_gates_crossed_masters():
     assert loads["ckn"][0] == pytest.approx(2.0, rel=1e-6)
 
 
-def test_clock_gates_dac_ckn_twice_ckp():
+def test_clock_gates_dac_ckn_above_ckp():
     print("the DAC's ten slaves and ten masters")
     slaves = [sizing.SLAVE_SCALES[weight] for weight in sizing.WEIGHTS]
     loads = clock_gates(slaves, sizing.MASTER_SCALE, 10)
     ratio = sum(loads["ckn"]) / sum(loads["ckp"])
-    assert 1.9 < ratio < 2.1
+    print(f"ckn over ckp: {ratio:.3f}")
+    assert 1.55 < ratio < 1.75
 
 
 @pytest.mark.parametrize("slaves, master", [([], 1.0), ([1.0, -1.0], 1.0), ([1.0], 0.0)])
@@ -43,13 +44,18 @@ def test_clock_gates_refuses_bad_scales(slaves, master):
 def test_sizes_follow_the_netlists():
     print("reading the latch and cell netlists")
     latch = (CIRCUITS / "latch.spice").read_text()
-    found = re.search(r"\.param scale = \{weight == 8 \? ([\d.]+) : weight == 4 \? ([\d.]+) : "
-                      r"weight == 2 \? ([\d.]+) : ([\d.]+)\}", latch)
-    assert found, "scale table not found in latch.spice"
-    assert [float(value) for value in found.groups()] == [sizing.SLAVE_SCALES[weight] for weight in (8, 4, 2, 1)]
-    assert re.search(r"wclock = \{1\.0\*scale\} wclockhold = \{2\.5\*scale\}", latch)
-    assert re.search(r"wneutral = \{0\.5\*scale\} wclockneutral = \{0\.5\*scale\}", latch)
-    assert re.search(r"wtail = \{5\*scale\}", latch)
+    for weight, scale in sizing.SLAVE_SCALES.items():
+        body = latch[latch.index(f".subckt slicesteer_latch{weight} "):latch.index(f".ends slicesteer_latch{weight}")]
+
+        def width(device):
+            found = re.search(rf"(?m)^{device} .* w=([\d.]+) ", body)
+            assert found, f"{device} not found in slicesteer_latch{weight}"
+            return float(found.group(1))
+
+        print(f"slicesteer_latch{weight}: scale {scale}")
+        for device, per_scale in (("xtail", 5), ("xclockp", 1.0), ("xclockn", 2.5), ("xneutralp", 0.5),
+                                  ("xclockneutralp", 0.5), ("xtrackp", 0.7), ("xholdp", 0.8)):
+            assert width(device) == pytest.approx(per_scale * scale, abs=0.005), device
 
     cell = (CIRCUITS / "cell.spice").read_text()
     assert re.search(r"xcas .* l=0\.3 m=\{4\*weight/finger\}", cell)
