@@ -34,7 +34,7 @@ cell's common-source capacitance, extracted against schematic.
 Floorplan
 ---------
 
-The block is 138.8 um wide and 123.1 um tall. Coordinates below are in um
+The block is 138.8 um wide and 124.0 um tall. Coordinates below are in um
 from the lower left corner of the dummy ring.
 
 ================================  ==========================  =============
@@ -46,7 +46,7 @@ vss columns (met2)                -11.8 to -9.6, mirrored     -3.6 to 95.9
 vbn columns (met1)                -13.4 to -12.2, mirrored    -5 to 68.6
 vss bus (met2 and met3)           -11.8 to 123.8              -3.6 to -1.5
 vbn bar (met1)                    -13.4 to 125.4              -5 to -4
-cell row                          5.5 to 106.5                87.9 to 118.1
+cell row                          5.5 to 106.5                87.9 to 119.0
 vss line of the cell row (met1)   -11.8 to 123.8              95.6 to 95.9
 ================================  ==========================  =============
 
@@ -64,8 +64,8 @@ the vss columns on both sides.
 
 Every strip ends at the same top. The narrower strips of cell 7 (4 um) and
 cells 8 and 9 (2 um) start 4 um and 6 um higher than the 8 um strips, and
-their cascode bar, vcas line and src line rise with them. The levels below
-are relative to the bottom of an 8 um strip.
+their gate heads, lower sn and sp lines, cascode bar, vcas line and src line
+rise with them. The levels below are relative to the bottom of an 8 um strip.
 
 ==================================  ==========================================
 level                               y (um)
@@ -73,15 +73,17 @@ level                               y (um)
 outp bus (met3 and met4, 4 um)      15.6 to 19.6
 outn bus (met3 and met4, 4 um)      11.0 to 15.0
 sn and sp lines (met2)              9.7 to 10.1, 9.0 to 9.4
-switch gate contacts                8.53 to 8.86
+switch gate pads                    8.53 to 8.86
 common-source line (li)             7.84 to 8.01
 switch and cascode strip            0 to 8.0
-cascode gate bar, vcas line (met2)  -0.67 to -0.34, -0.75 to -0.26
-src line (met1)                     -1.45 to -0.95
-p-tap and vss line                  -2.15 to -1.74
-replica, triode device, MOS cap     -6.45 to -2.45
-vbp line (met1)                     -7.6 to -7.2
-load pfet in the n-well band        -9.76 to -7.62
+switch gate heads                   -0.82 to -0.10
+lower sn and sp lines (met2)        -0.55 to -0.25, -1.05 to -0.75
+cascode gate bar, vcas line (met2)  -1.62 to -1.29, -1.70 to -1.21
+src line (met1)                     -2.40 to -1.90
+p-tap and vss line                  -3.10 to -2.69
+replica, triode device, MOS cap     -7.40 to -3.40
+vbp line (met1)                     -8.55 to -8.15
+load pfet in the n-well band        -10.71 to -8.57
 ==================================  ==========================================
 
 Placement of the unit sources
@@ -185,10 +187,18 @@ would add about 90 aF per um of li column to cs and put cells 7 to 9 at
 
 A common-source region is 0.42 um long because Magic's lvtn.3b rule wants
 0.415 um of diffusion between a regular gate and an lvt gate. lvtn covers each
-pair of switch gates 0.18 um past their edges. The switch gates are contacted
-above the strip, 0.52 um above the cs line, each pad shifted away from its
-output column, and reach the ``sp`` and ``sn`` met2 lines through met1 stubs
-of equal length. Every cascode gate joins one poly bar below the strip,
+pair of switch gates 0.18 um past their edges.
+
+Every switch gate is contacted at both ends. Above the strip, 0.52 um above
+the cs line, a poly pad holds two licons, one over the finger and one shifted
+away from the output column, and a met1 stub takes it to the ``sp`` or ``sn``
+met2 line. Below the strip, each finger ends in a poly head 0.3 um wide with
+two licons, and a met1 stub takes it to a second pair of ``sp`` and ``sn``
+met2 lines under the strip. Every switch has the same pad, head and stubs, so
+the two switches of a cell are wired alike. The feeds that join the upper and
+lower lines run 1.5 um clear of the strip's ends, because in the extraction
+(``signoff extract``) a feed 0.5 um from the strip adds about 9 aF per um of
+its length to cs. Every cascode gate joins one poly bar below the heads,
 contacted under each output region to the vcas line.
 
 The local cascode bias sits under the strip. The replica (W = 0.42 um,
@@ -199,6 +209,55 @@ that runs under the whole row, with a continuous metal-connected n-tap on
 vdd. A p-tap strip on vss runs between the strips and the nfets. It must lie
 above the n-well band, because Magic's latch-up rule grows the reach of a
 p-tap only through p-substrate.
+
+Switch gate resistance
+~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's MOS models have no gate resistance (rgatemod = 0) and the
+extraction is capacitance only, so no simulation of the core sees the
+resistance of the switch gates. Every figure in this subsection is computed
+by hand from the kit's typical values. A finger contacted at one end is
+charged through one third of its poly resistance, and a finger contacted at
+both ends through one twelfth, plus the resistance of its contacts.
+
+Poly has 48.2 ohm per square (rp1) and a licon on poly 145 ohm (rcp1). The
+nfet_01v8_lvt model has an oxide of 4.148 nm, so Cox is 8.32 fF/um2, and with
+dlc = 12.1 nm the channel is 0.126 um long electrically. The gate then takes
+1.05 fF/um under the channel, 0.48 fF/um of overlap (cgso and cgdo,
+0.239 fF/um each) and 0.02 fF/um of fringe, 1.55 fF per um of width in all.
+That is the value in full inversion, the largest the gate reaches in a swing.
+
+The contacts of one finger come to the following resistances.
+
+============  ========================================================  =======
+end           path                                                      R (ohm)
+============  ========================================================  =======
+top, before   0.53 um of neck (3.5 squares), about 0.6 square of pad    345
+              to the shifted licon, one licon
+top, now      the same neck, two licons, the second one behind about    254
+              one square of pad
+bottom, now   0.1 um of finger, 0.11 um of head, two licons, the        135
+              second one 0.36 um further down
+both, now     top and bottom in parallel                                88
+============  ========================================================  =======
+
+Per finger, with a gate contacted only at the top before and at both ends
+now:
+
+======  ======  ==========  ======  ==================  ================
+cells   finger  poly (ohm)  C (fF)  before              now
+======  ======  ==========  ======  ==================  ================
+0 to 6  8 um    2571        12.4    1201 ohm, 14.9 ps   302 ohm, 3.7 ps
+7       4 um    1285        6.2     773 ohm, 4.8 ps     195 ohm, 1.2 ps
+8, 9    2 um    643         3.1     559 ohm, 1.7 ps     141 ohm, 0.4 ps
+======  ======  ==========  ======  ==================  ================
+
+The gates of the unary cells now lag those of the binary cells by about
+3.3 ps instead of 13 ps. In an 8 um finger the poly under the gate alone
+gives 214 ohm, or 2.6 ps, when contacted at both ends, so only shorter
+fingers would take the delay much further down. With the kit's high poly
+values (55.8 ohm per square, 243 ohm per licon) the 8 um finger comes to
+4.6 ps, against 18 ps with the top contact alone.
 
 Ports
 -----
@@ -292,9 +351,8 @@ vss, so the drawn values are written.
 Results
 -------
 
-The figures below come from ``signoff run signoff/core.toml`` with
-``--only drc,lvs,pex`` and from ``signoff sim`` of ``cs_node`` and
-``core_step``.
+The figures below come from ``signoff run signoff/core.toml``, which runs
+DRC, LVS, the extraction, ``cs_node`` and ``core_step`` at the four corners.
 
 ===================================================  ==========================
 check                                                result
@@ -304,12 +362,11 @@ DRC, Magic full rules                                0 errors
 LVS (Magic and netgen)                               match, 170 devices after
                                                      parallel merging
 transistors in the extracted netlist                 216 (37 of them dummies)
-capacitors in the extracted netlist                  413
-slicesteer_core.wiring_fF                            1222
-slicesteer_core.area_um2                             17081
-outp and outn wiring                                 84.4 fF and 83.2 fF
-run time of DRC, LVS and extraction                  15 s to 16 s, 5 s, 4 s to
-                                                     8 s
+capacitors in the extracted netlist                  446
+slicesteer_core.wiring_fF                            1260
+slicesteer_core.area_um2                             17213
+outp and outn wiring                                 83.4 fF and 82.9 fF
+run time of DRC, LVS and extraction                  6 s to 7 s, 3 s, 2 s
 ===================================================  ==========================
 
 The extracted core has one device per drawn finger, 76 of them in the strips,
@@ -323,18 +380,20 @@ The schematic's figure is the cs_node bench's capacitance of the node at
 ====  ======  ==============  =================  =================  =========
 cell  weight  cs wiring (fF)  schematic cs (fF)  extracted cs (fF)  ratio
 ====  ======  ==============  =================  =================  =========
-0-6   8       3.65 to 3.66    45.22              48.81 to 48.82     1.079
-7     4       1.83            22.10              23.91              1.082
-8     2       0.92            11.01              11.92              1.083
-9     1       0.41            5.48               5.89               1.075
+0-6   8       3.74 to 3.75    45.22              48.90 to 48.91     1.082
+7     4       1.87            22.10              23.95              1.084
+8     2       0.93            11.01              11.94              1.085
+9     1       0.43            5.48               5.91               1.079
 ====  ======  ==============  =================  =================  =========
 
-The wiring is 7.5 % to 8.3 % of the schematic's capacitance. In a weight-8
+The wiring is 7.8 % to 8.5 % of the schematic's capacitance. In a weight-8
 cell about two thirds of it is the li columns in the common-source regions.
 In cells 8 and 9 most of it is the cs line, which couples to vss, the outputs
 and the gates it passes, and the line alone is 6 % to 7 % of their
-capacitance. The largest ratio is 1.083 at typical, 1.076 at slow_cold, 1.072
-at slow_hot and 1.090 at fast_hot.
+capacitance. The largest ratio is 1.085 at typical, 1.078 at slow_cold, 1.074
+at slow_hot and 1.091 at fast_hot. The switch gates' lower contacts add about
+0.1 fF to a weight-8 cell and 0.02 fF to cells 8 and 9, most of it through
+the feeds.
 
 With the cascodes' sources left free, the bench reads cell 0 at 57.8 fF
 against 50.6 fF. At 1 GHz the cascode passes the src node's capacitance to
@@ -345,14 +404,16 @@ tracks run to one side.
 
 The core_step bench, the whole DAC with this core extracted, reads the clock
 kick and settling below. At slow_cold the smallest common-source voltage in a
-step is 0.578 V, above the 0.55 V floor for a crossing in the operating-point
+step is 0.577 V, above the 0.55 V floor for a crossing in the operating-point
 table of the slicesteer architecture.
 
 ==========  ================  ===========  ===============  ===============
 corner      clock kick (LSB)  settle (ns)  smallest cs (V)  cascode vds (V)
 ==========  ================  ===========  ===============  ===============
-typical     0.151             0.365        0.831            0.467
-slow_cold   0.235             0.398        0.578            0.261
+typical     0.160             0.381        0.829            0.467
+slow_cold   0.241             0.414        0.577            0.261
+slow_hot    0.151             0.493        0.605            0.171
+fast_hot    0.103             0.258        1.101            0.714
 ==========  ================  ===========  ===============  ===============
 
 Planted fault

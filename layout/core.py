@@ -273,9 +273,17 @@ COLUMN_TOP = STUB_TOP + 0.605
 OUTN_BUS = (STUB_TOP + 0.87, STUB_TOP + 0.87 + BUS_WIDTH)
 OUTP_BUS = (OUTN_BUS[1] + 0.6, OUTN_BUS[1] + 0.6 + BUS_WIDTH)
 PIN_TOP = OUTP_BUS[1] + 0.8
-BAR = (-0.67, -0.34)
-VCAS_LINE = (-0.75, -0.26)
-SRC_LINE = (-1.45, -0.95)
+
+# Contact the switch gates below the strip as well, through a head of two licons, because an 8 um finger
+# contacted at one end has about 1.2 kohm in series with its gate. The heads push the bar and src line down.
+HEAD = (-0.82, -0.1)
+HEAD_CUTS = (-0.295, -0.655)
+SN_LOW = (-0.55, -0.25)
+SP_LOW = (-1.05, -0.75)
+STUB_BOTTOM = SP_LOW[0] - 0.03
+BAR = (-1.62, -1.29)
+VCAS_LINE = (-1.7, -1.21)
+SRC_LINE = (-2.4, -1.9)
 
 # row-wide levels, relative to the bottom of the tallest strip
 PTAP = (SRC_LINE[0] - 0.7, SRC_LINE[0] - 0.29)
@@ -344,6 +352,8 @@ def draw_cell(index, sx, base):
     rect(NPC, xs - 0.05, own(BAR[0] - 0.02), x1 + 0.05, own(BAR[1] + 0.02))
     centres = {"out": [], "cs": [], "src": []}
     stubs = {"sp": [], "sn": []}
+    feet = {"sp": [], "sn": []}
+    top_cuts = []
     switch_edges = []
     for number, (kind, net, a, b) in enumerate(plan):
         a, b, middle = xs + a, xs + b, xs + (a + b) / 2
@@ -362,12 +372,17 @@ def draw_cell(index, sx, base):
                     rect(LI, middle - 0.085, own(y - ISLAND / 2), middle + 0.085, own(y + ISLAND / 2))
                     rect(MCON, middle - 0.085, own(y - 0.085), middle + 0.085, own(y + 0.085))
         if kind == "switch":
-            shift = 0.3 if plan[number + 1][0] == "cs" else -0.3
-            contact = middle + shift
-            rect(POLY, a, own(-0.13), b, at(PAD[0]))
-            rect(POLY, min(a, contact - 0.135), at(PAD[0]), max(b, contact + 0.135), at(PAD[1]))
-            rect(LICON, contact - 0.085, at(PAD[0] + 0.08), contact + 0.085, at(PAD[1] - 0.08))
-            rect(LI, contact - 0.095, at(PAD[0]), contact + 0.095, at(PAD[1]))
+            toward = 1 if plan[number + 1][0] == "cs" else -1
+            contact = middle + 0.3 * toward
+            rect(POLY, a, own(HEAD[1]), b, at(PAD[0]))
+
+            # contact the top pad twice, the second cut right over the finger
+            pair = sorted((middle, middle + 0.34 * toward))
+            rect(POLY, pair[0] - 0.135, at(PAD[0]), pair[1] + 0.135, at(PAD[1]))
+            for x in pair:
+                rect(LICON, x - 0.085, at(PAD[0] + 0.08), x + 0.085, at(PAD[1] - 0.08))
+                top_cuts.append(x)
+            rect(LI, pair[0] - 0.095, at(PAD[0]), pair[1] + 0.095, at(PAD[1]))
             rect(MCON, contact - 0.085, at(PAD[0] + 0.08), contact + 0.085, at(PAD[1] - 0.08))
             rect(MET1, contact - 0.16, at(PAD[0]), contact + 0.16, at(STUB_TOP))
             line = SP_LINE if net == "sp" else SN_LINE
@@ -375,10 +390,24 @@ def draw_cell(index, sx, base):
             rect(VIA1, contact - 0.075, at(centre - 0.075), contact + 0.075, at(centre + 0.075))
             stubs[net].append(contact)
             switch_edges.append((a, b))
+
+            # contact the foot of the finger through a head below the strip
+            rect(POLY, middle - 0.15, own(HEAD[0]), middle + 0.15, own(HEAD[1]))
+            for y in HEAD_CUTS:
+                rect(LICON, middle - 0.085, own(y - 0.085), middle + 0.085, own(y + 0.085))
+                rect(MCON, middle - 0.085, own(y - 0.085), middle + 0.085, own(y + 0.085))
+            rect(LI, middle - 0.085, own(HEAD[0]), middle + 0.085, own(HEAD_CUTS[0] + 0.165))
+            rect(MET1, middle - 0.13, own(STUB_BOTTOM), middle + 0.13, own(HEAD_CUTS[0] + 0.145))
+            line = SP_LOW if net == "sp" else SN_LOW
+            centre = (line[0] + line[1]) / 2
+            rect(VIA1, middle - 0.075, own(centre - 0.075), middle + 0.075, own(centre + 0.075))
+            feet[net].append(middle)
         if kind == "cascode":
             rect(POLY, a, own(BAR[1]), b, own(finger + 0.13))
-    contacts = [contact for net in stubs.values() for contact in net]
-    rect(NPC, min(contacts) - 0.185, at(PAD[0] - 0.02), max(contacts) + 0.185, at(PAD[1] + 0.02))
+    rect(NPC, min(top_cuts) - 0.185, at(PAD[0] - 0.02), max(top_cuts) + 0.185, at(PAD[1] + 0.02))
+    bottom_cuts = [foot for net in feet.values() for foot in net]
+    rect(NPC, min(bottom_cuts) - 0.185, own(HEAD_CUTS[1] - 0.185), max(bottom_cuts) + 0.185,
+         own(HEAD_CUTS[0] + 0.185))
 
     # cover each pair of switch gates around an output region with lvtn
     for middle, net in centres["out"]:
@@ -394,11 +423,12 @@ def draw_cell(index, sx, base):
         rect(MET2, middle - 0.15, at(COLUMN_TOP - 0.32), middle + 0.15, at(OUTP_BUS[1]))
         bus = OUTP_BUS if net == "outp" else OUTN_BUS
         cuts(VIA2, middle - 0.1, at(bus[0] + 0.1), middle + 0.1, at(bus[1] - 0.1))
-        rect(LICON, middle - 0.085, own(-0.59), middle + 0.085, own(-0.42))
+        bar = (BAR[0] + BAR[1]) / 2
+        rect(LICON, middle - 0.085, own(bar - 0.085), middle + 0.085, own(bar + 0.085))
         rect(LI, middle - 0.115, own(BAR[0]), middle + 0.115, own(BAR[1]))
-        rect(MCON, middle - 0.085, own(-0.59), middle + 0.085, own(-0.42))
+        rect(MCON, middle - 0.085, own(bar - 0.085), middle + 0.085, own(bar + 0.085))
         rect(MET1, middle - 0.16, own(BAR[0]), middle + 0.16, own(BAR[1]))
-        rect(VIA1, middle - 0.075, own(-0.58), middle + 0.075, own(-0.43))
+        rect(VIA1, middle - 0.075, own(bar - 0.075), middle + 0.075, own(bar + 0.075))
 
     # join the common-source columns on li along the strip's top edge
     cs = [middle for middle, _ in centres["cs"]]
@@ -408,13 +438,16 @@ def draw_cell(index, sx, base):
     for middle, _ in centres["src"]:
         rect(MET1, middle - 0.13, own(SRC_LINE[0]), middle + 0.13, own(islands(finger)[-1] + 0.17))
 
-    # bring the switch gates to their pins
-    sp_feed = (xs - 0.9, xs - 0.5)
-    sn_feed = (x1 + 0.5, x1 + 0.9)
+    # bring the switch gates to their pins, with the feeds 1.5 um clear of the strip, because the extracted
+    # coupling of a feed to cs falls off slowly (about 9 aF per um of feed at 0.5 um)
+    sp_feed = (xs - 1.9, xs - 1.5)
+    sn_feed = (x1 + 1.5, x1 + 1.9)
     rect(MET2, sp_feed[0], at(SP_LINE[0]), max(stubs["sp"]) + 0.16, at(SP_LINE[1]))
     rect(MET2, min(stubs["sn"]) - 0.16, at(SN_LINE[0]), sn_feed[1], at(SN_LINE[1]))
-    for feed, name in ((sp_feed, f"sp{index}"), (sn_feed, f"sn{index}")):
-        rect(MET2, feed[0], at(SP_LINE[0]), feed[1], at(PIN_TOP))
+    rect(MET2, sp_feed[0], own(SP_LOW[0]), max(feet["sp"]) + 0.16, own(SP_LOW[1]))
+    rect(MET2, min(feet["sn"]) - 0.16, own(SN_LOW[0]), sn_feed[1], own(SN_LOW[1]))
+    for feed, low, name in ((sp_feed, SP_LOW, f"sp{index}"), (sn_feed, SN_LOW, f"sn{index}")):
+        rect(MET2, feed[0], own(low[0]), feed[1], at(PIN_TOP))
         label(MET2, name, (feed[0] + feed[1]) / 2, at(PIN_TOP - 0.2))
 
     # place the local cascode bias below the strip
