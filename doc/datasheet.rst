@@ -57,6 +57,8 @@ d0..d9      input      CMOS, 0 V to vdd                        cell data from th
 db0..db9    input      CMOS, 0 V to vdd                        complement of d0..d9
 clkp, clkn  input      CML, vdd - 0.1 V high, vdd - 0.5 V low  sample clock, the cells switch on the rising
                                                                edge of clkp
+rz          input      CMOS, static                            low gives NRZ output, high returns the output
+                                                               to zero while clkp is low
 iref        input      50 uA into the pin                      reference current, mirrored to every unit
 outp        output     vdd down to vdd - 0.1 V                 current output, 25 ohm to vdd and 1 pF
 outn        output     vdd down to vdd - 0.1 V                 complementary current output, same load

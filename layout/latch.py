@@ -1,6 +1,5 @@
 # slicesteer latch layout
 
-import math
 import pathlib
 import re
 
@@ -10,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "circuits" / "latch.spice"
 CELLS = ("slicesteer_latch8", "slicesteer_latch4", "slicesteer_latch2", "slicesteer_latch1")
 
-DIFF, TAP = (65, 20), (65, 44)
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
 NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
 POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
 POLYRES, RPM = (66, 13), (86, 20)
@@ -36,7 +35,10 @@ ROW_ABOVE_RAIL = 0.85
 # loads
 RES_GAP = 0.48
 RES_END = 2.08
-RES_SLOT = 2.0
+
+# the inverter of the mode section
+INVERTER_GAP = 0.4
+WELL_GAP = 0.52
 
 
 def snap(value):
@@ -67,10 +69,12 @@ class Drawing:
             self.rect(layer, x - size / 2, y, x + size / 2, y + size)
 
     def via1(self, x, y):
-        """A via1, left out where a column of the same rail already has one close by."""
+        """A via1 on a rail; a column closer than a met1 space to another on the same rail is joined to it instead."""
         x, y = snap(x), snap(y)
-        if any(abs(x - other) < 0.32 and abs(y - level) < 0.01 for other, level in self.vias):
-            return
+        for other, level in self.vias:
+            if abs(y - level) < 0.01 and abs(x - other) < 0.4:
+                self.rect(MET1, min(x, other) - 0.13, y - 0.16, max(x, other) + 0.13, y + 0.16)
+                return
         self.vias.add((x, y))
         self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
@@ -90,11 +94,16 @@ class Drawing:
         self.via1(x, rail_y)
         self.need(net, rail_y, x)
 
-    def trunk(self, net, x, y0, y1, rails):
+    def trunk(self, net, x, y0, y1):
+        """A met3 trunk at x through every rail of its net."""
         self.rect(MET3, x - TRUNK / 2, y0, x + TRUNK / 2, y1)
-        for y in rails:
-            self.via2(x, y)
-            self.need(net, y, x)
+        for y in self.levels(net):
+            if y0 < y < y1:
+                self.via2(x, y)
+                self.need(net, y, x)
+
+    def levels(self, net):
+        return sorted(y for (rail_net, y) in self.wanted if rail_net == net)
 
     def draw_rails(self):
         """Each rail from its first to its last connection; rails sharing a level must not meet."""
@@ -110,67 +119,66 @@ class Drawing:
 class Strip:
     """A row of fingers on one diffusion: regions[k] lies left of gates[k]."""
 
-    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15, lengths=None):
+    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15):
         self.drawing = drawing
         self.y0, self.width, self.length = y0, width, length
+        self.y1 = y0 + width
         self.regions, self.gates = regions, gates
-        lengths = lengths or [END if k in (0, len(regions) - 1) else INNER for k in range(len(regions))]
         self.centres, self.fingers = [], []
         x = x0
         for k, net in enumerate(regions):
-            self.centres.append(x + lengths[k] / 2)
-            x += lengths[k]
+            size = END if k in (0, len(regions) - 1) else INNER
+            self.centres.append(x + size / 2)
+            x += size
             if k < len(gates):
                 self.fingers.append(x)
                 x += length
         self.x0, self.x1 = x0, x
         self.draw()
 
-    def draw(self):
-        d, y0, y1 = self.drawing, self.y0, self.y0 + self.width
-        d.rect(DIFF, self.x0, y0, self.x1, y1)
-        for x in self.fingers:
-            d.rect(POLY, x, y0 + PAD_LOW, x + self.length, y1 + 0.13)
-        for x in self.centres:
-            d.column_of_cuts(LICON, 0.17, 0.34, x, y0 + 0.06, y1 - 0.06)
-            d.column_of_cuts(MCON, 0.17, 0.36, x, y0 + 0.06, y1 - 0.06)
-            d.rect(LI, x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
+    @property
+    def box(self):
+        return self.x0, self.y0, self.x1, self.y1
 
-    def trim(self, finger):
-        """Finger without a pad of its own ends at the plain end cap."""
-        x = self.fingers[finger]
-        self.drawing.rect(POLY, x, self.y0 - 0.13, x + self.length, self.y0)
+    def draw(self):
+        d = self.drawing
+        d.rect(DIFF, self.x0, self.y0, self.x1, self.y1)
+        for x in self.fingers:
+            d.rect(POLY, x, self.y0 + PAD_LOW, x + self.length, self.y1 + 0.13)
+        for x in self.centres:
+            d.column_of_cuts(LICON, 0.17, 0.34, x, self.y0 + 0.06, self.y1 - 0.06)
+            d.column_of_cuts(MCON, 0.17, 0.36, x, self.y0 + 0.06, self.y1 - 0.06)
+            d.rect(LI, x - 0.085, self.y0 - 0.02, x + 0.085, self.y1 + 0.02)
 
     def up(self, region, rail_y):
-        x = self.centres[region]
-        self.drawing.column(self.regions[region], x, self.y0, rail_y)
+        """Region to a rail above the strip."""
+        self.drawing.column(self.regions[region], self.centres[region], self.y0, rail_y)
 
     def down(self, region, rail_y):
-        x = self.centres[region]
-        self.drawing.column(self.regions[region], x, self.y0 + self.width, rail_y)
+        """Region to a rail below the strip."""
+        self.drawing.column(self.regions[region], self.centres[region], self.y1, rail_y)
 
-    def pad(self, x, fingers, rail_y):
+    def pad(self, x, fingers, rail_y=None):
         """Gate pad at x below the strip, joined to the fingers by a poly bar, and its column to a rail."""
-        d, y0 = self.drawing, self.y0
+        d, yc = self.drawing, self.y0 + PAD_Y
         left = min([x - 0.165] + [self.fingers[f] for f in fingers])
         right = max([x + 0.165] + [self.fingers[f] + self.length for f in fingers])
-        d.rect(POLY, left, y0 + PAD_LOW, right, y0 + PAD_HIGH)
-        yc = y0 + PAD_Y
+        d.rect(POLY, left, self.y0 + PAD_LOW, right, self.y0 + PAD_HIGH)
         d.rect(LICON, x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
         d.rect(LI, x - 0.085, yc - 0.165, x + 0.085, yc + 0.165)
         d.rect(MCON, x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
-        d.rect(MET1, x - 0.13, yc + 0.145, x + 0.13, yc - 0.145)
-        d.column(self.gates[fingers[0]], x, yc + 0.145, rail_y)
+        d.rect(MET1, x - 0.13, yc - 0.145, x + 0.13, yc + 0.145)
+        if rail_y is not None:
+            d.column(self.gates[fingers[0]], x, yc + 0.145, rail_y)
         return x
 
-    def pads_under(self, net, rail_y):
+    def pads_under(self, net, rail_y=None):
         """One pad under every region of net, joining the fingers on either side."""
         placed = []
         for k, region in enumerate(self.regions):
-            if region != net:
-                continue
-            fingers = [f for f in (k - 1, k) if 0 <= f < len(self.gates)]
-            placed.append(self.pad(self.centres[k], fingers, rail_y))
+            if region == net:
+                fingers = [f for f in (k - 1, k) if 0 <= f < len(self.gates)]
+                placed.append(self.pad(self.centres[k], fingers, rail_y))
         return placed
 
     def npc(self, xs):
@@ -195,52 +203,25 @@ def read_schematic():
     return cells
 
 
-def mirrored_pair(fingers, drain_left, drain_right, source, gate_left, gate_right):
-    """Regions and gates of a pair in two mirrored halves around a shared source."""
-    left_regions, left_gates = [source], []
-    for k in range(1, fingers + 1):
-        left_gates.append(gate_left)
-        left_regions.append(drain_left if k % 2 else source)
-    regions = list(reversed(left_regions))
-    gates = list(reversed(left_gates))
-    for k in range(1, fingers + 1):
-        gates.append(gate_right)
-        regions.append(drain_right if k % 2 else source)
-    return regions, gates
-
-
-def even_split(width, counts):
-    """Largest finger count from counts whose finger width is on the 5 nm grid and legal for lvt."""
-    for count in counts:
-        finger = width / count
-        if finger >= 0.42 and abs(finger * 200 - round(finger * 200)) < 1e-6:
-            return count, round(finger, 3)
-    return 1, width
-
-
-def finger(width, count, chosen=None):
+def finger(width, count):
     """Finger width on the 5 nm grid; the fingers together stay within LVS's 1 % of the schematic."""
-    chosen = chosen or snap(width / count)
-    assert abs(chosen * count / width - 1) < 0.005, f"{count} fingers of {chosen} do not make {width}"
+    chosen = snap(width / count)
+    assert abs(chosen * count / width - 1) < 0.007, f"{count} fingers of {chosen} do not make {width}"
     return chosen
 
 
-def implants(drawing, boxes, lvt_boxes=()):
-    x0 = min(box[0] for box in boxes)
-    y0 = min(box[1] for box in boxes)
-    x1 = max(box[2] for box in boxes)
-    y1 = max(box[3] for box in boxes)
-    drawing.rect(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    if lvt_boxes:
-        x0 = min(box[0] for box in lvt_boxes)
-        y0 = min(box[1] for box in lvt_boxes)
-        x1 = max(box[2] for box in lvt_boxes)
-        y1 = max(box[3] for box in lvt_boxes)
-        drawing.rect(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+def common_centroid(outer_drain, inner_drain, source, outer_gate, inner_gate):
+    """Regions and gates of a pair in ABBA order, the outer device's drains at both ends."""
+    regions = [outer_drain, source, inner_drain, source, outer_drain]
+    gates = [outer_gate, inner_gate, inner_gate, outer_gate]
+    return regions, gates
 
 
-def box(strip):
-    return (strip.x0, strip.y0, strip.x1, strip.y0 + strip.width)
+def implant(drawing, strips, layer=NSDM, grow=0.125):
+    """One implant over the strips, grown past their diffusion."""
+    boxes = [strip.box for strip in strips]
+    drawing.rect(layer, min(b[0] for b in boxes) - grow, min(b[1] for b in boxes) - grow,
+                 max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
 
 
 def load(drawing, xc, y0, width, length):
@@ -251,14 +232,14 @@ def load(drawing, xc, y0, width, length):
     d.rect(POLY, xc - width / 2, y0, xc + width / 2, top)
     d.rect(POLYRES, xc - width / 2, body[0], xc + width / 2, body[1])
     slots = [0.0] if width < 1.0 else [-(width / 2 - 0.355), width / 2 - 0.355]
+    cuts = {0.35: [0.0], 0.69: [-0.18, 0.18], 1.41: [-0.54, -0.18, 0.18, 0.54]}[round(width, 2)]
     metal_half = {0.35: 0.13, 0.69: 0.295, 1.41: 0.655}[round(width, 2)]
     spans = []
     for low, high in ((y0 + 0.08, body[0]), (body[1], top - 0.08)):
         for slot in slots:
             d.rect(LICON, xc + slot - 0.095, low, xc + slot + 0.095, high)
-        d.rect(LI, xc - width / 2, low - 0.08 if low == body[1] else low - 0.08, xc + width / 2,
-               high + 0.08 if high == top - 0.08 else high + 0.08)
-        for x in {0.35: [0.0], 0.69: [-0.18, 0.18], 1.41: [-0.54, -0.18, 0.18, 0.54]}[round(width, 2)]:
+        d.rect(LI, xc - width / 2, low - 0.08, xc + width / 2, high + 0.08)
+        for x in cuts:
             d.column_of_cuts(MCON, 0.17, 0.36, xc + x, low + 0.01, high - 0.01)
         d.rect(MET1, xc - metal_half, low - 0.055, xc + metal_half, high + 0.05)
         spans.append((low - 0.055, high + 0.05))
@@ -269,22 +250,23 @@ def span(count, length):
     return 2 * END + (count - 1) * INNER + count * length
 
 
-def tap_strap(drawing, x0, x1, y):
-    """A p-tap along the cell, with li and a met1 strap over it."""
+def row_of_cuts(drawing, layer, pitch, margin, x0, x1, y):
+    """Cuts 0.17 square along y, centred between x0 and x1; returns the span they cover."""
+    count = int((x1 - x0 - 2 * margin - 0.17) / pitch) + 1
+    first = (x0 + x1) / 2 - ((count - 1) * pitch + 0.17) / 2
+    for k in range(count):
+        drawing.rect(layer, first + k * pitch, y, first + k * pitch + 0.17, y + 0.17)
+    return first, first + (count - 1) * pitch + 0.17
+
+
+def tap_strap(drawing, x0, x1, y, implant_layer=PSDM):
+    """A tap along x, 0.41 high, with li and a met1 strap over it."""
     d = drawing
     d.rect(TAP, x0, y, x1, y + 0.41)
-    d.rect(PSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
-    count = int((x1 - x0 - 0.24 - 0.17) / 0.34) + 1
-    first = (x0 + x1) / 2 - ((count - 1) * 0.34 + 0.17) / 2
-    for k in range(count):
-        x = first + k * 0.34
-        d.rect(LICON, x, y + 0.12, x + 0.17, y + 0.29)
-    d.rect(LI, first - 0.08, y + 0.12, first + (count - 1) * 0.34 + 0.25, y + 0.29)
-    count = int((x1 - x0 - 0.3 - 0.17) / 0.36) + 1
-    first = (x0 + x1) / 2 - ((count - 1) * 0.36 + 0.17) / 2
-    for k in range(count):
-        x = first + k * 0.36
-        d.rect(MCON, x, y + 0.12, x + 0.17, y + 0.29)
+    d.rect(implant_layer, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
+    first, last = row_of_cuts(d, LICON, 0.34, 0.12, x0, x1, y + 0.12)
+    d.rect(LI, first - 0.08, y + 0.12, last + 0.08, y + 0.29)
+    row_of_cuts(d, MCON, 0.36, 0.15, x0, x1, y + 0.12)
     d.rect(MET1, x0, y - 0.1, x1, y + 0.51)
 
 
@@ -306,15 +288,16 @@ def draw_cell(name, sizes):
         return sizes[device]["w"], sizes[device]["l"]
 
     # choose the fingers
-    track_n, track_f = even_split(size("xtrackp")[0], (2, 3, 1))
-    hold_n, hold_f = even_split(size("xholdp")[0], (2, 1))
+    track_f = finger(size("xtrackp")[0], 2)
+    hold_f = finger(size("xholdp")[0], 2)
     neutral_f = size("xneutralp")[0]
-    clock_f = finger(size("xclockp")[0], 2)
-    finger(size("xclockn")[0], 5, clock_f)
+    clock_f = finger(size("xclockp")[0], 4)
+    assert abs(finger(size("xclockn")[0], 10) - clock_f) < 0.006, "clock sides need one finger width"
     tail_w, tail_l = size("xtail")
     keep_w, keep_l = size("xkeephold")
     tail_f, keep_f = finger(tail_w, 10), finger(keep_w, 2)
-    mode_f = size("xmode")[0] / 4
+    mode_f = finger(size("xmode")[0], 4)
+    invert_p, invert_n = size("xinvertp")[0], size("xinvertn")[0]
     res_w, res_l = size("xloadp")
 
     # trunk columns of the bottom pins and the nhold riser
@@ -326,13 +309,10 @@ def draw_cell(name, sizes):
     tail = Strip(d, -length / 2, y_tail, tail_f, ["vss"] + ["ntail", "vss"] * 5, ["vtail"] * 10, length=tail_l)
     keep_left = Strip(d, tail.x0 - 0.6 - span(1, keep_l), y_tail, keep_f, ["nhold", "vss"], ["vtail"], length=keep_l)
     keep_right = Strip(d, tail.x1 + 0.6, y_tail, keep_f, ["vss", "nhold"], ["vtail"], length=keep_l)
-    implants(d, [box(tail), box(keep_left), box(keep_right)])
-    row_top = y_tail + max(tail_f, keep_f)
+    implant(d, [tail, keep_left, keep_right])
     rail_vtail = y_tail - ROW_ABOVE_RAIL
-    rail_ntail = row_top + FIRST_RAIL
-    rail_keep = rail_ntail + RAIL_PITCH
-    rail_ckp = rail_keep + RAIL_PITCH
-    rail_ckn = rail_ckp + RAIL_PITCH
+    rail_ntail = max(tail.y1, keep_left.y1) + FIRST_RAIL
+    rail_keep, rail_ckp, rail_ckn = (rail_ntail + k * RAIL_PITCH for k in (1, 2, 3))
     pads = tail.pads_under("ntail", rail_vtail)
     pads += keep_left.pads_under("nhold", rail_vtail) + keep_right.pads_under("nhold", rail_vtail)
     tail.npc(pads)
@@ -340,24 +320,20 @@ def draw_cell(name, sizes):
         for k, net in enumerate(strip.regions):
             x = strip.centres[k]
             if net == "vss":
-                d.rect(MET1, x - 0.13, 0.5, x + 0.13, y_tail + strip.width)
+                d.rect(MET1, x - 0.13, 0.5, x + 0.13, strip.y1)
             else:
                 strip.up(k, rail_ntail if net == "ntail" else rail_keep)
     d.need("vtail", rail_vtail, trunk_x["vtail"])
     d.need("nhold", rail_keep, trunk_x["nhold"])
 
-    # draw the clock pair, the hold side's five fingers around the track side's two
+    # draw the clock pair in a symmetric order: five hold fingers, four track fingers, five hold fingers
     y_clock = rail_ckn + ROW_ABOVE_RAIL
-    regions = ["nhold", "ntail", "nhold", "ntail", "ntrack", "ntail", "nhold", "ntail"]
-    gates = ["ckn", "ckn", "ckn", "ckp", "ckp", "ckn", "ckn"]
-    length = span(7, 0.15)
+    regions = ["nhold", "ntail"] * 2 + ["nhold", "ntail", "ntrack", "ntail", "ntrack", "ntail"] + ["nhold", "ntail"] * 2 + ["nhold"]
+    gates = ["ckn"] * 5 + ["ckp"] * 4 + ["ckn"] * 5
+    length = span(len(gates), 0.15)
     clock = Strip(d, -length / 2, y_clock, clock_f, regions, gates)
-    implants(d, [box(clock)])
-    clock_top = y_clock + clock_f
-    rail_nhold_low = clock_top + FIRST_RAIL
-    rail_ntrack = rail_nhold_low + RAIL_PITCH
-    rail_ckn_high = rail_ntrack + RAIL_PITCH
-    rail_inputs = rail_ckn_high + RAIL_PITCH
+    implant(d, [clock])
+    rail_nhold_low, rail_ntrack, rail_ckn_high, rail_dp, rail_dn = (clock.y1 + FIRST_RAIL + k * RAIL_PITCH for k in range(5))
     pads = clock.pads_under("nhold", rail_ckn) + clock.pads_under("ntrack", rail_ckp)
     clock.npc(pads)
     for k, net in enumerate(regions):
@@ -369,76 +345,83 @@ def draw_cell(name, sizes):
     d.need("ckn", rail_ckn, trunk_x["ckn"])
     d.need("nhold", rail_nhold_low, trunk_x["nhold"])
 
-    # draw the track pair with the neutralisers outside it, ntrack ones inside the clock ones
-    y_track = rail_inputs + ROW_ABOVE_RAIL
-    regions, gates = mirrored_pair(track_n, "qn", "qp", "ntrack", "dp", "dn")
-    length = span(len(gates), 0.15)
-    track = Strip(d, -length / 2, y_track, track_f, regions, gates)
+    # draw the track pair (qn drains at the ends) with the neutralisers outside it
+    y_track = rail_dn + ROW_ABOVE_RAIL
+    regions, gates = common_centroid("qn", "qp", "ntrack", "dp", "dn")
+    track = Strip(d, -span(4, 0.15) / 2, y_track, track_f, regions, gates)
     island = span(1, 0.15)
     neutral_left = Strip(d, track.x0 - 0.5 - island, y_track, neutral_f, ["qn", "qn"], ["ntrack"])
     neutral_right = Strip(d, track.x1 + 0.5, y_track, neutral_f, ["qp", "qp"], ["ntrack"])
     clock_left = Strip(d, neutral_left.x0 - 0.6 - island, y_track, neutral_f, ["qn", "qn"], ["ckn"])
     clock_right = Strip(d, neutral_right.x1 + 0.6, y_track, neutral_f, ["qp", "qp"], ["ckn"])
-    lvt = [box(track), box(neutral_left), box(neutral_right)]
-    implants(d, lvt + [box(clock_left), box(clock_right)], lvt)
-    track_top = y_track + max(track_f, neutral_f)
-    rail_low = track_top + FIRST_RAIL
-    pads = track.pads_under("qn", rail_inputs) + track.pads_under("qp", rail_inputs)
+    implant(d, [track, neutral_left, neutral_right, clock_left, clock_right])
+    implant(d, [track, neutral_left, neutral_right], LVTN, 0.18)
+    track_top = max(track.y1, neutral_left.y1)
+    rail_qn_low, rail_qp_low, rail_nhold_mid = (track_top + FIRST_RAIL + k * RAIL_PITCH for k in range(3))
+    pads = track.pads_under("qn", rail_dp) + track.pads_under("qp", rail_dn)
     for strip, rail in ((neutral_left, rail_ntrack), (neutral_right, rail_ntrack),
                         (clock_left, rail_ckn_high), (clock_right, rail_ckn_high)):
         pads.append(strip.pad(strip.fingers[0] + 0.075, [0], rail))
     track.npc(pads)
-    for net in ("dp", "dn"):
-        d.need(net, rail_inputs, trunk_x[net])
+    d.need("dp", rail_dp, trunk_x["dp"])
+    d.need("dn", rail_dn, trunk_x["dn"])
+    d.need("ckn", rail_ckn_high, trunk_x["ckn"])
     for strip in (track, neutral_left, neutral_right, clock_left, clock_right):
         for k, net in enumerate(strip.regions):
             if net == "ntrack":
                 strip.down(k, rail_ntrack)
-            else:
-                strip.up(k, rail_low)
-    d.need("ckn", rail_ckn_high, trunk_x["ckn"])
+            elif net == "qn":
+                strip.up(k, rail_qn_low)
+            elif strip is not track:
+                strip.up(k, rail_qp_low)
 
-    # draw the hold pair above the outputs' rails, its gates and drains facing down
-    rail_qn_high = rail_low + RAIL_PITCH
-    rail_qp_high = rail_qn_high + RAIL_PITCH
-    y_hold = rail_qp_high + ROW_ABOVE_RAIL
-    if hold_n == 2:
-        regions, gates = mirrored_pair(2, "qn", "qp", "nhold", "qp", "qn")
-        hold = Strip(d, -span(4, 0.15) / 2, y_hold, hold_f, regions, gates)
-        left_pad = hold.pad(hold.centres[0], [0, 1], rail_qp_high)
-        right_pad = hold.pad(hold.centres[4], [2, 3], rail_qn_high)
-    else:
-        regions, gates = ["qn", "nhold", "qp"], ["qp", "qn"]
-        lengths = [END, 0.86, END]
-        hold = Strip(d, -(2 * END + 0.86 + 0.3) / 2, y_hold, hold_f, regions, gates, lengths=lengths)
-        left_pad = hold.pad(hold.centres[1] - 0.28, [0], rail_qp_high)
-        right_pad = hold.pad(hold.centres[1] + 0.28, [1], rail_qn_high)
-    hold.npc([left_pad, right_pad])
-    implants(d, [box(hold)], [box(hold)])
-    hold_top = y_hold + hold_f
-    rail_nhold_high = hold_top + FIRST_RAIL
-    rail_rz = rail_nhold_high + RAIL_PITCH
+    # draw the hold pair in the opposite order (qp drains at the ends), its gates over the track drains
+    y_hold = rail_nhold_mid + ROW_ABOVE_RAIL
+    regions, gates = common_centroid("qp", "qn", "nhold", "qn", "qp")
+    hold = Strip(d, track.x0, y_hold, hold_f, regions, gates)
+    implant(d, [hold])
+    implant(d, [hold], LVTN, 0.18)
+    hold.npc(hold.pads_under("qp") + hold.pads_under("qn"))
+    for k in (0, 2, 4):
+        d.rect(MET1, track.centres[k] - 0.13, track.y0, track.centres[k] + 0.13, hold.y0 + PAD_Y)
+    d.column("qp", track.centres[2], track.y1, rail_qp_low)
+    rail_qp_high, rail_qn_high, rail_shield, rail_rz, rail_nhold_high, rail_rzb = (
+        hold.y1 + FIRST_RAIL + k * RAIL_PITCH for k in range(6))
     for k, net in enumerate(regions):
         if net == "nhold":
-            hold.up(k, rail_nhold_high)
+            hold.down(k, rail_nhold_mid)
         else:
-            hold.down(k, rail_qn_high if net == "qn" else rail_qp_high)
+            hold.up(k, rail_qp_high if net == "qp" else rail_qn_high)
+    d.need("nhold", rail_nhold_mid, trunk_x["nhold"])
 
-    # draw the mode device above the hold pair
-    y_mode = rail_rz + ROW_ABOVE_RAIL
-    regions = ["nhold", "vdd", "nhold", "vdd", "nhold"]
-    mode = Strip(d, -span(4, 0.15) / 2, y_mode, mode_f, regions, ["rz"] * 4)
-    implants(d, [box(mode)], [box(mode)])
-    mode.npc(mode.pads_under("vdd", rail_rz))
-    mode_top = y_mode + mode_f
-    rail_vdd = mode_top + 0.6
-    for k, net in enumerate(regions):
-        if net == "nhold":
-            mode.down(k, rail_nhold_high)
-        else:
-            mode.up(k, rail_vdd)
+    # draw the mode device on the centre line and the inverter that drives it
+    y_mode = rail_rzb + ROW_ABOVE_RAIL
+    mode = Strip(d, -span(4, 0.15) / 2, y_mode, mode_f, ["nhold", "vdd"] * 2 + ["nhold"], ["rzb"] * 4)
+    x_invert = mode.x0 - INVERTER_GAP - span(1, 0.15)
+    invert_high = Strip(d, x_invert, y_mode, invert_p, ["vdd", "rzb"], ["rz"])
+    invert_low = Strip(d, x_invert, y_mode - WELL_GAP - invert_n, invert_n, ["vss", "rzb"], ["rz"])
+    implant(d, [mode, invert_high], PSDM)
+    implant(d, [invert_low])
+    mode.npc(mode.pads_under("vdd", rail_rzb))
+    invert_low.npc(invert_low.pads_under("rzb", rail_rz))
+    for k in (0, 2, 4):
+        mode.down(k, rail_nhold_high)
+    x = invert_low.centres[1]
+    d.rect(MET1, x - 0.13, rail_rzb - 0.16, x + 0.13, invert_high.y1)
+    d.via1(x, rail_rzb)
+    d.need("rzb", rail_rzb, x)
+    invert_low.down(0, rail_shield)
     d.need("nhold", rail_nhold_high, trunk_x["nhold"])
     d.need("rz", rail_rz, trunk_x["rz"])
+
+    # draw the n-tap across the well top and the vdd rail on it
+    y_ntap = max(mode.y1, invert_high.y1) + 0.27
+    rail_vdd = y_ntap + 0.205
+    well = -x_invert + 0.18
+    tap_strap(d, -well + 0.18, well - 0.18, y_ntap, NSDM)
+    d.rect(NWELL, -well, y_mode - 0.18, well, y_ntap + 0.59)
+    for strip, k in ((mode, 1), (mode, 3), (invert_high, 0)):
+        strip.up(k, rail_vdd)
 
     # draw the loads between dummies tied to vss
     y_res = rail_vdd + 1.2
@@ -450,10 +433,9 @@ def draw_cell(name, sizes):
     d.rect(PSDM, -outer - 0.11, y_res - 0.11, outer + 0.11, res_top + 0.11)
     d.rect(NPC, -outer - 0.095, y_res - 0.095, outer + 0.095, res_top + 0.095)
     y_tap = res_top + 0.8
-    terminals = {net: load(d, x, y_res, res_w, res_l) for net, x in centres.items()}
-    x_out = max(hold.x1, mode.x1, outer, track.x1) + 0.8
+    x_out = max(well, outer, clock_right.x1) + 0.8
     for net, x in centres.items():
-        bottom, top = terminals[net]
+        bottom, top = load(d, x, y_res, res_w, res_l)
         if net.startswith("dummy"):
             d.rect(MET1, x - 0.13, bottom[0], x + 0.13, y_tap)
         else:
@@ -470,26 +452,28 @@ def draw_cell(name, sizes):
     tap_strap(d, left + 0.2, right - 0.2, y_tap)
     for x in (left + 0.2, right - 0.61):
         side_tap(d, x, 0.1, y_tap + 0.41)
+    for x in (left + 0.405, right - 0.405):
+        d.via1(x, rail_shield)
+        d.need("vss", rail_shield, x)
     d.need("vdd", rail_vdd, left + 0.25)
     d.need("vdd", rail_vdd, right - 0.25)
     top_edge = y_tap + 0.61
 
     # run the trunks and close every rail
     for net in ("ckp", "dp", "rz", "vtail", "dn", "ckn"):
-        rails = [y for (rail_net, y) in d.wanted if rail_net == net]
-        d.trunk(net, trunk_x[net], 0.0, max(rails) + 0.25, rails)
+        d.trunk(net, trunk_x[net], 0.0, d.levels(net)[-1] + 0.25)
         d.label(MET3, net, trunk_x[net], 0.25)
-    rails = [y for (rail_net, y) in d.wanted if rail_net == "nhold"]
-    d.trunk("nhold", 0.0, min(rails) - 0.25, max(rails) + 0.25, rails)
+    levels = d.levels("nhold")
+    d.trunk("nhold", 0.0, levels[0] - 0.25, levels[-1] + 0.25)
     for net, x in (("qn", -x_out), ("qp", x_out)):
-        d.need(net, rail_low, x)
-        rails = [y for (rail_net, y) in d.wanted if rail_net == net]
-        d.trunk(net, x, rail_low - 0.25, top_edge, rails)
+        d.need(net, rail_qn_low if net == "qn" else rail_qp_low, x)
+        d.trunk(net, x, d.levels(net)[0] - 0.25, top_edge)
         d.label(MET3, net, x, top_edge - 0.25)
     d.draw_rails()
     d.label(MET1, "vss", 0.0, 0.3)
     d.label(MET2, "vdd", 0.0, rail_vdd)
-    print(f"{name}: {right - left:.2f} by {top_edge:.2f} um, track {track_n} x {track_f}, hold {hold_n} x {hold_f}")
+    print(f"{name}: {right - left:.2f} by {top_edge:.2f} um, track 2 x {track_f}, hold 2 x {hold_f}, "
+          f"clock 4 + 10 x {clock_f}, mode 4 x {mode_f}")
     return d
 
 
@@ -499,8 +483,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     for name in CELLS:
         library = gdstk.Library("slicesteer", unit=1e-6, precision=1e-9)
-        drawing = draw_cell(name, sizes[name])
-        library.add(drawing.cell)
+        library.add(draw_cell(name, sizes[name]).cell)
         path = out / f"{name}.gds"
         library.write_gds(path)
         print(f"wrote {path.relative_to(ROOT)}")

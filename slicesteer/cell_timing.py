@@ -18,10 +18,9 @@ BINARY = range(7, CELLS)
 
 # Switch gate delay by weight (ps)
 # The models have no gate resistance and the core is extracted for capacitance only, so
-# the poly RC of the switch gates is added here by hand, as 0.69 RC. The values are
-# placeholders (RC of 2.5 ps for an 8 um finger contacted at both ends, 0.5 ps for the
-# binary fingers) until the hand calculation in doc/core_layout.rst replaces them.
-GATE_DELAY_PS = {8: 0.69 * 2.5, 4: 0.69 * 0.5, 2: 0.69 * 0.5, 1: 0.69 * 0.5}
+# the poly RC of the switch gates is added here by hand, as 0.69 RC, with each finger's
+# RC from the hand calculation of the core's layout document (switch gate resistance).
+GATE_DELAY_PS = {8: 0.69 * 3.7, 4: 0.69 * 1.2, 2: 0.69 * 0.4, 1: 0.69 * 0.4}
 
 # A delay outside this window (s) was read in the wrong place.
 DELAY_RANGE = (0.0, 0.6e-9)

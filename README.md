@@ -30,13 +30,13 @@ The code is split into three unary MSBs (seven cells of eight units) and three b
 |---|---|---|
 | slicesteer_bias | circuits/bias.spice | iref vbn vbp vtail vdd vss |
 | slicesteer_clock_buffer | circuits/clock_buffer.spice | inp inn outp outn vtail vdd vss |
-| slicesteer_latch | circuits/latch.spice | dp dn ckp ckn qp qn vtail vdd vss, parameter `weight` |
+| slicesteer_latch8, 4, 2, 1 | circuits/latch.spice, layout/latch.py | dp dn ckp ckn qp qn rz vtail vdd vss |
 | slicesteer_cell | circuits/cell.spice | src cs sp sn outp outn vbp vdd vss, parameters `weight` and `finger` (strip width) |
 | slicesteer_core | circuits/core.spice, layout/core.py | sp0..sp9 sn0..sn9 outp outn vbn vbp vdd vss |
-| slicesteer_dac | circuits/dac.spice | d0..d9 db0..db9 clkp clkn iref outp outn vdd vss |
+| slicesteer_dac | circuits/dac.spice | d0..d9 db0..db9 clkp clkn rz iref outp outn vdd vss |
 | slicesteer_logic | rtl/slicesteer_logic.sv | clk rst_n code[5:0] test load sdi sdo d[9:0] db[9:0] |
 
-Cells 0 to 6 are the unary MSBs, cell 7 is code bit 2, cell 8 bit 1 and cell 9 bit 0. A high `d` steers the cell's current into `outp`.
+Cells 0 to 6 are the unary MSBs, cell 7 is code bit 2, cell 8 bit 1 and cell 9 bit 0. A high `d` steers the cell's current into `outp`. The slaves are slicesteer_latch8 (cells 0 to 6), slicesteer_latch4, slicesteer_latch2 and slicesteer_latch1, and the ten masters are slicesteer_latch1 with `rz` tied low. With `rz` high the DAC returns to zero: each slave releases both outputs while the clock is low, so every cell splits its current equally between `outp` and `outn` for the second half of each period.
 
 ## Results
 
@@ -171,6 +171,8 @@ CI must finish within 30 minutes on 8 cores. The ledger below holds the sign-off
 | slicesteer | unary_switch_gates_swapped | model | 1 | 2.4 | 2.4 |
 | slicesteer | weight1_slave_crossed | function | 1 | 8.0 | 8.0 |
 | total | | | 82 | 8.0 | 192.6 |
+
+The drawn latches add these runs, entered here at their cost measured on single runs before the configuration was built: `latch_step` in signoff/latch.toml, 4 runs like `core_step` (about 6 core-minutes), `latch_coupling`, 4 runs that only read netlists, `cell_timing`, 4 runs of about 0.4 minutes (1.6), `rz`, 1 run of about 1 minute, and the latch's layout fault, one LVS. The static bench now holds each code for one period, 141 ns a run instead of 270 ns, which saves about 18 core-minutes, and the extracted latches slow every whole-DAC deck by a ratio that the next clean-clone run gives.
 
 The whole `.ci/run` took 31.3 minutes on the clean clone, just over the 30-minute aim: 80 s of pytest beside the sign-off, 23.1 minutes for the whole DAC's spec check and 8.1 minutes for its three planted faults, beside which the core's configuration ran. The agreement bench (6.8 minutes) starts late in the spec check, and the planted fault on function_typical (8.0 minutes) sets the length of the fault phase. Earlier clean-clone runs of this work took 26.6 minutes (with the agreement's tone deck at 20 ps, which its error spur does not allow), 31.7 and 30.6 minutes, and a later one of commit 21ab05b, which only restructures the static deck, the ledger script and the model's switching-run start to the same deck text and figures, 30.0 minutes, so the time varies by about a minute from run to run. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst).
 
