@@ -6,13 +6,13 @@
 
 * cells
 * cs is a net of the core, so that a testbench finds it by one name in the schematic and the extracted netlist
-xcell0 src0 cs0 sp0 sn0 outp outn vbp vdd vss slicesteer_cell weight=8 finger=8
-xcell1 src1 cs1 sp1 sn1 outp outn vbp vdd vss slicesteer_cell weight=8 finger=8
-xcell2 src2 cs2 sp2 sn2 outp outn vbp vdd vss slicesteer_cell weight=8 finger=8
-xcell3 src3 cs3 sp3 sn3 outp outn vbp vdd vss slicesteer_cell weight=8 finger=8
-xcell4 src4 cs4 sp4 sn4 outp outn vbp vdd vss slicesteer_cell weight=8 finger=8
-xcell5 src5 cs5 sp5 sn5 outp outn vbp vdd vss slicesteer_cell weight=8 finger=8
-xcell6 src6 cs6 sp6 sn6 outp outn vbp vdd vss slicesteer_cell weight=8 finger=8
+xcell0 src0 cs0 sp0 sn0 outp outn vbp vdd vss slicesteer_cell weight=8 finger=4
+xcell1 src1 cs1 sp1 sn1 outp outn vbp vdd vss slicesteer_cell weight=8 finger=4
+xcell2 src2 cs2 sp2 sn2 outp outn vbp vdd vss slicesteer_cell weight=8 finger=4
+xcell3 src3 cs3 sp3 sn3 outp outn vbp vdd vss slicesteer_cell weight=8 finger=4
+xcell4 src4 cs4 sp4 sn4 outp outn vbp vdd vss slicesteer_cell weight=8 finger=4
+xcell5 src5 cs5 sp5 sn5 outp outn vbp vdd vss slicesteer_cell weight=8 finger=4
+xcell6 src6 cs6 sp6 sn6 outp outn vbp vdd vss slicesteer_cell weight=8 finger=4
 xcell7 src7 cs7 sp7 sn7 outp outn vbp vdd vss slicesteer_cell weight=4 finger=4
 xcell8 src8 cs8 sp8 sn8 outp outn vbp vdd vss slicesteer_cell weight=2 finger=2
 xcell9 src9 cs9 sp9 sn9 outp outn vbp vdd vss slicesteer_cell weight=1 finger=2

@@ -34,7 +34,7 @@ cell's common-source capacitance, extracted against schematic.
 Floorplan
 ---------
 
-The block is 138.8 um wide and 124.0 um tall. Coordinates below are in um
+The block is 138.8 um wide and 120.0 um tall. Coordinates below are in um
 from the lower left corner of the dummy ring.
 
 ================================  ==========================  =============
@@ -46,7 +46,7 @@ vss columns (met2)                -11.8 to -9.6, mirrored     -3.6 to 95.9
 vbn columns (met1)                -13.4 to -12.2, mirrored    -5 to 68.6
 vss bus (met2 and met3)           -11.8 to 123.8              -3.6 to -1.5
 vbn bar (met1)                    -13.4 to 125.4              -5 to -4
-cell row                          5.5 to 106.5                87.9 to 119.0
+cell row                          0.3 to 111.7                87.9 to 115.0
 vss line of the cell row (met1)   -11.8 to 123.8              95.6 to 95.9
 ================================  ==========================  =============
 
@@ -56,26 +56,29 @@ x, and every site is the same shape, translated. A row contains, from the
 bottom, a p-tap strip, the sources, the gate line, the drains and a zone of
 eight met2 drain tracks at a pitch of 0.6 um.
 
-The cell row is ten slots of 10.1 um side by side, cells 0 to 9 from the
-left, centred over the array. The local bias sets the slot width, because
-its load pfet alone is 8 um wide. A strip is 5.04 um long, or 2.64 um in
-cell 9. The row is narrower than the array, so its vss line is drawn out to
-the vss columns on both sides.
+The cell row is ten slots side by side, cells 0 to 9 from the left, centred
+over the array, and each strip is centred in its slot. The strips of cells 0
+to 6 are 9.84 um long, and with their sp and sn feeds they take slots of
+11.58 um. In cells 7 to 9 the local bias sets the slot width to 10.1 um,
+because its load pfet alone is 8 um wide, and the strips are 5.04 um long, or
+2.64 um in cell 9. The row is 111.36 um wide, narrower than the array, which
+the src trunks need. Its vss line is drawn out to the vss columns on both
+sides.
 
-Every strip ends at the same top. The narrower strips of cell 7 (4 um) and
-cells 8 and 9 (2 um) start 4 um and 6 um higher than the 8 um strips, and
-their gate heads, lower sn and sp lines, cascode bar, vcas line and src line
-rise with them. The levels below are relative to the bottom of an 8 um strip.
+Every strip ends at the same top. The 2 um strips of cells 8 and 9 start 2 um
+higher than the 4 um strips, and their gate heads, lower sn and sp lines,
+cascode bar, vcas line and src line rise with them. The levels below are
+relative to the bottom of a 4 um strip.
 
 ==================================  ==========================================
 level                               y (um)
 ==================================  ==========================================
-outp bus (met3 and met4, 4 um)      15.6 to 19.6
-outn bus (met3 and met4, 4 um)      11.0 to 15.0
-sn and sp lines (met2)              9.7 to 10.1, 9.0 to 9.4
-switch gate pads                    8.53 to 8.86
-common-source line (li)             7.84 to 8.01
-switch and cascode strip            0 to 8.0
+outp bus (met3 and met4, 4 um)      11.6 to 15.6
+outn bus (met3 and met4, 4 um)      7.0 to 11.0
+sn and sp lines (met2)              5.7 to 6.1, 5.0 to 5.4
+switch gate pads                    4.53 to 4.86
+common-source line (li)             3.84 to 4.01
+switch and cascode strip            0 to 4.0
 switch gate heads                   -0.82 to -0.10
 lower sn and sp lines (met2)        -0.55 to -0.25, -1.05 to -0.75
 cascode gate bar, vcas line (met2)  -1.62 to -1.29, -1.70 to -1.21
@@ -150,13 +153,20 @@ Cells
 -----
 
 Each cell's cascodes and switches form one diffusion strip, as wide as the
-cell's finger (8 um in cells 0 to 6, 4 um in cell 7 and 2 um in cells 8 and
-9). A slice is ``outp | swp | cs | cas | src | cas | cs | swn | outn``, so each
-switch source shares its diffusion with a cascode drain. Cells 0 to 8 hold two
-mirrored slices that share the middle output region, eight gates in all, and
-cell 9 holds one slice. Odd cells start with ``outn`` and even cells with
-``outp``, so the unshared end regions fall evenly on both outputs. A weight-8
-cell has four cascode fingers of 8 um and two fingers of 8 um for each switch.
+cell's finger (4 um in cells 0 to 7 and 2 um in cells 8 and 9). A slice is
+``outp | swp | cs | cas | src | cas | cs | swn | outn``, so each switch source
+shares its diffusion with a cascode drain. Neighbouring slices are mirrored and
+share the output region between them. Odd cells start with ``outn`` and even
+cells with ``outp``, so the unshared end regions fall evenly on both outputs.
+
+=======  ======  ======  ======  =====================================
+cells    weight  finger  slices  fingers per cell
+=======  ======  ======  ======  =====================================
+0 to 6   8       4 um    4       8 cascode, 4 swp, 4 swn (16 gates)
+7        4       4 um    2       4 cascode, 2 swp, 2 swn (8 gates)
+8        2       2 um    2       4 cascode, 2 swp, 2 swn (8 gates)
+9        1       2 um    1       2 cascode, 1 swp, 1 swn (4 gates)
+=======  ======  ======  ======  =====================================
 
 =============  =============  ===============================================
 region         length (um)    contact
@@ -167,16 +177,15 @@ src            0.30           licon pads along the finger, met1 to the src line
 strip end      0.30           as the output regions
 =============  =============  ===============================================
 
-Every region that carries current is contacted along the finger, because an
-8 um finger with one contact at its end has kilohms of diffusion in series.
-An output or src region has a licon about every 1 um, at least two per
-finger, each on its own li pad with an mcon under one met1 column. Separate
-pads instead of a continuous li column take about 1.2 fF off the cs net of a
-weight-8 cell, because li couples strongly to li beside it. A common-source region
-has a dense licon row under one li column, and the columns of a cell meet on
-the cs line. The cs line is li and straddles the strip's top edge, so it is
-short, much of its fringe lands on its own diffusion, and only the middle
-output's met1 column crosses it.
+Every region that carries current is contacted along the finger, because a
+finger contacted only at its end has hundreds of ohms of diffusion in series. An output or src region has a licon about every 1 um, at least two
+per finger, each on its own li pad with an mcon under one met1 column.
+Separate pads instead of a continuous li column take about 0.7 fF off the cs
+net of a weight-8 cell, because li couples strongly to li beside it. A
+common-source region has a dense licon row under one li column, and the
+columns of a cell meet on the cs line. The cs line is li and straddles the
+strip's top edge, so much of its fringe lands on its own diffusion, and only
+the met1 columns of the shared output regions cross it.
 
 The licon row of a common-source region starts 1.5 um above the foot of the
 finger, and in a 2 um finger it is two licons at the top. A cascode finger
@@ -195,11 +204,15 @@ away from the output column, and a met1 stub takes it to the ``sp`` or ``sn``
 met2 line. Below the strip, each finger ends in a poly head 0.3 um wide with
 two licons, and a met1 stub takes it to a second pair of ``sp`` and ``sn``
 met2 lines under the strip. Every switch has the same pad, head and stubs, so
-the two switches of a cell are wired alike. The feeds that join the upper and
-lower lines run 1.5 um clear of the strip's ends, because in the extraction
-(``signoff extract``) a feed 0.5 um from the strip adds about 9 aF per um of
-its length to cs. Every cascode gate joins one poly bar below the heads,
-contacted under each output region to the vcas line.
+the two switches of a cell are wired alike. Every cascode gate joins one poly
+bar below the heads, contacted under each output region to the vcas line.
+
+The feeds that join the upper and lower lines run 1.5 um clear of the strip's
+ends in cells 7 to 9 and 0.3 um clear in cells 0 to 6, whose long strips would
+otherwise make the row wider than the array. In the extraction
+(``signoff extract``) feeds 0.5 um from the strip would add 11 aF to 29 aF to
+the cs net of cells 7 to 9. In cells 0 to 6, moving the feeds from 0.5 um to
+0.2 um changes cs by 6 aF. The feeds of neighbouring cells are 0.64 um apart.
 
 The local cascode bias sits under the strip. The replica (W = 0.42 um,
 L = 0.3 um) and the triode device (W = 0.42 um, L = 1.25 um) share one
@@ -213,12 +226,13 @@ p-tap only through p-substrate.
 Switch gate resistance
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The kit's MOS models have no gate resistance (rgatemod = 0) and the
-extraction is capacitance only, so no simulation of the core sees the
-resistance of the switch gates. Every figure in this subsection is computed
-by hand from the kit's typical values. A finger contacted at one end is
-charged through one third of its poly resistance, and a finger contacted at
-both ends through one twelfth, plus the resistance of its contacts.
+The RC of every switch gate must stay under 3 ps. The kit's MOS models have
+no gate resistance (rgatemod = 0) and the extraction is capacitance only, so
+no simulation of the core sees the resistance of the switch gates. Every
+figure in this subsection is computed by hand from the kit's typical values.
+A finger contacted at one end is charged through one third of its poly
+resistance, and a finger contacted at both ends through one twelfth, plus the
+resistance of its contacts.
 
 Poly has 48.2 ohm per square (rp1) and a licon on poly 145 ohm (rcp1). The
 nfet_01v8_lvt model has an oxide of 4.148 nm, so Cox is 8.32 fF/um2, and with
@@ -229,35 +243,34 @@ That is the value in full inversion, the largest the gate reaches in a swing.
 
 The contacts of one finger come to the following resistances.
 
-============  ========================================================  =======
-end           path                                                      R (ohm)
-============  ========================================================  =======
-top, before   0.53 um of neck (3.5 squares), about 0.6 square of pad    345
-              to the shifted licon, one licon
-top, now      the same neck, two licons, the second one behind about    254
-              one square of pad
-bottom, now   0.1 um of finger, 0.11 um of head, two licons, the        135
-              second one 0.36 um further down
-both, now     top and bottom in parallel                                88
-============  ========================================================  =======
+===============  =====================================================  =======
+end              path                                                   R (ohm)
+===============  =====================================================  =======
+top, one licon   0.53 um of neck (3.5 squares), about 0.6 square of     345
+                 pad to the shifted licon, one licon
+top, as drawn    the same neck, two licons, the second one behind       254
+                 about one square of pad
+bottom           0.1 um of finger, 0.11 um of head, two licons, the     135
+                 second one 0.36 um further down
+both ends        top as drawn and bottom in parallel                    88
+===============  =====================================================  =======
 
-Per finger, with a gate contacted only at the top before and at both ends
-now:
+Per finger, with the gate contacted at the top only (one licon) and at both
+ends as drawn:
 
 ======  ======  ==========  ======  ==================  ================
-cells   finger  poly (ohm)  C (fF)  before              now
+cells   finger  poly (ohm)  C (fF)  top only            both ends
 ======  ======  ==========  ======  ==================  ================
-0 to 6  8 um    2571        12.4    1201 ohm, 14.9 ps   302 ohm, 3.7 ps
-7       4 um    1285        6.2     773 ohm, 4.8 ps     195 ohm, 1.2 ps
+0 to 7  4 um    1285        6.2     773 ohm, 4.8 ps     195 ohm, 1.2 ps
 8, 9    2 um    643         3.1     559 ohm, 1.7 ps     141 ohm, 0.4 ps
 ======  ======  ==========  ======  ==================  ================
 
-The gates of the unary cells now lag those of the binary cells by about
-3.3 ps instead of 13 ps. In an 8 um finger the poly under the gate alone
-gives 214 ohm, or 2.6 ps, when contacted at both ends, so only shorter
-fingers would take the delay much further down. With the kit's high poly
-values (55.8 ohm per square, 243 ohm per licon) the 8 um finger comes to
-4.6 ps, against 18 ps with the top contact alone.
+Every switch gate charges in 1.2 ps or less, and the gates of cells 0 to 7
+lag those of cells 8 and 9 by about 0.8 ps. With the kit's high poly values
+(55.8 ohm per square, 243 ohm per licon) a 4 um finger comes to 1.5 ps,
+against 6.0 ps with the top contact alone. An 8 um finger would take 3.7 ps
+even when contacted at both ends (302 ohm and 12.4 fF), which is why the
+weight-8 cells are drawn as four slices of 4 um fingers.
 
 Ports
 -----
@@ -267,8 +280,8 @@ Every port is labelled once in the top cell, on a shape of its own layer.
 ==========  ======  =====================================================
 port        layer   where
 ==========  ======  =====================================================
-sp0..sp9    met2    top edge, left end of each cell's slot
-sn0..sn9    met2    top edge, right end of each cell's strip
+sp0..sp9    met2    top edge, left of each cell's strip
+sn0..sn9    met2    top edge, right of each cell's strip
 outp        met4    left end of the upper bus
 outn        met4    left end of the lower bus
 vbn         met1    bar below the vss bus
@@ -318,31 +331,31 @@ Junction areas
 
 The devices in ``circuits/cell.spice`` and ``circuits/core.spice`` carry the
 junction areas and perimeters that Magic gives each drawn finger. The cell
-writes them per finger as expressions of its strip width W (``finger``).
-Magic splits a shared diffusion evenly between the two fingers on it and
-counts the edges along the gates in the perimeter.
+writes them per finger as expressions of its strip width W (``finger``) and
+its number of slices n (2 x weight / W). Magic splits a shared diffusion
+evenly between the two fingers on it and counts the edges along the gates in
+the perimeter.
 
-==============  ========  ==============  ========  ========
-device          ad (um2)  pd (um)         as (um2)  ps (um)
-==============  ========  ==============  ========  ========
-unit, dummy     3         20.6            3         20.6
-xcas            0.21 W    W + 0.42        0.15 W    W + 0.3
-xswp, xswn      0.24 W    1.5 W + 0.48    0.21 W    W + 0.42
-xload           2.4       16.6            2.4       16.6
-xrc             0.126     1.44            0.063     0.72
-xrs             0.063     0.72            0.126     1.44
-xdec            1.2       8.6             1.2       8.6
-==============  ========  ==============  ========  ========
+==============  =================  ===============================  ========  ========
+device          ad (um2)           pd (um)                          as (um2)  ps (um)
+==============  =================  ===============================  ========  ========
+unit, dummy     3                  20.6                             3         20.6
+xcas            0.21 W             W + 0.42                         0.15 W    W + 0.3
+xswp, xswn      W (0.18 + 0.12/n)  W (1 + 1/n) + 0.36 + 0.24/n      0.21 W    W + 0.42
+xload           2.4                16.6                             2.4       16.6
+xrc             0.126              1.44                             0.063     0.72
+xrs             0.063              0.72                             0.126     1.44
+xdec            1.2                8.6                              1.2       8.6
+==============  =================  ===============================  ========  ========
 
 The cascodes' junctions and the switches' common-source side are exact in
-every cell. The output side differs between the two switches of a cell. The
-switch at
-the strip's ends owns a whole end region (0.3 W and 2 W + 0.6), and the other
-one shares the middle region (0.18 W and W + 0.36). The schematic gives both
-switches the mean, which is exact for the total of cells 0 to 8. Cell 9 has a
-single slice, so both its switches own an end region (0.6 um2 and 4.6 um),
-and the expressions give it 20 % less area and 24 % less perimeter. That is
-0.12 um2 on each output, which is negligible against the buses.
+every cell. On the output side, a switch at either end of the strip owns a
+whole end region (0.3 W and 2 W + 0.6), and every other switch shares an
+output region with its mirror image (0.18 W and W + 0.36). The switches'
+drain expressions are the mean over the cell, so each cell's total is exact.
+The end regions alternate between the outputs from cell to cell, and in the
+extraction the switch drains come to 27.24 um2 on outp and 26.76 um2 on outn,
+against 27.0 um2 on each in the schematic.
 
 Magic reports the second terminal of xdec and of each dummy as zero, because
 it lumps the junctions of the vss net onto one device. Both terminals sit on
@@ -361,17 +374,17 @@ DRC, KLayout deck                                    0 errors
 DRC, Magic full rules                                0 errors
 LVS (Magic and netgen)                               match, 170 devices after
                                                      parallel merging
-transistors in the extracted netlist                 216 (37 of them dummies)
-capacitors in the extracted netlist                  446
-slicesteer_core.wiring_fF                            1260
-slicesteer_core.area_um2                             17213
-outp and outn wiring                                 83.4 fF and 82.9 fF
-run time of DRC, LVS and extraction                  6 s to 7 s, 3 s, 2 s
+transistors in the extracted netlist                 272 (37 of them dummies)
+capacitors in the extracted netlist                  448
+slicesteer_core.wiring_fF                            1324
+slicesteer_core.area_um2                             16657
+outp and outn wiring                                 100.3 fF and 99.9 fF
+run time of DRC, LVS and extraction                  7 s, 3 s, 3 s
 ===================================================  ==========================
 
-The extracted core has one device per drawn finger, 76 of them in the strips,
-so a whole-DAC run of core_step at typical takes 2 min 27 s against 1 min
-56 s with the core's schematic.
+The extracted core has one device per drawn finger, 132 of them in the
+strips, so a whole-DAC run of core_step at typical (``signoff sim``, two runs
+side by side) takes 31 s against 23 s with the core's schematic.
 
 The cs net of a cell carries the following wiring in the extracted netlist.
 The schematic's figure is the cs_node bench's capacitance of the node at
@@ -380,40 +393,58 @@ The schematic's figure is the cs_node bench's capacitance of the node at
 ====  ======  ==============  =================  =================  =========
 cell  weight  cs wiring (fF)  schematic cs (fF)  extracted cs (fF)  ratio
 ====  ======  ==============  =================  =================  =========
-0-6   8       3.74 to 3.75    45.22              48.90 to 48.91     1.082
-7     4       1.87            22.10              23.95              1.084
-8     2       0.93            11.01              11.94              1.085
-9     1       0.43            5.48               5.91               1.079
+0-6   8       3.76 to 3.77    44.77              48.48 to 48.49     1.083
+7     4       1.88            22.10              23.96              1.084
+8     2       0.94            11.01              11.94              1.085
+9     1       0.43            5.48               5.91               1.078
 ====  ======  ==============  =================  =================  =========
 
 The wiring is 7.8 % to 8.5 % of the schematic's capacitance. In a weight-8
-cell about two thirds of it is the li columns in the common-source regions.
-In cells 8 and 9 most of it is the cs line, which couples to vss, the outputs
-and the gates it passes, and the line alone is 6 % to 7 % of their
-capacitance. The largest ratio is 1.085 at typical, 1.078 at slow_cold, 1.074
-at slow_hot and 1.091 at fast_hot. The switch gates' lower contacts add about
-0.1 fF to a weight-8 cell and 0.02 fF to cells 8 and 9, most of it through
-the feeds.
+cell it couples mostly to src (0.81 fF), the outputs (1.22 fF), vcas
+(0.53 fF) and the switch gates (0.80 fF). In cells 8 and 9 most of it is the
+cs line, which couples to vss, the outputs and the gates it passes, and the
+line alone is 6 % to 7 % of their capacitance. The largest ratio is 1.085 at
+typical, 1.078 at slow_cold, 1.074 at slow_hot and 1.092 at fast_hot.
 
-With the cascodes' sources left free, the bench reads cell 0 at 57.8 fF
-against 50.6 fF. At 1 GHz the cascode passes the src node's capacitance to
-its drain divided by its intrinsic gain, and a weight-8 src net carries 83 fF
-to 121 fF of tracks, trunk and drain metal. The src wiring follows from the
+With the cascodes' sources left free, the bench reads cell 0 at 57.4 fF
+against 50.1 fF. At 1 GHz the cascode passes the src node's capacitance to
+its drain divided by its intrinsic gain, and a weight-8 src net carries 84 fF
+to 122 fF of tracks, trunk and drain metal. The src wiring follows from the
 placement, because every cell has units on both halves of the array and its
 tracks run to one side.
 
+The retiming latches drive the sp and sn nets, which carry the following
+wiring in the extracted netlist. The coupling between a cell's sp and sn and
+the coupling of its sn to the next cell's sp are part of the totals.
+
+==========  =======  =======  ==============  ===========================
+cells       sp (fF)  sn (fF)  sp to sn (fF)   sn to next cell's sp (fF)
+==========  =======  =======  ==============  ===========================
+0           10.20    9.58     2.55            0.90
+1, 3, 5     9.98     10.19    2.56            0.95
+2, 4        10.64    9.58     2.55            0.90
+6           10.64    9.43     2.55            0.68
+7           5.93     6.27     1.03            0.50
+8           6.24     5.37     1.04            0.27
+9           4.56     4.32     0.76            none
+==========  =======  =======  ==============  ===========================
+
+The switch gates' lower contacts account for 3.2 fF to 4.2 fF of each sp and
+sn net in cells 0 to 6 and 1.2 fF to 2.2 fF in cells 7 to 9. They add 0.13 fF
+to the cs net of a weight-8 cell and 0.02 fF to that of cell 9.
+
 The core_step bench, the whole DAC with this core extracted, reads the clock
 kick and settling below. At slow_cold the smallest common-source voltage in a
-step is 0.577 V, above the 0.55 V floor for a crossing in the operating-point
+step is 0.563 V, above the 0.55 V floor for a crossing in the operating-point
 table of the slicesteer architecture.
 
 ==========  ================  ===========  ===============  ===============
 corner      clock kick (LSB)  settle (ns)  smallest cs (V)  cascode vds (V)
 ==========  ================  ===========  ===============  ===============
-typical     0.160             0.381        0.829            0.467
-slow_cold   0.241             0.414        0.577            0.261
-slow_hot    0.151             0.493        0.605            0.171
-fast_hot    0.103             0.258        1.101            0.714
+typical     0.190             0.403        0.818            0.462
+slow_cold   0.278             0.439        0.563            0.254
+slow_hot    0.173             0.518        0.597            0.172
+fast_hot    0.121             0.341        1.087            0.708
 ==========  ================  ===========  ===============  ===============
 
 Planted fault

@@ -16,7 +16,7 @@ DECAP_W, DECAP_L = 4.0, 4.0
 WEIGHTS = (8, 8, 8, 8, 8, 8, 8, 4, 2, 1)
 
 # strip width of each cell, as the core passes it to the cell; the row is as tall as the widest
-FINGERS = (8, 8, 8, 8, 8, 8, 8, 4, 2, 2)
+FINGERS = (4, 4, 4, 4, 4, 4, 4, 4, 2, 2)
 STRIP = max(FINGERS)
 
 # unit sources, top row first: a digit is the cell, d the grounded 64th site
@@ -116,7 +116,7 @@ def poly_contact(x, y):
 def check_placement():
     assert REPLICA_W == TRIODE_W, "devices that share a strip need one width"
     for cell, (weight, finger) in enumerate(zip(WEIGHTS, FINGERS)):
-        assert finger <= STRIP and 2 * weight in (finger, 2 * finger), f"cell {cell} needs one or two slices"
+        assert finger <= STRIP and 2 * weight % finger == 0, f"cell {cell} needs a whole number of slices"
     assert 3 * CONTACTED + TRIODE_L + REPLICA_L < DECAP_W - 0.5, "the replica strip must fit beside the MOS capacitor"
     sites = {}
     for row, line in enumerate(reversed(PLACEMENT)):
@@ -274,8 +274,8 @@ OUTN_BUS = (STUB_TOP + 0.87, STUB_TOP + 0.87 + BUS_WIDTH)
 OUTP_BUS = (OUTN_BUS[1] + 0.6, OUTN_BUS[1] + 0.6 + BUS_WIDTH)
 PIN_TOP = OUTP_BUS[1] + 0.8
 
-# Contact the switch gates below the strip as well, through a head of two licons, because an 8 um finger
-# contacted at one end has about 1.2 kohm in series with its gate. The heads push the bar and src line down.
+# Contact the switch gates below the strip as well, through a head of two licons, because a 4 um finger
+# contacted at one end has about 0.8 kohm in series with its gate. The heads push the bar and src line down.
 HEAD = (-0.82, -0.1)
 HEAD_CUTS = (-0.295, -0.655)
 SN_LOW = (-0.55, -0.25)
@@ -299,10 +299,15 @@ NWELL_BAND = (NTAP[0] - 0.18, LOAD_DRAIN + 0.18)
 VDD_LINE = (NTAP[0] + 0.06, LOAD_BOTTOM + 0.265)
 ROW_BOTTOM = NWELL_BAND[0]
 
-# slot layout: strip start, bias start and the src trunk's rise, from the slot's left edge
-STRIP_X = 1.2
+# slot layout: bias start and the src trunk's rise, from the slot's left edge
 BIAS_X = 0.5
 RISE_X = BIAS_X + 6.0
+
+# sp and sn feeds beside a strip of 1, 2 or 4 slices: clearance from the strip's end and width (um)
+# A four-slice cell keeps its feeds 0.3 um from the strip, so that the row stays narrower than the array, as the
+# trunks need. From 0.5 um to 0.2 um the extracted cs moves by 6 aF. FEED_GAP keeps the neighbours' sn and sp apart.
+FEEDS = {1: (1.5, 0.4), 2: (1.5, 0.4), 4: (0.3, 0.25)}
+FEED_GAP = 0.64
 
 
 def islands(finger):
@@ -313,8 +318,9 @@ def islands(finger):
 
 
 def slot_width(weight, finger):
+    clear, width = FEEDS[slices(weight, finger)]
     bias = 1.4 + max(LOAD_W, 2.6 + DECAP_L) + 0.7
-    return max(strip_plan(slices(weight, finger))[1] + 2.4, bias)
+    return max(strip_plan(slices(weight, finger))[1] + 2 * (clear + width) + FEED_GAP, bias)
 
 
 def slot_origins():
@@ -333,7 +339,7 @@ def draw_cell(index, sx, base):
 
     # start odd cells with outn, so the unshared end regions fall evenly on both outputs
     plan, length = strip_plan(slices(weight, finger), flip=index % 2 == 1)
-    xs = sx + STRIP_X
+    xs = sx + (slot_width(weight, finger) - length) / 2
     x1 = xs + length
 
     # align the strip tops, so that a narrow cell's bar, vcas and src lines rise with its strip
@@ -438,10 +444,10 @@ def draw_cell(index, sx, base):
     for middle, _ in centres["src"]:
         rect(MET1, middle - 0.13, own(SRC_LINE[0]), middle + 0.13, own(islands(finger)[-1] + 0.17))
 
-    # bring the switch gates to their pins, with the feeds 1.5 um clear of the strip, because the extracted
-    # coupling of a feed to cs falls off slowly (about 9 aF per um of feed at 0.5 um)
-    sp_feed = (xs - 1.9, xs - 1.5)
-    sn_feed = (x1 + 1.5, x1 + 1.9)
+    # bring the switch gates to their pins through a feed at each end of the strip
+    clear, width = FEEDS[slices(weight, finger)]
+    sp_feed = (xs - clear - width, xs - clear)
+    sn_feed = (x1 + clear, x1 + clear + width)
     rect(MET2, sp_feed[0], at(SP_LINE[0]), max(stubs["sp"]) + 0.16, at(SP_LINE[1]))
     rect(MET2, min(stubs["sn"]) - 0.16, at(SN_LINE[0]), sn_feed[1], at(SN_LINE[1]))
     rect(MET2, sp_feed[0], own(SP_LOW[0]), max(feet["sp"]) + 0.16, own(SP_LOW[1]))
