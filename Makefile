@@ -32,13 +32,15 @@ dac: packages rtl layout
 	cp build/dac/spec/tone/typical/spectrum.png build/spectrum.png
 	@echo "spectrum written to build/spectrum.png"
 
-# the core's layout, drawn again on every run so that sign-off never reads a stale GDS
+# the core's and the latches' layouts, drawn again on every run so that sign-off never reads a stale GDS
 layout:
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/latch.py
 
-# the picture of the core's layout in the documentation
+# the pictures of the core's layout and of the four latches side by side in the documentation
 picture: layout
 	$(PYTHON) layout/picture.py
+	$(PYTHON) layout/picture.py --gds build/gds/slicesteer_latch{8,4,2,1}.gds --out doc/latch_layout.png
 
 # the output spectrum in the documentation, from the tone bench at typical
 spectrum: packages rtl layout

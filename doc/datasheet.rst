@@ -571,7 +571,7 @@ Layout
 ------
 
 The core is drawn by a gdstk script and is clean in Magic's and KLayout's
-DRC, with an LVS match. It measures 138.8 um by 123.1 um. The core layout
+DRC, with an LVS match. It measures 138.8 um by 120.0 um. The core layout
 document gives its floorplan and placement map.
 
 .. image:: core_layout.png

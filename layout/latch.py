@@ -21,6 +21,9 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 END = 0.30
 INNER = 0.36
 
+# shared sources of the track and hold pairs, wide so that their li stays far from the outputs' li beside them
+SOURCE = 1.0
+
 # gate pads below a strip: licon centre and poly pad, from the strip's bottom edge
 PAD_Y = -0.395
 PAD_LOW, PAD_HIGH = -0.53, -0.26
@@ -39,6 +42,14 @@ RES_END = 2.08
 # the inverter of the mode section
 INVERTER_GAP = 0.4
 WELL_GAP = 0.52
+
+# part of a track or hold region under met1; drain metal stays clear of source metal beside it
+COVER = 0.45
+
+# lanes beside the track pair: the qn drains' way up, then the neutralisers; vdd trunks outside the outputs
+QN_JOG = 0.55
+NEUTRAL_GAP = 0.9
+VDD_STEP = 0.9
 
 
 def snap(value):
@@ -82,6 +93,12 @@ class Drawing:
         x, y = snap(x), snap(y)
         self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
+    def stack(self, x, y):
+        """Via1 and via2 on a met2 landing, from met1 up to a trunk."""
+        self.via1(x, y)
+        self.rect(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.via2(x, y)
+
     def need(self, net, y, x):
         self.wanted.setdefault((net, round(y, 3)), []).append(x)
 
@@ -119,7 +136,7 @@ class Drawing:
 class Strip:
     """A row of fingers on one diffusion: regions[k] lies left of gates[k]."""
 
-    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15):
+    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15, wide=None):
         self.drawing = drawing
         self.y0, self.width, self.length = y0, width, length
         self.y1 = y0 + width
@@ -127,7 +144,7 @@ class Strip:
         self.centres, self.fingers = [], []
         x = x0
         for k, net in enumerate(regions):
-            size = END if k in (0, len(regions) - 1) else INNER
+            size = END if k in (0, len(regions) - 1) else SOURCE if net == wide else INNER
             self.centres.append(x + size / 2)
             x += size
             if k < len(gates):
@@ -147,16 +164,28 @@ class Strip:
             d.rect(POLY, x, self.y0 + PAD_LOW, x + self.length, self.y1 + 0.13)
         for x in self.centres:
             d.column_of_cuts(LICON, 0.17, 0.34, x, self.y0 + 0.06, self.y1 - 0.06)
-            d.column_of_cuts(MCON, 0.17, 0.36, x, self.y0 + 0.06, self.y1 - 0.06)
             d.rect(LI, x - 0.085, self.y0 - 0.02, x + 0.085, self.y1 + 0.02)
 
-    def up(self, region, rail_y):
-        """Region to a rail above the strip."""
-        self.drawing.column(self.regions[region], self.centres[region], self.y0, rail_y)
+    def metal(self, region, low, high):
+        """Met1 over part of a region, with its mcons."""
+        x = self.centres[region]
+        self.drawing.column_of_cuts(MCON, 0.17, 0.36, x, low + 0.06, high - 0.06)
+        self.drawing.rect(MET1, x - 0.13, low, x + 0.13, high)
 
-    def down(self, region, rail_y):
-        """Region to a rail below the strip."""
-        self.drawing.column(self.regions[region], self.centres[region], self.y1, rail_y)
+    def reach(self, cover):
+        return self.width if cover is None else min(self.width, max(0.32, cover * self.width))
+
+    def up(self, region, rail_y, cover=None):
+        """Region to a rail above the strip, its metal over the top part of the region only."""
+        low = self.y1 - self.reach(cover)
+        self.metal(region, low, self.y1)
+        self.drawing.column(self.regions[region], self.centres[region], low, rail_y)
+
+    def down(self, region, rail_y, cover=None):
+        """Region to a rail below the strip, its metal over the bottom part of the region only."""
+        high = self.y0 + self.reach(cover)
+        self.metal(region, self.y0, high)
+        self.drawing.column(self.regions[region], self.centres[region], high, rail_y)
 
     def pad(self, x, fingers, rail_y=None):
         """Gate pad at x below the strip, joined to the fingers by a poly bar, and its column to a rail."""
@@ -246,8 +275,9 @@ def load(drawing, xc, y0, width, length):
     return spans
 
 
-def span(count, length):
-    return 2 * END + (count - 1) * INNER + count * length
+def span(count, length, wide=0):
+    """Length of a strip of count fingers, wide of its inner regions being shared sources."""
+    return 2 * END + (count - 1 - wide) * INNER + wide * SOURCE + count * length
 
 
 def row_of_cuts(drawing, layer, pitch, margin, x0, x1, y):
@@ -300,17 +330,54 @@ def draw_cell(name, sizes):
     invert_p, invert_n = size("xinvertp")[0], size("xinvertn")[0]
     res_w, res_l = size("xloadp")
 
-    # trunk columns of the bottom pins and the nhold riser
-    trunk_x = {"ckp": -2.4, "dp": -1.6, "rz": -0.8, "nhold": 0.0, "vtail": 0.8, "dn": 1.6, "ckn": 2.4}
+    # trunk columns of the bottom pins, and the nhold riser over the left source of the track and hold pairs
+    trunk_x = {"ckp": -3.3, "dp": -2.5, "rz": -1.7, "vtail": 1.7, "dn": 2.5, "ckn": 3.3}
+    pair_span = span(4, 0.15, wide=2)
+    riser = END + 0.15 + SOURCE / 2 - pair_span / 2
+
+    # draw the mode device on the centre line and the inverter that drives it, at the bottom, away from the outputs
+    y_mode = 2.8
+    rail_rz, rail_nhold_mode, rail_rzb = (y_mode - ROW_ABOVE_RAIL - k * RAIL_PITCH for k in (2, 1, 0))
+    mode = Strip(d, -span(4, 0.15) / 2, y_mode, mode_f, ["nhold", "vdd"] * 2 + ["nhold"], ["rzb"] * 4)
+    x_invert = mode.x0 - INVERTER_GAP - span(1, 0.15)
+    invert_high = Strip(d, x_invert, y_mode, invert_p, ["vdd", "rzb"], ["rz"])
+    invert_low = Strip(d, x_invert, y_mode - WELL_GAP - invert_n, invert_n, ["vss", "rzb"], ["rz"])
+    implant(d, [mode, invert_high], PSDM)
+    implant(d, [invert_low])
+    mode.npc(mode.pads_under("vdd", rail_rzb))
+    invert_low.npc(invert_low.pads_under("rzb", rail_rz))
+    for k in (0, 2, 4):
+        mode.down(k, rail_nhold_mode)
+
+    # join the inverter's drains to the mode gates' rail, and tie its nfet source to the bottom strap
+    for strip in (invert_low, invert_high):
+        strip.metal(1, strip.y0, strip.y1)
+    x = invert_low.centres[1]
+    d.rect(MET1, x - 0.13, rail_rzb - 0.16, x + 0.13, invert_high.y1)
+    d.via1(x, rail_rzb)
+    d.need("rzb", rail_rzb, x)
+    invert_low.metal(0, invert_low.y0, invert_low.y1)
+    x = invert_low.centres[0]
+    d.rect(MET1, x - 0.13, 0.5, x + 0.13, invert_low.y0)
+
+    # draw the n-tap across the well top and the low vdd rail on it
+    y_ntap = max(mode.y1, invert_high.y1) + 0.27
+    rail_vdd_low = y_ntap + 0.205
+    well = -x_invert + 0.18
+    tap_strap(d, -well + 0.18, well - 0.18, y_ntap, NSDM)
+    d.rect(NWELL, -well, y_mode - 0.18, well, y_ntap + 0.59)
+    for strip, k in ((mode, 1), (mode, 3), (invert_high, 0)):
+        strip.up(k, rail_vdd_low)
 
     # draw the tail row: ten tail fingers and a keephold finger at either end
-    y_tail = 2.0
+    rail_vss = rail_vdd_low + 0.65
+    rail_vtail = rail_vss + RAIL_PITCH
+    y_tail = rail_vtail + ROW_ABOVE_RAIL
     length = span(10, tail_l)
     tail = Strip(d, -length / 2, y_tail, tail_f, ["vss"] + ["ntail", "vss"] * 5, ["vtail"] * 10, length=tail_l)
     keep_left = Strip(d, tail.x0 - 0.6 - span(1, keep_l), y_tail, keep_f, ["nhold", "vss"], ["vtail"], length=keep_l)
     keep_right = Strip(d, tail.x1 + 0.6, y_tail, keep_f, ["vss", "nhold"], ["vtail"], length=keep_l)
     implant(d, [tail, keep_left, keep_right])
-    rail_vtail = y_tail - ROW_ABOVE_RAIL
     rail_ntail = max(tail.y1, keep_left.y1) + FIRST_RAIL
     rail_keep, rail_ckp, rail_ckn = (rail_ntail + k * RAIL_PITCH for k in (1, 2, 3))
     pads = tail.pads_under("ntail", rail_vtail)
@@ -318,13 +385,10 @@ def draw_cell(name, sizes):
     tail.npc(pads)
     for strip in (tail, keep_left, keep_right):
         for k, net in enumerate(strip.regions):
-            x = strip.centres[k]
             if net == "vss":
-                d.rect(MET1, x - 0.13, 0.5, x + 0.13, strip.y1)
+                strip.down(k, rail_vss)
             else:
                 strip.up(k, rail_ntail if net == "ntail" else rail_keep)
-    d.need("vtail", rail_vtail, trunk_x["vtail"])
-    d.need("nhold", rail_keep, trunk_x["nhold"])
 
     # draw the clock pair in a symmetric order: five hold fingers, four track fingers, five hold fingers
     y_clock = rail_ckn + ROW_ABOVE_RAIL
@@ -341,90 +405,65 @@ def draw_cell(name, sizes):
             clock.down(k, rail_ntail)
         else:
             clock.up(k, rail_nhold_low if net == "nhold" else rail_ntrack)
-    d.need("ckp", rail_ckp, trunk_x["ckp"])
-    d.need("ckn", rail_ckn, trunk_x["ckn"])
-    d.need("nhold", rail_nhold_low, trunk_x["nhold"])
 
     # draw the track pair (qn drains at the ends) with the neutralisers outside it
     y_track = rail_dn + ROW_ABOVE_RAIL
     regions, gates = common_centroid("qn", "qp", "ntrack", "dp", "dn")
-    track = Strip(d, -span(4, 0.15) / 2, y_track, track_f, regions, gates)
+    track = Strip(d, -pair_span / 2, y_track, track_f, regions, gates, wide="ntrack")
     island = span(1, 0.15)
-    neutral_left = Strip(d, track.x0 - 0.5 - island, y_track, neutral_f, ["qn", "qn"], ["ntrack"])
-    neutral_right = Strip(d, track.x1 + 0.5, y_track, neutral_f, ["qp", "qp"], ["ntrack"])
+    neutral_left = Strip(d, track.x0 - NEUTRAL_GAP - island, y_track, neutral_f, ["qn", "qn"], ["ntrack"])
+    neutral_right = Strip(d, track.x1 + NEUTRAL_GAP, y_track, neutral_f, ["qp", "qp"], ["ntrack"])
     clock_left = Strip(d, neutral_left.x0 - 0.6 - island, y_track, neutral_f, ["qn", "qn"], ["ckn"])
     clock_right = Strip(d, neutral_right.x1 + 0.6, y_track, neutral_f, ["qp", "qp"], ["ckn"])
     implant(d, [track, neutral_left, neutral_right, clock_left, clock_right])
     implant(d, [track, neutral_left, neutral_right], LVTN, 0.18)
     track_top = max(track.y1, neutral_left.y1)
-    rail_qn_low, rail_qp_low, rail_nhold_mid = (track_top + FIRST_RAIL + k * RAIL_PITCH for k in range(3))
+    rail_qn_low, rail_qp_low, rail_vss_high = (track_top + FIRST_RAIL + k * RAIL_PITCH for k in range(3))
     pads = track.pads_under("qn", rail_dp) + track.pads_under("qp", rail_dn)
     for strip, rail in ((neutral_left, rail_ntrack), (neutral_right, rail_ntrack),
                         (clock_left, rail_ckn_high), (clock_right, rail_ckn_high)):
         pads.append(strip.pad(strip.fingers[0] + 0.075, [0], rail))
     track.npc(pads)
-    d.need("dp", rail_dp, trunk_x["dp"])
-    d.need("dn", rail_dn, trunk_x["dn"])
-    d.need("ckn", rail_ckn_high, trunk_x["ckn"])
     for strip in (track, neutral_left, neutral_right, clock_left, clock_right):
         for k, net in enumerate(strip.regions):
             if net == "ntrack":
-                strip.down(k, rail_ntrack)
-            elif net == "qn":
-                strip.up(k, rail_qn_low)
+                strip.down(k, rail_ntrack, COVER)
             elif strip is not track:
-                strip.up(k, rail_qp_low)
+                strip.up(k, rail_qn_low if net == "qn" else rail_qp_low, COVER)
 
     # draw the hold pair in the opposite order (qp drains at the ends), its gates over the track drains
-    y_hold = rail_nhold_mid + ROW_ABOVE_RAIL
+    y_hold = rail_vss_high + ROW_ABOVE_RAIL
     regions, gates = common_centroid("qp", "qn", "nhold", "qn", "qp")
-    hold = Strip(d, track.x0, y_hold, hold_f, regions, gates)
+    hold = Strip(d, track.x0, y_hold, hold_f, regions, gates, wide="nhold")
     implant(d, [hold])
     implant(d, [hold], LVTN, 0.18)
     hold.npc(hold.pads_under("qp") + hold.pads_under("qn"))
     for k in (0, 2, 4):
-        d.rect(MET1, track.centres[k] - 0.13, track.y0, track.centres[k] + 0.13, hold.y0 + PAD_Y)
-    d.column("qp", track.centres[2], track.y1, rail_qp_low)
-    rail_qp_high, rail_qn_high, rail_shield, rail_rz, rail_nhold_high, rail_rzb = (
-        hold.y1 + FIRST_RAIL + k * RAIL_PITCH for k in range(6))
+        d.rect(MET1, track.centres[k] - 0.13, track.y1, track.centres[k] + 0.13, hold.y0 + PAD_Y)
+    rail_vdd, rail_qp_high, rail_qn_high = (hold.y1 + FIRST_RAIL + k * RAIL_PITCH for k in range(3))
     for k, net in enumerate(regions):
-        if net == "nhold":
-            hold.down(k, rail_nhold_mid)
-        else:
-            hold.up(k, rail_qp_high if net == "qp" else rail_qn_high)
-    d.need("nhold", rail_nhold_mid, trunk_x["nhold"])
+        if net != "nhold":
+            hold.up(k, rail_qp_high if net == "qp" else rail_qn_high, COVER)
 
-    # draw the mode device on the centre line and the inverter that drives it
-    y_mode = rail_rzb + ROW_ABOVE_RAIL
-    mode = Strip(d, -span(4, 0.15) / 2, y_mode, mode_f, ["nhold", "vdd"] * 2 + ["nhold"], ["rzb"] * 4)
-    x_invert = mode.x0 - INVERTER_GAP - span(1, 0.15)
-    invert_high = Strip(d, x_invert, y_mode, invert_p, ["vdd", "rzb"], ["rz"])
-    invert_low = Strip(d, x_invert, y_mode - WELL_GAP - invert_n, invert_n, ["vss", "rzb"], ["rz"])
-    implant(d, [mode, invert_high], PSDM)
-    implant(d, [invert_low])
-    mode.npc(mode.pads_under("vdd", rail_rzb))
-    invert_low.npc(invert_low.pads_under("rzb", rail_rz))
+    # take the track's qn drains out past the ends of the hold pair, clear of the nhold riser
     for k in (0, 2, 4):
-        mode.down(k, rail_nhold_high)
-    x = invert_low.centres[1]
-    d.rect(MET1, x - 0.13, rail_rzb - 0.16, x + 0.13, invert_high.y1)
-    d.via1(x, rail_rzb)
-    d.need("rzb", rail_rzb, x)
-    invert_low.down(0, rail_shield)
-    d.need("nhold", rail_nhold_high, trunk_x["nhold"])
-    d.need("rz", rail_rz, trunk_x["rz"])
+        track.metal(k, track.y1 - track.reach(COVER), track.y1)
+    for x in (track.centres[0], track.centres[4]):
+        outside = x + (QN_JOG if x > 0 else -QN_JOG)
+        d.rect(MET1, x, rail_qn_low - 0.13, outside, rail_qn_low + 0.13)
+        d.column("qn", outside, rail_qn_low - 0.13, rail_qn_high)
+    d.column("qp", track.centres[2], track.y1, rail_qp_low)
 
-    # draw the n-tap across the well top and the vdd rail on it
-    y_ntap = max(mode.y1, invert_high.y1) + 0.27
-    rail_vdd = y_ntap + 0.205
-    well = -x_invert + 0.18
-    tap_strap(d, -well + 0.18, well - 0.18, y_ntap, NSDM)
-    d.rect(NWELL, -well, y_mode - 0.18, well, y_ntap + 0.59)
-    for strip, k in ((mode, 1), (mode, 3), (invert_high, 0)):
-        strip.up(k, rail_vdd)
+    # join the hold pair's sources on met3, clear of the outputs' met2 rails, and drop them onto the riser
+    high = hold.y0 + hold.reach(COVER)
+    y_join = (hold.y0 + high) / 2
+    for k in (1, 3):
+        hold.metal(k, hold.y0, high)
+        d.stack(hold.centres[k], y_join)
+    d.rect(MET3, hold.centres[1] - 0.17, y_join - 0.17, hold.centres[3] + 0.17, y_join + 0.17)
 
     # draw the loads between dummies tied to vss
-    y_res = rail_vdd + 1.2
+    y_res = rail_qn_high + 1.7
     pitch = res_w + RES_GAP
     centres = {"dummy_left": -1.5 * pitch, "qn": -0.5 * pitch, "qp": 0.5 * pitch, "dummy_right": 1.5 * pitch}
     res_top = y_res + 2 * RES_END + res_l
@@ -433,7 +472,7 @@ def draw_cell(name, sizes):
     d.rect(PSDM, -outer - 0.11, y_res - 0.11, outer + 0.11, res_top + 0.11)
     d.rect(NPC, -outer - 0.095, y_res - 0.095, outer + 0.095, res_top + 0.095)
     y_tap = res_top + 0.8
-    x_out = max(well, outer, clock_right.x1) + 0.8
+    x_out = max(outer, clock_right.x1) + 0.8
     for net, x in centres.items():
         bottom, top = load(d, x, y_res, res_w, res_l)
         if net.startswith("dummy"):
@@ -453,21 +492,25 @@ def draw_cell(name, sizes):
     for x in (left + 0.2, right - 0.61):
         side_tap(d, x, 0.1, y_tap + 0.41)
     for x in (left + 0.405, right - 0.405):
-        d.via1(x, rail_shield)
-        d.need("vss", rail_shield, x)
-    d.need("vdd", rail_vdd, left + 0.25)
-    d.need("vdd", rail_vdd, right - 0.25)
+        for rail in (rail_vss, rail_vss_high):
+            d.via1(x, rail)
+            d.need("vss", rail, x)
+    for x in (-x_out - VDD_STEP, x_out + VDD_STEP):
+        d.trunk("vdd", x, rail_vdd_low - 0.25, rail_vdd + 0.25)
     top_edge = y_tap + 0.61
 
-    # run the trunks and close every rail
-    for net in ("ckp", "dp", "rz", "vtail", "dn", "ckn"):
-        d.trunk(net, trunk_x[net], 0.0, d.levels(net)[-1] + 0.25)
-        d.label(MET3, net, trunk_x[net], 0.25)
-    levels = d.levels("nhold")
-    d.trunk("nhold", 0.0, levels[0] - 0.25, levels[-1] + 0.25)
-    for net, x in (("qn", -x_out), ("qp", x_out)):
-        d.need(net, rail_qn_low if net == "qn" else rail_qp_low, x)
-        d.trunk(net, x, d.levels(net)[0] - 0.25, top_edge)
+    # run the trunks and close every rail; the outputs' trunks start above the riser, on met1 below it
+    # because met3 beside the riser couples to it over several micrometres
+    for net, x in trunk_x.items():
+        d.trunk(net, x, 0.0, d.levels(net)[-1] + 0.25)
+        d.label(MET3, net, x, 0.25)
+    d.trunk("nhold", riser, d.levels("nhold")[0] - 0.25, y_join + 0.2)
+    for net, x, low, high in (("qn", -x_out, rail_qn_low, rail_qn_high), ("qp", x_out, rail_qp_low, rail_qp_high)):
+        d.rect(MET1, x - 0.13, low - 0.16, x + 0.13, high + 0.16)
+        for rail in (low, high):
+            d.via1(x, rail)
+            d.need(net, rail, x)
+        d.trunk(net, x, high - 0.25, top_edge)
         d.label(MET3, net, x, top_edge - 0.25)
     d.draw_rails()
     d.label(MET1, "vss", 0.0, 0.3)

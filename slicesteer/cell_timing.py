@@ -20,7 +20,7 @@ BINARY = range(7, CELLS)
 # The models have no gate resistance and the core is extracted for capacitance only, so
 # the poly RC of the switch gates is added here by hand, as 0.69 RC, with each finger's
 # RC from the hand calculation of the core's layout document (switch gate resistance).
-GATE_DELAY_PS = {8: 0.69 * 3.7, 4: 0.69 * 1.2, 2: 0.69 * 0.4, 1: 0.69 * 0.4}
+GATE_DELAY_PS = {8: 0.69 * 1.2, 4: 0.69 * 1.2, 2: 0.69 * 0.4, 1: 0.69 * 0.4}
 
 # A delay outside this window (s) was read in the wrong place.
 DELAY_RANGE = (0.0, 0.6e-9)
