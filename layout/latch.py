@@ -46,6 +46,13 @@ WELL_GAP = 0.52
 # part of a track or hold region under met1; drain metal stays clear of source metal beside it
 COVER = 0.45
 
+# outputs contacted at the top of the track, hold and neutraliser rows, sources at the bottom,
+# so that no output li runs beside a source li
+STAGGER = {"qp": "top", "qn": "top", "ntrack": "bottom", "nhold": "bottom"}
+
+# depth of a region contacted at one end only: two licons and their li, from the diffusion edge
+CONTACT_DEPTH = 0.63
+
 # lanes beside the track pair: the qn drains' way up, then the neutralisers; vdd trunks outside the outputs
 QN_JOG = 0.55
 NEUTRAL_GAP = 0.9
@@ -136,11 +143,12 @@ class Drawing:
 class Strip:
     """A row of fingers on one diffusion: regions[k] lies left of gates[k]."""
 
-    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15, wide=None):
+    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15, wide=None, ends=None):
         self.drawing = drawing
         self.y0, self.width, self.length = y0, width, length
         self.y1 = y0 + width
         self.regions, self.gates = regions, gates
+        self.ends = ends or {}
         self.centres, self.fingers = [], []
         x = x0
         for k, net in enumerate(regions):
@@ -162,9 +170,20 @@ class Strip:
         d.rect(DIFF, self.x0, self.y0, self.x1, self.y1)
         for x in self.fingers:
             d.rect(POLY, x, self.y0 + PAD_LOW, x + self.length, self.y1 + 0.13)
-        for x in self.centres:
-            d.column_of_cuts(LICON, 0.17, 0.34, x, self.y0 + 0.06, self.y1 - 0.06)
-            d.rect(LI, x - 0.085, self.y0 - 0.02, x + 0.085, self.y1 + 0.02)
+        for k, x in enumerate(self.centres):
+            low, high = self.contacted(k)
+            d.column_of_cuts(LICON, 0.17, 0.34, x, low + 0.06, high - 0.06)
+            d.rect(LI, x - 0.085, low - 0.02, x + 0.085, high + 0.02)
+
+    def contacted(self, region):
+        """The span of a region under licons: all of it, or its top or bottom end."""
+        end = self.ends.get(self.regions[region])
+        depth = min(self.width, CONTACT_DEPTH)
+        if end == "top":
+            return self.y1 - depth, self.y1
+        if end == "bottom":
+            return self.y0, self.y0 + depth
+        return self.y0, self.y1
 
     def metal(self, region, low, high):
         """Met1 over part of a region, with its mcons."""
@@ -172,18 +191,22 @@ class Strip:
         self.drawing.column_of_cuts(MCON, 0.17, 0.36, x, low + 0.06, high - 0.06)
         self.drawing.rect(MET1, x - 0.13, low, x + 0.13, high)
 
-    def reach(self, cover):
-        return self.width if cover is None else min(self.width, max(0.32, cover * self.width))
+    def reach(self, cover, region=None):
+        """Depth of a region's met1 from the strip's edge, never past its licons."""
+        depth = self.width if cover is None else min(self.width, max(0.32, cover * self.width))
+        if region is not None and self.regions[region] in self.ends:
+            depth = min(depth, CONTACT_DEPTH)
+        return depth
 
     def up(self, region, rail_y, cover=None):
         """Region to a rail above the strip, its metal over the top part of the region only."""
-        low = self.y1 - self.reach(cover)
+        low = self.y1 - self.reach(cover, region)
         self.metal(region, low, self.y1)
         self.drawing.column(self.regions[region], self.centres[region], low, rail_y)
 
     def down(self, region, rail_y, cover=None):
         """Region to a rail below the strip, its metal over the bottom part of the region only."""
-        high = self.y0 + self.reach(cover)
+        high = self.y0 + self.reach(cover, region)
         self.metal(region, self.y0, high)
         self.drawing.column(self.regions[region], self.centres[region], high, rail_y)
 
@@ -409,12 +432,12 @@ def draw_cell(name, sizes):
     # draw the track pair (qn drains at the ends) with the neutralisers outside it
     y_track = rail_dn + ROW_ABOVE_RAIL
     regions, gates = common_centroid("qn", "qp", "ntrack", "dp", "dn")
-    track = Strip(d, -pair_span / 2, y_track, track_f, regions, gates, wide="ntrack")
+    track = Strip(d, -pair_span / 2, y_track, track_f, regions, gates, wide="ntrack", ends=STAGGER)
     island = span(1, 0.15)
-    neutral_left = Strip(d, track.x0 - NEUTRAL_GAP - island, y_track, neutral_f, ["qn", "qn"], ["ntrack"])
-    neutral_right = Strip(d, track.x1 + NEUTRAL_GAP, y_track, neutral_f, ["qp", "qp"], ["ntrack"])
-    clock_left = Strip(d, neutral_left.x0 - 0.6 - island, y_track, neutral_f, ["qn", "qn"], ["ckn"])
-    clock_right = Strip(d, neutral_right.x1 + 0.6, y_track, neutral_f, ["qp", "qp"], ["ckn"])
+    neutral_left = Strip(d, track.x0 - NEUTRAL_GAP - island, y_track, neutral_f, ["qn", "qn"], ["ntrack"], ends=STAGGER)
+    neutral_right = Strip(d, track.x1 + NEUTRAL_GAP, y_track, neutral_f, ["qp", "qp"], ["ntrack"], ends=STAGGER)
+    clock_left = Strip(d, neutral_left.x0 - 0.6 - island, y_track, neutral_f, ["qn", "qn"], ["ckn"], ends=STAGGER)
+    clock_right = Strip(d, neutral_right.x1 + 0.6, y_track, neutral_f, ["qp", "qp"], ["ckn"], ends=STAGGER)
     implant(d, [track, neutral_left, neutral_right, clock_left, clock_right])
     implant(d, [track, neutral_left, neutral_right], LVTN, 0.18)
     track_top = max(track.y1, neutral_left.y1)
@@ -434,7 +457,7 @@ def draw_cell(name, sizes):
     # draw the hold pair in the opposite order (qp drains at the ends), its gates over the track drains
     y_hold = rail_vss_high + ROW_ABOVE_RAIL
     regions, gates = common_centroid("qp", "qn", "nhold", "qn", "qp")
-    hold = Strip(d, track.x0, y_hold, hold_f, regions, gates, wide="nhold")
+    hold = Strip(d, track.x0, y_hold, hold_f, regions, gates, wide="nhold", ends=STAGGER)
     implant(d, [hold])
     implant(d, [hold], LVTN, 0.18)
     hold.npc(hold.pads_under("qp") + hold.pads_under("qn"))
@@ -445,17 +468,26 @@ def draw_cell(name, sizes):
         if net != "nhold":
             hold.up(k, rail_qp_high if net == "qp" else rail_qn_high, COVER)
 
-    # take the track's qn drains out past the ends of the hold pair, clear of the nhold riser
+    # take the track's qn drains out past the ends of the pairs, the left one onto the low qn rail
     for k in (0, 2, 4):
-        track.metal(k, track.y1 - track.reach(COVER), track.y1)
-    for x in (track.centres[0], track.centres[4]):
-        outside = x + (QN_JOG if x > 0 else -QN_JOG)
-        d.rect(MET1, x, rail_qn_low - 0.13, outside, rail_qn_low + 0.13)
-        d.column("qn", outside, rail_qn_low - 0.13, rail_qn_high)
+        track.metal(k, track.y1 - track.reach(COVER, k), track.y1)
+    jog_left, jog_right = track.centres[0] - QN_JOG, track.centres[4] + QN_JOG
+    d.rect(MET1, jog_left - 0.16, rail_qn_low - 0.13, track.centres[0], rail_qn_low + 0.13)
+    d.via1(jog_left, rail_qn_low)
+    d.need("qn", rail_qn_low, jog_left)
     d.column("qp", track.centres[2], track.y1, rail_qp_low)
 
+    # take the right one up to the high qn rail over the neutralisers
+    # A column beside the hold pair couples to its sources, so this one steps out under the
+    # high vss rail, above the neutralisers' own columns, before it rises.
+    lane = (neutral_right.x1 + clock_right.x0) / 2
+    d.rect(MET1, track.centres[4], rail_qn_low - 0.13, jog_right + 0.13, rail_qn_low + 0.13)
+    d.rect(MET1, jog_right - 0.13, rail_qn_low - 0.13, jog_right + 0.13, rail_vss_high + 0.13)
+    d.rect(MET1, jog_right - 0.13, rail_vss_high - 0.13, lane + 0.13, rail_vss_high + 0.13)
+    d.column("qn", lane, rail_vss_high - 0.13, rail_qn_high)
+
     # join the hold pair's sources on met3, clear of the outputs' met2 rails, and drop them onto the riser
-    high = hold.y0 + hold.reach(COVER)
+    high = hold.y0 + hold.reach(COVER, 1)
     y_join = (hold.y0 + high) / 2
     for k in (1, 3):
         hold.metal(k, hold.y0, high)
