@@ -134,9 +134,13 @@ Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into 
 | step | slicesteer | benches/step.sp | settle_ns, clock_kick_lsb, feedthrough_lsb, cs_min_v, cascode_vds_min_v |
 | tone | slicesteer | benches/tone.sp | sfdr_dbc, carrier_dbfs, gain_drift_pct, offset_drift_mv, power_mw, logic_delay_ns, setup_margin_ns, hold_margin_ns |
 | function | slicesteer | benches/function.sp | max_error_lsb, logic_delay_ns, setup_margin_ns, hold_margin_ns |
-| latch | slicesteer | benches/latch.sp | tau_ps, skew_ps, swing_v, supply current of each latch group |
+| latch | slicesteer | benches/latch.sp | tau_ps, skew_ps, swing_v, supply current of each latch group (slave_ma, master_ma, clock_buffer_ma) |
 | bias | slicesteer | benches/bias.sp | settling and overshoot of vbn, vbp and vtail after a supply ramp and a reference edge |
 | core_step | core | benches/step.sp | as step, with the core extracted |
+| latch_step | latch | benches/step.sp | as step, with the four latch weights extracted |
+| latch_coupling | latch | `python3 -m slicesteer.latch_coupling` | coupling_ff, imbalance_ff |
+| rz | slicesteer | benches/rz.sp | zero_lsb, mode_change_lsb, lsb_mv, rz_gain |
+| cell_timing | slicesteer | `python3 -m slicesteer.cell_timing` | skew_with_gates_ps, skew_ps, rise_skew_ps, fall_skew_ps, unary_delay_ps, binary_late_ps, gate_skew_ps |
 | cs_node | core | `python3 -m slicesteer.cs_node` | cs_cap_ratio, cs_cap_effective_ratio, cs_cap_weight8_ff |
 | noise | slicesteer | benches/noise.sp | noise_density_nv, noise_rms_uv, snr_db, load_noise_uv, poly_noise_uv, transistor_noise_uv, and the same at code 32 (mid_) and code 63 (full_) |
 | model | slicesteer | `python3 -m slicesteer.model_bench` | sweep_sfdr_dbc, sweep_worst_mhz, im3_dbc |
@@ -194,6 +198,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 | tests/faults/unary_switch_gates_swapped.patch | slicesteer | the core instance takes the switch gates of unary cell 3 crossed, so that cell steers into the wrong output; the model sees it only through the cell currents that it takes from the transistors | sfdr_sweep_typical, the sweep at typical without mismatch, so that the fault reruns one model run |
 | tests/faults/logic_tail_wraps_behind_head.patch | slicesteer | the memory's tail takes the word behind the head, so each rotation drops the head word | logic_bench |
 | tests/faults/core_unit_on_wrong_track.patch | core | the drain via of the weight-1 cell's only unit lands on the weight-2 cell's track (the GDS is drawn again in the copy) | lvs |
+| tests/faults/latch_load_to_wrong_output.patch | latch | the upper contact of the qp load lands on the qn rail, so both loads pull up qn and qp has none (the GDS is drawn again in the copy) | lvs |
 
 ## Documents
 
