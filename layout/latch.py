@@ -53,6 +53,11 @@ STAGGER = {"qp": "top", "qn": "top", "ntrack": "bottom", "nhold": "bottom"}
 # depth of a region contacted at one end only: two licons and their li, from the diffusion edge
 CONTACT_DEPTH = 0.63
 
+# output regions at the least contacted length; where a regular gate meets an lvt one, lvtn stays 0.415 from the regular gate
+OUT_END = 0.29
+OUT_INNER = 0.28
+OUT_EDGE = 0.6
+
 # lanes beside the track pair: the qn drains' way up, then the neutralisers; vdd trunks outside the outputs
 QN_JOG = 0.55
 NEUTRAL_GAP = 0.9
@@ -118,9 +123,9 @@ class Drawing:
         self.via1(x, rail_y)
         self.need(net, rail_y, x)
 
-    def trunk(self, net, x, y0, y1):
+    def trunk(self, net, x, y0, y1, width=TRUNK):
         """A met3 trunk at x through every rail of its net."""
-        self.rect(MET3, x - TRUNK / 2, y0, x + TRUNK / 2, y1)
+        self.rect(MET3, x - width / 2, y0, x + width / 2, y1)
         for y in self.levels(net):
             if y0 < y < y1:
                 self.via2(x, y)
@@ -143,7 +148,7 @@ class Drawing:
 class Strip:
     """A row of fingers on one diffusion: regions[k] lies left of gates[k]."""
 
-    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15, wide=None, ends=None):
+    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15, wide=None, ends=None, sizes=None):
         self.drawing = drawing
         self.y0, self.width, self.length = y0, width, length
         self.y1 = y0 + width
@@ -153,6 +158,8 @@ class Strip:
         x = x0
         for k, net in enumerate(regions):
             size = END if k in (0, len(regions) - 1) else SOURCE if net == wide else INNER
+            if sizes:
+                size = sizes[k]
             self.centres.append(x + size / 2)
             x += size
             if k < len(gates):
@@ -343,7 +350,7 @@ def draw_cell(name, sizes):
     # choose the fingers
     track_f = finger(size("xtrackp")[0], 2)
     hold_f = finger(size("xholdp")[0], 2)
-    neutral_f = size("xneutralp")[0]
+    neutral_f = finger(size("xneutralp")[0], 2)
     clock_f = finger(size("xclockp")[0], 4)
     assert abs(finger(size("xclockn")[0], 10) - clock_f) < 0.006, "clock sides need one finger width"
     tail_w, tail_l = size("xtail")
@@ -429,62 +436,78 @@ def draw_cell(name, sizes):
         else:
             clock.up(k, rail_nhold_low if net == "nhold" else rail_ntrack)
 
-    # draw the track pair (qn drains at the ends) with the neutralisers outside it
+    # draw the track pair (qn drains at the ends), output regions at their least length
     y_track = rail_dn + ROW_ABOVE_RAIL
     regions, gates = common_centroid("qn", "qp", "ntrack", "dp", "dn")
-    track = Strip(d, -pair_span / 2, y_track, track_f, regions, gates, wide="ntrack", ends=STAGGER)
-    island = span(1, 0.15)
-    neutral_left = Strip(d, track.x0 - NEUTRAL_GAP - island, y_track, neutral_f, ["qn", "qn"], ["ntrack"], ends=STAGGER)
-    neutral_right = Strip(d, track.x1 + NEUTRAL_GAP, y_track, neutral_f, ["qp", "qp"], ["ntrack"], ends=STAGGER)
-    clock_left = Strip(d, neutral_left.x0 - 0.6 - island, y_track, neutral_f, ["qn", "qn"], ["ckn"], ends=STAGGER)
-    clock_right = Strip(d, neutral_right.x1 + 0.6, y_track, neutral_f, ["qp", "qp"], ["ckn"], ends=STAGGER)
-    implant(d, [track, neutral_left, neutral_right, clock_left, clock_right])
-    implant(d, [track, neutral_left, neutral_right], LVTN, 0.18)
-    track_top = max(track.y1, neutral_left.y1)
-    rail_qn_low, rail_qp_low, rail_vss_high = (track_top + FIRST_RAIL + k * RAIL_PITCH for k in range(3))
+    pair_sizes = [OUT_END, SOURCE, OUT_INNER, SOURCE, OUT_END]
+    pair_span = sum(pair_sizes) + 4 * 0.15
+    track = Strip(d, -pair_span / 2, y_track, track_f, regions, gates, ends=STAGGER, sizes=pair_sizes)
+    riser = track.centres[1]
+
+    # draw each output's two neutralisers as one strip of four fingers on shared output regions,
+    # the clock fingers next to the pair so that the high ckn rail stays short
+    neutral_sizes = [OUT_END, OUT_INNER, OUT_EDGE, OUT_INNER, OUT_END]
+    neutral_span = sum(neutral_sizes) + 4 * 0.15
+    neutral_left = Strip(d, track.x0 - NEUTRAL_GAP - neutral_span, y_track, neutral_f, ["qn"] * 5,
+                         ["ntrack"] * 2 + ["ckn"] * 2, ends=STAGGER, sizes=neutral_sizes)
+    neutral_right = Strip(d, track.x1 + NEUTRAL_GAP, y_track, neutral_f, ["qp"] * 5,
+                          ["ckn"] * 2 + ["ntrack"] * 2, ends=STAGGER, sizes=neutral_sizes)
+    implant(d, [track, neutral_left, neutral_right])
+    lvt_low = min(track.y0, neutral_left.y0) - 0.18
+    lvt_high = max(track.y1, neutral_left.y1) + 0.18
+    d.rect(LVTN, neutral_left.x0 - 0.18, lvt_low, neutral_left.fingers[1] + 0.15 + 0.18, lvt_high)
+    d.rect(LVTN, track.x0 - 0.18, lvt_low, track.x1 + 0.18, lvt_high)
+    d.rect(LVTN, neutral_right.fingers[2] - 0.18, lvt_low, neutral_right.x1 + 0.18, lvt_high)
     pads = track.pads_under("qn", rail_dp) + track.pads_under("qp", rail_dn)
-    for strip, rail in ((neutral_left, rail_ntrack), (neutral_right, rail_ntrack),
-                        (clock_left, rail_ckn_high), (clock_right, rail_ckn_high)):
-        pads.append(strip.pad(strip.fingers[0] + 0.075, [0], rail))
+    for strip, order in ((neutral_left, (("ntrack", rail_ntrack, 1), ("ckn", rail_ckn_high, 3))),
+                         (neutral_right, (("ckn", rail_ckn_high, 1), ("ntrack", rail_ntrack, 3)))):
+        for net, rail, region in order:
+            pads.append(strip.pad(strip.centres[region], [region - 1, region], rail))
     track.npc(pads)
-    for strip in (track, neutral_left, neutral_right, clock_left, clock_right):
-        for k, net in enumerate(strip.regions):
-            if net == "ntrack":
-                strip.down(k, rail_ntrack, COVER)
-            elif strip is not track:
-                strip.up(k, rail_qn_low if net == "qn" else rail_qp_low, COVER)
+    track.down(1, rail_ntrack, COVER)
+    track.down(3, rail_ntrack, COVER)
+
+    # join each neutraliser strip's regions with met1 above its gate ends
+    for strip in (neutral_left, neutral_right):
+        for k in range(5):
+            strip.metal(k, strip.y1 - strip.reach(COVER, k), strip.y1)
+            d.rect(MET1, strip.centres[k] - 0.13, strip.y1 - 0.1, strip.centres[k] + 0.13, strip.y1 + 0.14)
+        d.rect(MET1, strip.centres[0] - 0.13, strip.y1 + 0.14, strip.centres[4] + 0.13, strip.y1 + 0.4)
+
+    # take the track's drains up to the hold gates, the qn drains out past the ends of the pair
+    # The pair's left source carries the nhold riser on met3, so no output route crosses between the drains.
+    bar = max(track.y1, neutral_left.y1) + 0.75
+    y_high = bar + 0.45
+    for k in (0, 2, 4):
+        track.metal(k, track.y1 - track.reach(COVER, k), track.y1)
+    x_left, x_right = neutral_left.centres[4], neutral_right.centres[0]
+    lane = (track.centres[4] + x_right) / 2
+    d.rect(MET1, x_left - 0.13, bar - 0.13, track.centres[0] + 0.13, bar + 0.13)
+    d.rect(MET1, track.centres[4] - 0.13, bar - 0.13, lane + 0.13, bar + 0.13)
+    x = track.centres[2]
+    d.via1(x, y_high)
+    d.need("qp", y_high, x)
+    d.via1(x_right, y_high)
+    d.need("qp", y_high, x_right)
 
     # draw the hold pair in the opposite order (qp drains at the ends), its gates over the track drains
-    y_hold = rail_vss_high + ROW_ABOVE_RAIL
+    y_hold = y_high + 0.16 + 0.14 + 0.54 + 0.05
     regions, gates = common_centroid("qp", "qn", "nhold", "qn", "qp")
-    hold = Strip(d, track.x0, y_hold, hold_f, regions, gates, wide="nhold", ends=STAGGER)
+    hold = Strip(d, track.x0, y_hold, hold_f, regions, gates, ends=STAGGER, sizes=pair_sizes)
     implant(d, [hold])
     implant(d, [hold], LVTN, 0.18)
     hold.npc(hold.pads_under("qp") + hold.pads_under("qn"))
     for k in (0, 2, 4):
         d.rect(MET1, track.centres[k] - 0.13, track.y1, track.centres[k] + 0.13, hold.y0 + PAD_Y)
-    rail_vdd, rail_qp_high, rail_qn_high = (hold.y1 + FIRST_RAIL + k * RAIL_PITCH for k in range(3))
+    rail_qp_high, rail_qn_high = (hold.y1 + FIRST_RAIL + k * RAIL_PITCH for k in range(2))
     for k, net in enumerate(regions):
         if net != "nhold":
             hold.up(k, rail_qp_high if net == "qp" else rail_qn_high, COVER)
 
-    # take the track's qn drains out past the ends of the pairs, the left one onto the low qn rail
-    for k in (0, 2, 4):
-        track.metal(k, track.y1 - track.reach(COVER, k), track.y1)
-    jog_left, jog_right = track.centres[0] - QN_JOG, track.centres[4] + QN_JOG
-    d.rect(MET1, jog_left - 0.16, rail_qn_low - 0.13, track.centres[0], rail_qn_low + 0.13)
-    d.via1(jog_left, rail_qn_low)
-    d.need("qn", rail_qn_low, jog_left)
-    d.column("qp", track.centres[2], track.y1, rail_qp_low)
-
-    # take the right one up to the high qn rail over the neutralisers
-    # A column beside the hold pair couples to its sources, so this one steps out under the
-    # high vss rail, above the neutralisers' own columns, before it rises.
-    lane = (neutral_right.x1 + clock_right.x0) / 2
-    d.rect(MET1, track.centres[4], rail_qn_low - 0.13, jog_right + 0.13, rail_qn_low + 0.13)
-    d.rect(MET1, jog_right - 0.13, rail_qn_low - 0.13, jog_right + 0.13, rail_vss_high + 0.13)
-    d.rect(MET1, jog_right - 0.13, rail_vss_high - 0.13, lane + 0.13, rail_vss_high + 0.13)
-    d.column("qn", lane, rail_vss_high - 0.13, rail_qn_high)
+    # take each neutraliser strip up beside the hold pair to its output's high rail
+    d.column("qn", x_left, neutral_left.y1 + 0.4, rail_qn_high)
+    d.column("qn", lane, bar - 0.13, rail_qn_high)
+    d.column("qp", x_right, neutral_right.y1 + 0.4, rail_qp_high)
 
     # join the hold pair's sources on met3, clear of the outputs' met2 rails, and drop them onto the riser
     high = hold.y0 + hold.reach(COVER, 1)
@@ -494,8 +517,8 @@ def draw_cell(name, sizes):
         d.stack(hold.centres[k], y_join)
     d.rect(MET3, hold.centres[1] - 0.17, y_join - 0.17, hold.centres[3] + 0.17, y_join + 0.17)
 
-    # draw the loads between dummies tied to vss
-    y_res = rail_qn_high + 1.7
+    # draw the loads between dummies tied to vss, the outputs at their lower ends next to the pairs
+    y_res = rail_qn_high + 0.7
     pitch = res_w + RES_GAP
     centres = {"dummy_left": -1.5 * pitch, "qn": -0.5 * pitch, "qp": 0.5 * pitch, "dummy_right": 1.5 * pitch}
     res_top = y_res + 2 * RES_END + res_l
@@ -504,46 +527,44 @@ def draw_cell(name, sizes):
     d.rect(PSDM, -outer - 0.11, y_res - 0.11, outer + 0.11, res_top + 0.11)
     d.rect(NPC, -outer - 0.095, y_res - 0.095, outer + 0.095, res_top + 0.095)
     y_tap = res_top + 0.8
-    x_out = max(outer, clock_right.x1) + 0.8
+    top_edge = y_tap + 0.61
+    rail_vdd = None
     for net, x in centres.items():
         bottom, top = load(d, x, y_res, res_w, res_l)
         if net.startswith("dummy"):
             d.rect(MET1, x - 0.13, bottom[0], x + 0.13, y_tap)
-        else:
-            d.column("vdd", x, bottom[0], rail_vdd)
-            middle = (top[0] + top[1]) / 2
-            d.via1(x, middle)
-            d.need(net, middle, x)
-            d.need(net, middle, x_out if net == "qp" else -x_out)
+            continue
+        rail_vdd = (top[0] + top[1]) / 2
+        d.via1(x, rail_vdd)
+        d.need("vdd", rail_vdd, x)
+        d.column(net, x, bottom[0], rail_qp_high if net == "qp" else rail_qn_high)
+
+        # carry the output from the load's lower end straight up to its pin on met3
+        # A minimum-width trunk over the load's own body is the shortest way to the top edge.
+        middle = (bottom[0] + bottom[1]) / 2
+        d.stack(x, middle)
+        d.rect(MET3, x - 0.17, middle - 0.17, x + 0.17, middle + 0.17)
+        d.rect(MET3, x - 0.15, middle, x + 0.15, top_edge)
+        d.label(MET3, net, x, top_edge - 0.25)
 
     # find the cell's extent and draw the supplies across it
-    left = min(clock_left.x0, keep_left.x0, -x_out) - 1.1
-    right = max(clock_right.x1, keep_right.x1, x_out) + 1.1
+    left = min(neutral_left.x0, keep_left.x0, -outer) - 1.1
+    right = max(neutral_right.x1, keep_right.x1, outer) + 1.1
     tap_strap(d, left + 0.2, right - 0.2, 0.1)
     tap_strap(d, left + 0.2, right - 0.2, y_tap)
     for x in (left + 0.2, right - 0.61):
         side_tap(d, x, 0.1, y_tap + 0.41)
     for x in (left + 0.405, right - 0.405):
-        for rail in (rail_vss, rail_vss_high):
-            d.via1(x, rail)
-            d.need("vss", rail, x)
-    for x in (-x_out - VDD_STEP, x_out + VDD_STEP):
+        d.via1(x, rail_vss)
+        d.need("vss", rail_vss, x)
+    for x in (left + 0.9, right - 0.9):
         d.trunk("vdd", x, rail_vdd_low - 0.25, rail_vdd + 0.25)
-    top_edge = y_tap + 0.61
 
-    # run the trunks and close every rail; the outputs' trunks start above the riser, on met1 below it
-    # because met3 beside the riser couples to it over several micrometres
+    # run the trunks of the bottom pins and close every rail
     for net, x in trunk_x.items():
         d.trunk(net, x, 0.0, d.levels(net)[-1] + 0.25)
         d.label(MET3, net, x, 0.25)
-    d.trunk("nhold", riser, d.levels("nhold")[0] - 0.25, y_join + 0.2)
-    for net, x, low, high in (("qn", -x_out, rail_qn_low, rail_qn_high), ("qp", x_out, rail_qp_low, rail_qp_high)):
-        d.rect(MET1, x - 0.13, low - 0.16, x + 0.13, high + 0.16)
-        for rail in (low, high):
-            d.via1(x, rail)
-            d.need(net, rail, x)
-        d.trunk(net, x, high - 0.25, top_edge)
-        d.label(MET3, net, x, top_edge - 0.25)
+    d.trunk("nhold", riser, d.levels("nhold")[0] - 0.25, y_join + 0.2, width=0.34)
     d.draw_rails()
     d.label(MET1, "vss", 0.0, 0.3)
     d.label(MET2, "vdd", 0.0, rail_vdd)

@@ -198,7 +198,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 | tests/faults/unary_switch_gates_swapped.patch | slicesteer | the core instance takes the switch gates of unary cell 3 crossed, so that cell steers into the wrong output; the model sees it only through the cell currents that it takes from the transistors | sfdr_sweep_typical, the sweep at typical without mismatch, so that the fault reruns one model run |
 | tests/faults/logic_tail_wraps_behind_head.patch | slicesteer | the memory's tail takes the word behind the head, so each rotation drops the head word | logic_bench |
 | tests/faults/core_unit_on_wrong_track.patch | core | the drain via of the weight-1 cell's only unit lands on the weight-2 cell's track (the GDS is drawn again in the copy) | lvs |
-| tests/faults/latch_load_to_wrong_output.patch | latch | the upper contact of the qp load lands on the qn rail, so both loads pull up qn and qp has none (the GDS is drawn again in the copy) | lvs |
+| tests/faults/latch_load_to_wrong_output.patch | latch | the lower end of the qp load is wired to the qn rail, so both loads pull up qn, the qp pin sits on the qn net and the qp drains have no load (the GDS is drawn again in the copy) | lvs |
 
 ## Documents
 
