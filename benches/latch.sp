@@ -10,12 +10,14 @@ rdatan datn dn 50
 xlatch dp dn clkn clkp mp mn vss vtail vmaster vss slicesteer_latch1
 .ends master_stage
 
-* load the slave with its gate line, switch pair and cell current
-* The gate line is met1 at about 0.1 fF/um with its neighbours: 30 um to a weight-1
-* switch pair (3 fF), rising to 80 um along the fingers of a weight-8 pair (8 fF).
+* load the slave with its gate lines, switch pair and cell current
+* The line from the latch row is met1 at about 0.1 fF/um with its neighbours: 30 um
+* to a weight-1 switch pair (3 fF), 80 um to a weight-8 pair (8 fF), as circuits/dac.spice
+* has it. The core's own lines down to the switch fingers add what its extraction gives
+* (about 10, 6, 6 and 4.4 fF on each gate of weights 8, 4, 2 and 1).
 * The switches are the core's drawn fingers (finger wide, weight x 2 um in all),
 * and the sink carries weight x 63.49 uA.
-.subckt switch_load qp qn vtail vcell vss weight=8 finger=8 wire=8f
+.subckt switch_load qp qn vtail vcell vss weight=8 finger=4 wire=18f
 cwirep qp vss {wire}
 cwiren qn vss {wire}
 xswitchp outp qp common vss sky130_fd_pr__nfet_01v8_lvt w={finger} l=0.15 m={2*weight/finger} ad={0.24*finger} as={0.21*finger} pd={1.5*finger+0.48} ps={finger+0.42}
@@ -53,34 +55,34 @@ vdatan datn 0 pulse({vdd} 0 1.95n 100p 100p 1.9n 4n)
 * place cells 0 to 6 (unary) and 7 to 9 (binary)
 xmaster0 datp datn clkp clkn mp0 mn0 vtail vdd_master 0 master_stage
 xslave0 mp0 mn0 clkp clkn qp0 qn0 rz vtail vdd_slave 0 slicesteer_latch8
-xload0 qp0 qn0 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xload0 qp0 qn0 vtail vdd_cell 0 switch_load weight=8 finger=4 wire=18f
 xmaster1 datp datn clkp clkn mp1 mn1 vtail vdd_master 0 master_stage
 xslave1 mp1 mn1 clkp clkn qp1 qn1 rz vtail vdd_slave 0 slicesteer_latch8
-xload1 qp1 qn1 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xload1 qp1 qn1 vtail vdd_cell 0 switch_load weight=8 finger=4 wire=18f
 xmaster2 datp datn clkp clkn mp2 mn2 vtail vdd_master 0 master_stage
 xslave2 mp2 mn2 clkp clkn qp2 qn2 rz vtail vdd_slave 0 slicesteer_latch8
-xload2 qp2 qn2 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xload2 qp2 qn2 vtail vdd_cell 0 switch_load weight=8 finger=4 wire=18f
 xmaster3 datp datn clkp clkn mp3 mn3 vtail vdd_master 0 master_stage
 xslave3 mp3 mn3 clkp clkn qp3 qn3 rz vtail vdd_slave 0 slicesteer_latch8
-xload3 qp3 qn3 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xload3 qp3 qn3 vtail vdd_cell 0 switch_load weight=8 finger=4 wire=18f
 xmaster4 datp datn clkp clkn mp4 mn4 vtail vdd_master 0 master_stage
 xslave4 mp4 mn4 clkp clkn qp4 qn4 rz vtail vdd_slave 0 slicesteer_latch8
-xload4 qp4 qn4 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xload4 qp4 qn4 vtail vdd_cell 0 switch_load weight=8 finger=4 wire=18f
 xmaster5 datp datn clkp clkn mp5 mn5 vtail vdd_master 0 master_stage
 xslave5 mp5 mn5 clkp clkn qp5 qn5 rz vtail vdd_slave 0 slicesteer_latch8
-xload5 qp5 qn5 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xload5 qp5 qn5 vtail vdd_cell 0 switch_load weight=8 finger=4 wire=18f
 xmaster6 datp datn clkp clkn mp6 mn6 vtail vdd_master 0 master_stage
 xslave6 mp6 mn6 clkp clkn qp6 qn6 rz vtail vdd_slave 0 slicesteer_latch8
-xload6 qp6 qn6 vtail vdd_cell 0 switch_load weight=8 finger=8 wire=8f
+xload6 qp6 qn6 vtail vdd_cell 0 switch_load weight=8 finger=4 wire=18f
 xmaster7 datp datn clkp clkn mp7 mn7 vtail vdd_master 0 master_stage
 xslave7 mp7 mn7 clkp clkn qp7 qn7 rz vtail vdd_slave 0 slicesteer_latch4
-xload7 qp7 qn7 vtail vdd_cell 0 switch_load weight=4 finger=4 wire=5.5f
+xload7 qp7 qn7 vtail vdd_cell 0 switch_load weight=4 finger=4 wire=11.5f
 xmaster8 datp datn clkp clkn mp8 mn8 vtail vdd_master 0 master_stage
 xslave8 mp8 mn8 clkp clkn qp8 qn8 rz vtail vdd_slave 0 slicesteer_latch2
-xload8 qp8 qn8 vtail vdd_cell 0 switch_load weight=2 finger=2 wire=4f
+xload8 qp8 qn8 vtail vdd_cell 0 switch_load weight=2 finger=2 wire=10f
 xmaster9 datp datn clkp clkn mp9 mn9 vtail vdd_master 0 master_stage
 xslave9 mp9 mn9 clkp clkn qp9 qn9 rz vtail vdd_slave 0 slicesteer_latch1
-xload9 qp9 qn9 vtail vdd_cell 0 switch_load weight=1 finger=2 wire=3f
+xload9 qp9 qn9 vtail vdd_cell 0 switch_load weight=1 finger=2 wire=7.4f
 
 * hold the return-to-zero mode off
 vrz rz 0 0

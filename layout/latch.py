@@ -39,6 +39,9 @@ ROW_ABOVE_RAIL = 0.85
 RES_GAP = 0.48
 RES_END = 2.08
 
+# gap between the lying clock devices, room for the track side's gate pad
+CLOCK_GAP = 0.9
+
 # the inverter of the mode section
 INVERTER_GAP = 0.4
 WELL_GAP = 0.52
@@ -75,8 +78,11 @@ class Drawing:
         self.cell = gdstk.Cell(name)
         self.wanted = {}
         self.vias = set()
+        self.lying = False
 
     def rect(self, layer, x0, y0, x1, y1):
+        if self.lying:
+            x0, y0, x1, y1 = y0, x0, y1, x1
         self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
                                       layer=layer[0], datatype=layer[1]))
 
@@ -245,6 +251,56 @@ class Strip:
         self.drawing.rect(NPC, min(xs) - 0.185, yc - 0.185, max(xs) + 0.185, yc + 0.185)
 
 
+class Lying:
+    """A strip drawn with its gates along x: regions stack upwards and gate pads sit left of the diffusion."""
+
+    def __init__(self, drawing, x0, y0, width, regions, gates, length=0.15):
+        self.drawing = drawing
+        drawing.lying = True
+        self.strip = Strip(drawing, y0, x0, width, regions, gates, length=length)
+        drawing.lying = False
+        self.x0, self.x1 = x0, x0 + width
+        self.y0, self.y1 = self.strip.x0, self.strip.x1
+
+    @property
+    def box(self):
+        return self.x0, self.y0, self.x1, self.y1
+
+    def region_y(self, region):
+        return self.strip.centres[region]
+
+    def spread(self, count):
+        return spread(self.x0 + 0.3, self.x1 - 0.3, count)
+
+    def metal(self, region, low, high):
+        self.drawing.lying = True
+        self.strip.metal(region, low, high)
+        self.drawing.lying = False
+
+    def gate(self, net, rail_y):
+        """One pad for every finger: between two fingers, or beside a single one; and its column to a rail."""
+        strip = self.strip
+        if len(strip.gates) == 2:
+            at, fingers = strip.centres[1], [0, 1]
+        else:
+            at, fingers = strip.fingers[0] + strip.length / 2, [0]
+        self.drawing.lying = True
+        strip.npc([strip.pad(at, fingers)])
+        self.drawing.lying = False
+        self.drawing.column(net, self.x0 + PAD_Y, at, rail_y)
+
+
+def spread(low, high, count):
+    if count == 1:
+        return [(low + high) / 2]
+    return [low + k * (high - low) / (count - 1) for k in range(count)]
+
+
+def implant_over(drawing, boxes, layer=NSDM, grow=0.125):
+    drawing.rect(layer, min(b[0] for b in boxes) - grow, min(b[1] for b in boxes) - grow,
+                 max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
+
+
 def read_schematic():
     """Device sizes of every latch cell, by instance name."""
     cells, current = {}, None
@@ -313,7 +369,7 @@ def span(count, length, wide=0):
 def row_of_cuts(drawing, layer, pitch, margin, x0, x1, y):
     """Cuts 0.17 square along y, centred between x0 and x1; returns the span they cover."""
     count = int((x1 - x0 - 2 * margin - 0.17) / pitch) + 1
-    first = (x0 + x1) / 2 - ((count - 1) * pitch + 0.17) / 2
+    first = snap((x0 + x1) / 2 - ((count - 1) * pitch + 0.17) / 2)
     for k in range(count):
         drawing.rect(layer, first + k * pitch, y, first + k * pitch + 0.17, y + 0.17)
     return first, first + (count - 1) * pitch + 0.17
@@ -325,8 +381,8 @@ def tap_strap(drawing, x0, x1, y, implant_layer=PSDM):
     d.rect(TAP, x0, y, x1, y + 0.41)
     d.rect(implant_layer, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
     first, last = row_of_cuts(d, LICON, 0.34, 0.12, x0, x1, y + 0.12)
-    d.rect(LI, first - 0.08, y + 0.12, last + 0.08, y + 0.29)
-    row_of_cuts(d, MCON, 0.36, 0.15, x0, x1, y + 0.12)
+    cut_first, cut_last = row_of_cuts(d, MCON, 0.36, 0.15, x0, x1, y + 0.12)
+    d.rect(LI, min(first, cut_first) - 0.08, y + 0.12, max(last, cut_last) + 0.08, y + 0.29)
     d.rect(MET1, x0, y - 0.1, x1, y + 0.51)
 
 
@@ -351,35 +407,40 @@ def draw_cell(name, sizes):
     track_f = finger(size("xtrackp")[0], 2)
     hold_f = finger(size("xholdp")[0], 2)
     neutral_f = finger(size("xneutralp")[0], 2)
-    clock_f = finger(size("xclockp")[0], 4)
-    assert abs(finger(size("xclockn")[0], 10) - clock_f) < 0.006, "clock sides need one finger width"
+    track_clock_f = finger(size("xclockp")[0], 1)
+    hold_clock_f = finger(size("xclockn")[0], 2)
     tail_w, tail_l = size("xtail")
     keep_w, keep_l = size("xkeephold")
-    tail_f, keep_f = finger(tail_w, 10), finger(keep_w, 2)
-    mode_f = finger(size("xmode")[0], 4)
+    tail_f, keep_f = finger(tail_w, 2), finger(keep_w, 1)
+    mode_f = finger(size("xmode")[0], 1)
     invert_p, invert_n = size("xinvertp")[0], size("xinvertn")[0]
     res_w, res_l = size("xloadp")
 
-    # trunk columns of the bottom pins, and the nhold riser over the left source of the track and hold pairs
+    # trunk columns of the bottom pins
     trunk_x = {"ckp": -3.3, "dp": -2.5, "rz": -1.7, "vtail": 1.7, "dn": 2.5, "ckn": 3.3}
-    pair_span = span(4, 0.15, wide=2)
-    riser = END + 0.15 + SOURCE / 2 - pair_span / 2
 
-    # draw the mode device on the centre line and the inverter that drives it, at the bottom, away from the outputs
+    # left edge of the lying devices, their gate pads to the left of it
+    block = max(tail_f, hold_clock_f + CLOCK_GAP + track_clock_f)
+    x0 = snap(-block / 2 + 0.3)
+    x1 = x0 + block
+
+    # draw the mode device lying at the bottom, away from the outputs, and the inverter that drives it
     y_mode = 2.8
     rail_rz, rail_nhold_mode, rail_rzb = (y_mode - ROW_ABOVE_RAIL - k * RAIL_PITCH for k in (2, 1, 0))
-    mode = Strip(d, -span(4, 0.15) / 2, y_mode, mode_f, ["nhold", "vdd"] * 2 + ["nhold"], ["rzb"] * 4)
-    x_invert = mode.x0 - INVERTER_GAP - span(1, 0.15)
+    mode = Lying(d, x1 - 0.4 - mode_f, y_mode, mode_f, ["nhold", "vdd"], ["rzb"])
+    x_invert = mode.x0 - 0.53 - INVERTER_GAP - span(1, 0.15)
     invert_high = Strip(d, x_invert, y_mode, invert_p, ["vdd", "rzb"], ["rz"])
     invert_low = Strip(d, x_invert, y_mode - WELL_GAP - invert_n, invert_n, ["vss", "rzb"], ["rz"])
-    implant(d, [mode, invert_high], PSDM)
+    implant_over(d, [mode.box, invert_high.box], PSDM)
     implant(d, [invert_low])
-    mode.npc(mode.pads_under("vdd", rail_rzb))
     invert_low.npc(invert_low.pads_under("rzb", rail_rz))
-    for k in (0, 2, 4):
-        mode.down(k, rail_nhold_mode)
+    mode.gate("rzb", rail_rzb)
+    mode.metal(0, mode.x0 + 0.03, mode.x1 - 0.03)
+    mode.metal(1, mode.x0 + 0.03, mode.x1 - 0.03)
+    for x in mode.spread(2):
+        d.column("nhold", x, mode.region_y(0), rail_nhold_mode)
 
-    # join the inverter's drains to the mode gates' rail, and tie its nfet source to the bottom strap
+    # join the inverter's drains to the mode gate's rail, and tie its nfet source to the bottom strap
     for strip in (invert_low, invert_high):
         strip.metal(1, strip.y0, strip.y1)
     x = invert_low.centres[1]
@@ -393,48 +454,64 @@ def draw_cell(name, sizes):
     # draw the n-tap across the well top and the low vdd rail on it
     y_ntap = max(mode.y1, invert_high.y1) + 0.27
     rail_vdd_low = y_ntap + 0.205
-    well = -x_invert + 0.18
-    tap_strap(d, -well + 0.18, well - 0.18, y_ntap, NSDM)
-    d.rect(NWELL, -well, y_mode - 0.18, well, y_ntap + 0.59)
-    for strip, k in ((mode, 1), (mode, 3), (invert_high, 0)):
-        strip.up(k, rail_vdd_low)
+    well_left, well_right = snap(invert_high.x0 - 0.36), snap(mode.x1 + 0.36)
+    tap_strap(d, well_left + 0.18, well_right - 0.18, y_ntap, NSDM)
+    d.rect(NWELL, well_left, y_mode - 0.18, well_right, y_ntap + 0.59)
+    invert_high.up(0, rail_vdd_low)
+    for x in mode.spread(2):
+        d.column("vdd", x, mode.region_y(1), rail_vdd_low)
 
-    # draw the tail row: ten tail fingers and a keephold finger at either end
-    rail_vss = rail_vdd_low + 0.65
-    rail_vtail = rail_vss + RAIL_PITCH
+    # draw the tail as two lying fingers with their sources outside, and the keephold finger above its left end
+    rail_vtail = rail_vdd_low + 0.65
     y_tail = rail_vtail + ROW_ABOVE_RAIL
-    length = span(10, tail_l)
-    tail = Strip(d, -length / 2, y_tail, tail_f, ["vss"] + ["ntail", "vss"] * 5, ["vtail"] * 10, length=tail_l)
-    keep_left = Strip(d, tail.x0 - 0.6 - span(1, keep_l), y_tail, keep_f, ["nhold", "vss"], ["vtail"], length=keep_l)
-    keep_right = Strip(d, tail.x1 + 0.6, y_tail, keep_f, ["vss", "nhold"], ["vtail"], length=keep_l)
-    implant(d, [tail, keep_left, keep_right])
-    rail_ntail = max(tail.y1, keep_left.y1) + FIRST_RAIL
-    rail_keep, rail_ckp, rail_ckn = (rail_ntail + k * RAIL_PITCH for k in (1, 2, 3))
-    pads = tail.pads_under("ntail", rail_vtail)
-    pads += keep_left.pads_under("nhold", rail_vtail) + keep_right.pads_under("nhold", rail_vtail)
-    tail.npc(pads)
-    for strip in (tail, keep_left, keep_right):
-        for k, net in enumerate(strip.regions):
-            if net == "vss":
-                strip.down(k, rail_vss)
-            else:
-                strip.up(k, rail_ntail if net == "ntail" else rail_keep)
+    tail = Lying(d, x0, y_tail, tail_f, ["vss", "ntail", "vss"], ["vtail"] * 2, length=tail_l)
+    keep = Lying(d, x0, tail.y1 + 0.27, keep_f, ["vss", "nhold"], ["vtail"], length=keep_l)
+    implant_over(d, [tail.box, keep.box])
+    rail_vtail_high, rail_ntail, rail_keep, rail_ckp, rail_ckn = (keep.y1 + FIRST_RAIL + k * RAIL_PITCH for k in range(5))
+    tail.gate("vtail", rail_vtail)
+    keep.gate("vtail", rail_vtail_high)
 
-    # draw the clock pair in a symmetric order: five hold fingers, four track fingers, five hold fingers
+    # tie the sources to the side taps: the lower one to the right, the upper one and the keephold's to the left
+    split = keep.x1 - 0.03
+    tail.metal(0, x0 + 0.03, tail.x1 - 0.03)
+    tail.metal(1, x0 + 0.03, tail.x1 - 0.03)
+    tail.metal(2, x0 + 0.03, split)
+    keep.metal(0, x0 + 0.03, split)
+    keep.metal(1, x0 + 0.03, keep.x1 - 0.03)
+    d.rect(MET1, x0 + 0.03, tail.region_y(2) - 0.13, split, keep.region_y(0) + 0.13)
+    vss_low, vss_high = tail.region_y(0), tail.region_y(2)
+    d.column("nhold", (x0 + keep.x1) / 2, keep.region_y(1), rail_keep)
+
+    # take the tail's drains up past the keephold's end to their rail
+    for x in spread(split + 0.4, tail.x1 - 0.16, 2):
+        d.column("ntail", x, tail.region_y(1), rail_ntail)
+
+    # draw the clock pair lying: the hold side as two fingers with nhold at both ends, the track side as one
     y_clock = rail_ckn + ROW_ABOVE_RAIL
-    regions = ["nhold", "ntail"] * 2 + ["nhold", "ntail", "ntrack", "ntail", "ntrack", "ntail"] + ["nhold", "ntail"] * 2 + ["nhold"]
-    gates = ["ckn"] * 5 + ["ckp"] * 4 + ["ckn"] * 5
-    length = span(len(gates), 0.15)
-    clock = Strip(d, -length / 2, y_clock, clock_f, regions, gates)
-    implant(d, [clock])
-    rail_nhold_low, rail_ntrack, rail_ckn_high, rail_dp, rail_dn = (clock.y1 + FIRST_RAIL + k * RAIL_PITCH for k in range(5))
-    pads = clock.pads_under("nhold", rail_ckn) + clock.pads_under("ntrack", rail_ckp)
-    clock.npc(pads)
-    for k, net in enumerate(regions):
-        if net == "ntail":
-            clock.down(k, rail_ntail)
-        else:
-            clock.up(k, rail_nhold_low if net == "nhold" else rail_ntrack)
+    hold_clock = Lying(d, x0, y_clock, hold_clock_f, ["nhold", "ntail", "nhold"], ["ckn"] * 2)
+    track_clock = Lying(d, x0 + hold_clock_f + CLOCK_GAP, y_clock, track_clock_f, ["ntail", "ntrack"], ["ckp"])
+    implant_over(d, [hold_clock.box, track_clock.box])
+    clock_top = max(hold_clock.y1, track_clock.y1)
+    rail_nhold_low, rail_ntrack, rail_ckn_high, rail_dp, rail_dn = (clock_top + FIRST_RAIL + k * RAIL_PITCH for k in range(5))
+    hold_clock.gate("ckn", rail_ckn)
+    track_clock.gate("ckp", rail_ckp)
+
+    # route the hold side: lower drain down on its left part, tail node down past it, upper drain up
+    lower_end = x0 + hold_clock_f / 2 - 0.3
+    hold_clock.metal(0, x0 + 0.03, lower_end)
+    hold_clock.metal(1, x0 + 0.03, hold_clock.x1 - 0.03)
+    hold_clock.metal(2, x0 + 0.03, hold_clock.x1 - 0.03)
+    d.column("nhold", (x0 + lower_end) / 2, hold_clock.region_y(0), rail_keep)
+    d.column("ntail", (lower_end + hold_clock.x1) / 2 + 0.07, hold_clock.region_y(1), rail_ntail)
+    for x in hold_clock.spread(2):
+        d.column("nhold", x, hold_clock.region_y(2), rail_nhold_low)
+
+    # route the track side: tail node down, drain up
+    track_clock.metal(0, track_clock.x0 + 0.03, track_clock.x1 - 0.03)
+    track_clock.metal(1, track_clock.x0 + 0.03, track_clock.x1 - 0.03)
+    x = (track_clock.x0 + track_clock.x1) / 2
+    d.column("ntail", x, track_clock.region_y(0), rail_ntail)
+    d.column("ntrack", x, track_clock.region_y(1), rail_ntrack)
 
     # draw the track pair (qn drains at the ends), output regions at their least length
     y_track = rail_dn + ROW_ABOVE_RAIL
@@ -548,15 +625,16 @@ def draw_cell(name, sizes):
         d.label(MET3, net, x, top_edge - 0.25)
 
     # find the cell's extent and draw the supplies across it
-    left = min(neutral_left.x0, keep_left.x0, -outer) - 1.1
-    right = max(neutral_right.x1, keep_right.x1, outer) + 1.1
+    left = min(neutral_left.x0 - 1.1, -outer - 1.1, x0 - 1.35, well_left - 0.5)
+    right = max(neutral_right.x1 + 1.1, outer + 1.1, x1 + 1.15, well_right + 0.5)
     tap_strap(d, left + 0.2, right - 0.2, 0.1)
     tap_strap(d, left + 0.2, right - 0.2, y_tap)
     for x in (left + 0.2, right - 0.61):
         side_tap(d, x, 0.1, y_tap + 0.41)
-    for x in (left + 0.405, right - 0.405):
-        d.via1(x, rail_vss)
-        d.need("vss", rail_vss, x)
+
+    # strap the tail's and the keephold's sources to the side taps
+    d.rect(MET1, tail.x1 - 0.2, vss_low - 0.13, right - 0.35, vss_low + 0.13)
+    d.rect(MET1, left + 0.35, vss_high - 0.13, x0 + 0.2, vss_high + 0.13)
     for x in (left + 0.9, right - 0.9):
         d.trunk("vdd", x, rail_vdd_low - 0.25, rail_vdd + 0.25)
 
@@ -569,7 +647,7 @@ def draw_cell(name, sizes):
     d.label(MET1, "vss", 0.0, 0.3)
     d.label(MET2, "vdd", 0.0, rail_vdd)
     print(f"{name}: {right - left:.2f} by {top_edge:.2f} um, track 2 x {track_f}, hold 2 x {hold_f}, "
-          f"clock 4 + 10 x {clock_f}, mode 4 x {mode_f}")
+          f"clock {track_clock_f} + 2 x {hold_clock_f}, tail 2 x {tail_f}, mode {mode_f}")
     return d
 
 

@@ -21,12 +21,14 @@ TRIODE_LENGTH = 1.25
 LOCAL_BIAS_AMPS = 12.5e-6
 LOCAL_BIAS_STACKS = len(WEIGHTS) + 2
 WIRE = {8: 8e-15, 4: 5e-15, 2: 4e-15, 1: 3e-15}
-SLAVE_SCALES = {8: 5.2, 4: 3.42, 2: 2.625, 1: 1.73}
+SLAVE_SCALES = {8: 4.6, 4: 3.0, 2: 2.4, 1: 1.85}
 
 # The core's own switch-gate lines, from the latch row's pins down to the
-# fingers, load every cell by about the same amount, whatever its weight, so the
-# small slaves run above their weight's share of current.
-CORE_GATE_LINE = 6e-15
+# fingers, and each drawn latch's own output wiring load every cell by about the
+# same amount, whatever its weight, so the small slaves run above their weight's
+# share of current.
+CORE_GATE_LINE = 8e-15
+LATCH_WIRE = 6e-15
 MASTER_SCALE = SLAVE_SCALES[1]
 TAIL_AMPS_PER_SCALE = 50e-6
 KEEP_AMPS_PER_SCALE = 7.5e-6
@@ -136,7 +138,7 @@ def main(argv=None):
     # slaves: equal time constant, R = swing / I, C = switch gate + wire + own drains
     rows, total = [], 0.0
     for weight, scale in SLAVE_SCALES.items():
-        load = 2.0 * weight * switch_cgg + WIRE[weight] + CORE_GATE_LINE
+        load = 2.0 * weight * switch_cgg + WIRE[weight] + CORE_GATE_LINE + LATCH_WIRE
         amps = TAIL_AMPS_PER_SCALE * scale
         tau = SWING / amps * OWN_LOAD_FACTOR * load
         total += (amps + KEEP_AMPS_PER_SCALE * scale) * WEIGHTS.count(weight)
