@@ -31,7 +31,9 @@ def test_clock_gates_dac_ckn_above_ckp():
     loads = clock_gates(slaves, sizing.MASTER_SCALE, 10)
     ratio = sum(loads["ckn"]) / sum(loads["ckp"])
     print(f"ckn over ckp: {ratio:.3f}")
-    assert 1.55 < ratio < 1.75
+    # slaves 7 x 4.6 + 3.0 + 2.4 + 1.85 = 39.45, masters 10 x 1.85 = 18.5, by hand:
+    # ckn 2.5 x 39.45 + 18.5 on and 39.45 off, ckp 39.45 + 2.5 x 18.5 on and 18.5 off
+    assert ratio == pytest.approx((2.5 * 39.45 + 18.5 + 39.45) / (39.45 + 2.5 * 18.5 + 18.5), rel=1e-3)
 
 
 @pytest.mark.parametrize("slaves, master", [([], 1.0), ([1.0, -1.0], 1.0), ([1.0], 0.0)])
