@@ -7,7 +7,9 @@
 // counted from the retiming edge. A cell's current steps with its own delay and
 // first-order time constant and adds its glitch charge at the step; both pass
 // the output pole of 25 ohm and the load and core capacitance. The settled level
-// includes each cell's output conductance against the 25 ohm loads.
+// includes each cell's output conductance against the 25 ohm loads. Every cell
+// that changes is delayed further by the step delay of the output's direction
+// times the period's output step over the full-scale step.
 module slicesteer_model #(
   parameter int POINTS = 4
 );
@@ -18,6 +20,8 @@ module slicesteer_model #(
   localparam real LoadCap = 1.0e-12;
   // cell currents are measured with both outputs held 50 mV below the supply
   localparam real HeldDrop = 0.05;
+  // delay change for the slope of a transition's shape
+  localparam real DelayStep = 0.5e-12;
 
   // per-cell figures from the transistor runs
   real on_current [Cells];
@@ -27,11 +31,14 @@ module slicesteer_model #(
   real tau [2][Cells];
   real charge [2][Cells];
   real output_cap;
+  real step_delay [2];
 
   // derived tables
   logic [Cells-1:0] state [64];
   real settled [64];
   real shape [2][Cells][POINTS];
+  real slope [2][Cells][POINTS];
+  real full_scale;
   real pole;
 
   real pair [64 * 64 * POINTS];
@@ -109,31 +116,47 @@ module slicesteer_model #(
     return $exp(-u1 / pole) - $exp(-u2 / pole);
   endfunction
 
+  // What a transition adds to the settled level of the new code, in V, averaged from a to b
+  function automatic real transition_shape(input int direction, input int k, input real a, input real b,
+                                           input real start);
+    real step;
+    step = Load * (on_current[k] + off_current[k]) * ((direction == 0) ? 1.0 : -1.0);
+    return (-step * step_remainder(a, b, start, tau[direction][k])
+            + Load * charge[direction][k] * glitch_share(a, b, start)) / (b - a);
+  endfunction
+
   // Build the tables once the figures are loaded
-  // shape[direction][cell][point] is what a transition adds to the settled level
-  // of the new code, in V, averaged over each part of the period.
+  // shape[direction][cell][point] is a transition's shape over each part of the
+  // period, and slope[direction][cell][point] its change per second of delay,
+  // which the step delay of each pair of codes scales.
   task automatic prepare();
-    real width, a, b, step;
+    real width, a, b, latest;
     width = Period / POINTS;
     pole = Load * (LoadCap + output_cap);
     for (int code = 0; code < 64; code++) begin
       state[code] = decode(code);
       settled[code] = settled_level(code);
     end
+    full_scale = $abs(settled[63] - settled[0]);
+    if (full_scale == 0.0) $fatal(1, "the full-scale step is zero");
     for (int direction = 0; direction < 2; direction++)
       for (int k = 0; k < Cells; k++) begin
         // A period's output depends on its own code and the one before only if
         // every step has settled, to 1e-4 of its size, by the next edge.
-        if (step_left(Period, delay[direction][k], tau[direction][k]) > 1.0e-4)
-          $fatal(1, "cell %0d settles past the period (delay %g s, time constant %g s)",
-                 k, delay[direction][k], tau[direction][k]);
-        step = Load * (on_current[k] + off_current[k]) * ((direction == 0) ? 1.0 : -1.0);
+        latest = delay[direction][k];
+        for (int sense = 0; sense < 2; sense++)
+          if (step_delay[sense] > 0.0 && delay[direction][k] + step_delay[sense] > latest)
+            latest = delay[direction][k] + step_delay[sense];
+        if (step_left(Period, latest, tau[direction][k]) > 1.0e-4)
+          $fatal(1, "cell %0d settles past the period (delay %g s with the step delay, time constant %g s)",
+                 k, latest, tau[direction][k]);
         for (int point = 0; point < POINTS; point++) begin
           a = point * width;
           b = a + width;
-          shape[direction][k][point] =
-            (-step * step_remainder(a, b, delay[direction][k], tau[direction][k])
-             + Load * charge[direction][k] * glitch_share(a, b, delay[direction][k])) / width;
+          shape[direction][k][point] = transition_shape(direction, k, a, b, delay[direction][k]);
+          slope[direction][k][point] = (transition_shape(direction, k, a, b, delay[direction][k] + DelayStep)
+                                        - transition_shape(direction, k, a, b, delay[direction][k] - DelayStep))
+                                       / (2.0 * DelayStep);
         end
       end
     tabulate();
@@ -146,16 +169,21 @@ module slicesteer_model #(
   // codes, POINTS values from (previous * 64 + code) * POINTS.
   task automatic tabulate();
     logic [Cells-1:0] changed;
-    int base;
+    int base, direction;
+    real output_step, extra;
     for (int previous = 0; previous < 64; previous++)
       for (int code = 0; code < 64; code++) begin
         changed = state[previous] ^ state[code];
         base = (previous * 64 + code) * POINTS;
+        output_step = settled[code] - settled[previous];
+        extra = step_delay[(output_step >= 0.0) ? 0 : 1] * $abs(output_step) / full_scale;
         for (int point = 0; point < POINTS; point++) begin
           pair[base + point] = settled[code];
           for (int k = 0; k < Cells; k++)
-            if (changed[k])
-              pair[base + point] += shape[state[code][k] ? 0 : 1][k][point];
+            if (changed[k]) begin
+              direction = state[code][k] ? 0 : 1;
+              pair[base + point] += shape[direction][k][point] + extra * slope[direction][k][point];
+            end
           packed_pair[previous * 64 + code][32 * point +: 32] = $rtoi($floor(pair[base + point] * 1.0e9 + 0.5));
         end
       end

@@ -57,6 +57,8 @@ module slicesteer_model_tb #(
     if (cells_file == 0) $fatal(1, "cannot open %s", cells_path);
     count = $fscanf(cells_file, "output_cap %g\n", model.output_cap);
     if (count != 1) $fatal(1, "%s does not begin with output_cap", cells_path);
+    count = $fscanf(cells_file, "step_delay %g %g\n", model.step_delay[0], model.step_delay[1]);
+    if (count != 2) $fatal(1, "%s holds no step_delay line after output_cap", cells_path);
     while (!$feof(cells_file)) begin
       count = $fscanf(cells_file, "cell %d %g %g %g %g %g %g %g %g %g\n", k, figures[0], figures[1], figures[2],
                       figures[3], figures[4], figures[5], figures[6], figures[7], figures[8]);

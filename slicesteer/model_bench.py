@@ -26,8 +26,10 @@ def environment():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
 
 
-def print_cells(cells, output_cap):
+def print_cells(cells, output_cap, step_delay):
     print(f"* output capacitance of the core {output_cap * 1e15:.1f} fF")
+    print(f"* step delay, full-scale steps against the cells' own figures: rise {step_delay[0] * 1e12:.2f} ps, "
+          f"fall {step_delay[1] * 1e12:.2f} ps")
     print("* cell  on_ua    off_ua   g_ns   rise: delay_ps tau_ps charge_fc  fall: delay_ps tau_ps charge_fc")
     for index, cell in enumerate(cells):
         print(f"* {index:4d} {cell.on_current * 1e6:8.3f} {cell.off_current * 1e6:8.3f} {cell.conductance * 1e9:7.2f}"
@@ -38,10 +40,11 @@ def print_cells(cells, output_cap):
 def cell_figures(folder, name):
     """Simulate the cells at this corner and draw, write their figures to cells.txt and print them."""
     header, netlist, vdd = environment()
-    cells, output_cap = characterise(folder, header, netlist, Path.cwd(), vdd, lambda text: cli.progress(name, text))
+    cells, output_cap, step_delay = characterise(folder, header, netlist, Path.cwd(), vdd,
+                                                 lambda text: cli.progress(name, text))
     path = folder / "cells.txt"
-    write_parameters(path, cells, output_cap)
-    print_cells(cells, output_cap)
+    write_parameters(path, cells, output_cap, step_delay)
+    print_cells(cells, output_cap, step_delay)
     return path
 
 

@@ -18,17 +18,30 @@ PERIOD = 2e-9
 HELD_DROP = 0.05
 CONDUCTANCE_STEP = 0.05
 
-# Clock edges at the source cross 50 % at 0.5 + 2n ns. Edge 6.5 ns is quiet and gives
+# Clock edges at the source cross 50 % at 0.5 + 2n ns. Edge 4.5 ns is quiet and gives
 # the clock kick alone; cell k turns on at the edge FIRST_EDGE + 4k ns and off 2 ns later.
-QUIET_EDGE = 6.5e-9
+# The period after the quiet edge must hold no data change, since that change's
+# feedthrough would be taken off every transition with the kick.
+QUIET_EDGE = 4.5e-9
 FIRST_EDGE = 8.5e-9
 STOP = FIRST_EDGE + 2 * CELLS * PERIOD
+
+# The full-scale run turns every cell on at one edge and off at the next, with the
+# application load. Steps at the first edge, 2.5 ns, came out 0.3 ps earlier than at
+# 4.5 ns, so they wait a period longer.
+LOAD = 25.0
+LOAD_CAP = 1e-12
+FULL_SCALE_EDGE = 4.5e-9
+FULL_SCALE_STOP = FULL_SCALE_EDGE + 2 * PERIOD
+
+# A full-scale step must carry the sum of the cells' own steps to this share.
+FULL_SCALE_TOLERANCE = 0.05
 
 # Windows of a transition, from its edge
 SETTLED = (1.7e-9, 2.0e-9)
 GRID = 0.5e-12
 
-# step limit of the switching run
+# step limit of the switching runs
 STEP = 10e-12
 
 
@@ -60,6 +73,11 @@ class Transition:
     tau: float
     charge: float
 
+    @property
+    def centroid(self):
+        """Time from the edge to the centroid of the step: delay and time constant, less what the glitch brings forward."""
+        return self.delay + self.tau - self.charge / self.step
+
 
 def dac_body(root):
     """circuits/dac.spice without its includes, since the run's netlist holds the blocks."""
@@ -76,11 +94,10 @@ def edges(cell):
     return on, on + PERIOD
 
 
-def data_source(cell):
-    """PWL of the cell's data: it changes 1 ns before each of its edges, in the masters' window."""
-    on, off = edges(cell)
+def data_source(changes):
+    """PWL of a cell's data from (edge, level) pairs: it changes 1 ns before each edge, in the masters' window."""
     points = [(0.0, 0)]
-    for edge, level in ((on, 1), (off, 0)):
+    for edge, level in changes:
         start = edge - 1.05e-9
         points += [(start, 1 - level), (start + 100e-12, level)]
     return points
@@ -105,25 +122,55 @@ def fixture_start(root):
     return lines
 
 
-def transient_deck(header, netlist, root):
-    """The whole DAC with its outputs held at mid-scale, each cell switched on and off alone."""
-    lines = [f"* model cells, switching of each cell", f'.include "{header}"', f'.include "{netlist}"', dac_body(root),
+def switching_deck(title, header, netlist, root, outputs, pins, changes, saved, stop, record):
+    """The whole DAC from the benches' start, its outputs on the given lines, each cell's data from its (edge, level) pairs."""
+    lines = [f"* model cells, {title}", f'.include "{header}"', f'.include "{netlist}"', dac_body(root),
              ".options klu", "vdd vdd 0 {vdd}", "vref refsupply 0 {vdd}", "iref refsupply iref 50u",
-             f"vheldp outp 0 {{vdd-{HELD_DROP}}}", f"vheldn outn 0 {{vdd-{HELD_DROP}}}",
-             *fixture_start(root)]
+             *outputs, *fixture_start(root)]
     for cell in range(CELLS):
-        points = data_source(cell)
+        points = data_source(changes[cell])
         lines += [f"vd{cell} d{cell}_source 0 pwl({pwl(points, 'vdd')})",
                   f"vdb{cell} db{cell}_source 0 pwl({pwl([(t, 1 - v) for t, v in points], 'vdd')})",
                   f"rd{cell} d{cell}_source d{cell} 50", f"rdb{cell} db{cell}_source db{cell} 50"]
     lines.append("xdac " + " ".join(f"d{cell}" for cell in range(CELLS)) + " "
-                 + " ".join(f"db{cell}" for cell in range(CELLS)) + " clkp clkn 0 iref outp outn vdd 0 slicesteer_dac")
-    gates = " ".join(f"xdac.sp{cell} xdac.sn{cell}" for cell in range(CELLS))
-    lines += [".control", "set num_threads=1", f"save vheldp#branch vheldn#branch {gates}",
-              f"tran {STEP * 1e12:.3g}p {STOP * 1e9:.4g}n", "set wr_singlescale", "set wr_vecnames",
-              "wrdata cells_transient.txt i(vheldp) i(vheldn) "
-              + " ".join(f"v(xdac.sp{cell}) v(xdac.sn{cell})" for cell in range(CELLS)), ".endc", ".end"]
+                 + " ".join(f"db{cell}" for cell in range(CELLS)) + f" clkp clkn 0 iref {pins} vdd 0 slicesteer_dac")
+    lines += [".control", "set num_threads=1", f"save {' '.join(saved)}",
+              f"tran {STEP * 1e12:.3g}p {stop * 1e9:.4g}n", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {record} " + " ".join(column(name) for name in saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def column(name):
+    """wrdata's name of a saved vector: i(source) for a branch, v(node) for a node."""
+    return f"i({name.split('#')[0]})" if name.endswith("#branch") else f"v({name})"
+
+
+def transient_deck(header, netlist, root):
+    """The whole DAC with its outputs held at mid-scale, each cell switched on and off alone."""
+    outputs = [f"vheldp outp 0 {{vdd-{HELD_DROP}}}", f"vheldn outn 0 {{vdd-{HELD_DROP}}}"]
+    changes = [list(zip(edges(cell), (1, 0))) for cell in range(CELLS)]
+    saved = ["vheldp#branch", "vheldn#branch"] + [f"xdac.{side}{cell}" for cell in range(CELLS) for side in ("sp", "sn")]
+    return switching_deck("switching of each cell", header, netlist, root, outputs, "outp outn", changes, saved, STOP,
+                          "cells_transient.txt")
+
+
+def full_scale_deck(header, netlist, root):
+    """The whole DAC with the application load, every cell switched on and off at once.
+
+    Each output's current is read in a 0 V source at the DAC's pin, so it is the
+    current of the load resistor and capacitor together and the load's pole does
+    not enter it. Only the core's own output capacitance lies between the switches and the source.
+    """
+    outputs = ["vload load 0 {vdd}", f"rloadp load outp {LOAD:g}", f"rloadn load outn {LOAD:g}",
+               f"cloadp outp 0 {LOAD_CAP:g}", f"cloadn outn 0 {LOAD_CAP:g}",
+               "vsensep outp pinp 0", "vsensen outn pinn 0"]
+
+    # Cells 1 to 9 take their data high again for the edge at the stop. Each cell's
+    # own fall holds the next cell's data change, so the full-scale fall must hold them too.
+    changes = [[(FULL_SCALE_EDGE, 1), (FULL_SCALE_EDGE + PERIOD, 0)] + ([(FULL_SCALE_STOP, 1)] if cell else [])
+               for cell in range(CELLS)]
+    return switching_deck("full-scale steps into the load", header, netlist, root, outputs, "pinp pinn", changes,
+                          ["vsensep#branch", "vsensen#branch"], FULL_SCALE_STOP, "cells_full_scale.txt")
 
 
 def static_deck(header, netlist, vdd, high, low):
@@ -242,6 +289,24 @@ def fit_transition(offset, current, kick, before):
     return Transition(step=step, delay=delay, tau=tau, charge=charge)
 
 
+def centroid_delay(offset, current, kick, before):
+    """Time from the retiming edge to the centroid of a step, and the step.
+
+    The arguments are those of fit_transition. The centroid is the integral over
+    the period of the part of the step still to come, which for a cell's own
+    transition is its delay and time constant less its glitch charge over its step.
+    """
+    own = current - kick
+    settled = (offset >= SETTLED[0]) & (offset < SETTLED[1])
+    step = float(np.mean(own[settled])) - before
+    if abs(step) < 1e-6:
+        raise ValueError(f"the step is only {step:.3g} A, so the cells did not switch")
+    remaining = 1 - (own - before) / step
+
+    # trapezoids, since a plain sum counts the half sample at the edge
+    return float((np.sum(remaining) - (remaining[0] + remaining[-1]) / 2) * GRID), step
+
+
 def read_transient(path):
     """Currents drawn from outp and outn, and the gate levels, from cells_transient.txt."""
     names = ["i(vheldp)", "i(vheldn)"] + [f"v(xdac.{side}{cell})" for cell in range(CELLS) for side in ("sp", "sn")]
@@ -258,6 +323,32 @@ def settled_step(time, current, edge):
     return float(np.mean(after) - np.mean(ahead))
 
 
+def read_full_scale(path):
+    """Currents into the DAC's outp and outn pins from cells_full_scale.txt."""
+    time, positive, negative = check_record(*read_wrdata(path, ["i(vsensep)", "i(vsensen)"]))
+    return time, positive, negative
+
+
+def grid_offset():
+    return np.arange(round(PERIOD / GRID)) * GRID
+
+
+def clock_kick(time, differential):
+    """Differential current of the period after the quiet edge, less its settled mean."""
+    offset = grid_offset()
+    _, quiet = on_grid(time, differential, QUIET_EDGE, QUIET_EDGE + PERIOD)
+    quiet = quiet[:offset.size]
+    return quiet - float(np.mean(quiet[(offset >= SETTLED[0]) & (offset < SETTLED[1])]))
+
+
+def period_after(time, differential, edge):
+    """Settled current ahead of an edge, and the period after it on the grid."""
+    offset = grid_offset()
+    _, ahead = on_grid(time, differential, edge - 0.3e-9, edge)
+    _, current = on_grid(time, differential, edge, edge + PERIOD)
+    return float(np.mean(ahead)), current[:offset.size]
+
+
 def transitions(time, positive, negative):
     """Each cell's rise and fall, and the currents that it steers, from the switching run.
 
@@ -266,23 +357,49 @@ def transitions(time, positive, negative):
     current into outn when the cell's data go high, each the mean of its rise and fall.
     """
     differential = positive - negative
-    grid_offset = np.arange(round(PERIOD / GRID)) * GRID
-    _, quiet = on_grid(time, differential, QUIET_EDGE, QUIET_EDGE + PERIOD)
-    quiet = quiet[:grid_offset.size]
-    kick = quiet - float(np.mean(quiet[(grid_offset >= SETTLED[0]) & (grid_offset < SETTLED[1])]))
+    offset = grid_offset()
+    kick = clock_kick(time, differential)
 
     found = []
     for cell in range(CELLS):
         fits = []
         for edge in edges(cell):
-            _, ahead = on_grid(time, differential, edge - 0.3e-9, edge)
-            _, current = on_grid(time, differential, edge, edge + PERIOD)
-            fits.append(fit_transition(grid_offset, current[:grid_offset.size], kick, float(np.mean(ahead))))
+            before, current = period_after(time, differential, edge)
+            fits.append(fit_transition(offset, current, kick, before))
         on, off = edges(cell)
         on_current = (settled_step(time, positive, on) - settled_step(time, positive, off)) / 2
         off_current = (settled_step(time, negative, off) - settled_step(time, negative, on)) / 2
         found.append((*fits, on_current, off_current))
     return found
+
+
+def step_delays(time, differential, kick, cells, output_cap):
+    """Extra delay of the full-scale rise and fall over what the cells' own figures predict, in s.
+
+    differential is the full-scale run's current, kick that of the switching
+    run, since only its charge enters a centroid and the load leaves that charge
+    as it is. cells are the (rise, fall, ...) figures of transitions(). Each
+    full-scale step's centroid is set against the centroid of the cells' own
+    transitions weighted by their steps. The current at the pins lags the
+    switches by the load resistance times the core's own output capacitance,
+    which the model's output pole holds already, so that lag is taken off. The
+    step itself must match the sum of the cells' steps, so that a record read
+    in the wrong place fails.
+    """
+    offset = grid_offset()
+    extra = []
+    for direction, start in enumerate((FULL_SCALE_EDGE, FULL_SCALE_EDGE + PERIOD)):
+        before, current = period_after(time, differential, start)
+        centroid, step = centroid_delay(offset, current, kick, before)
+        own = [figures[direction] for figures in cells]
+        total = sum(transition.step for transition in own)
+        if abs(step - total) > FULL_SCALE_TOLERANCE * abs(total):
+            name = ("rise", "fall")[direction]
+            raise ValueError(f"the full-scale {name} at {start * 1e9:.4g} ns steps {step * 1e3:.4g} mA where the "
+                             f"cells' own steps add to {total * 1e3:.4g} mA")
+        predicted = sum(transition.step * transition.centroid for transition in own) / total
+        extra.append(centroid - LOAD * output_cap - predicted)
+    return tuple(extra)
 
 
 def gate_levels(time, gates):
@@ -343,11 +460,16 @@ FIELDS = [item.name for item in fields(Cell)]
 RANGES = {"on_current": (-2e-3, 2e-3), "off_current": (-2e-3, 2e-3), "conductance": (0.0, 1e-4),
           "rise_delay": (0.0, 1e-9), "rise_tau": (1e-13, 4e-10), "rise_charge": (-1e-12, 1e-12),
           "fall_delay": (0.0, 1e-9), "fall_tau": (1e-13, 4e-10), "fall_charge": (-1e-12, 1e-12)}
+STEP_DELAY_RANGE = (-50e-12, 50e-12)
+STEP_DELAYS = ("rise", "fall")
 
 
-def write_parameters(path, cells, output_cap):
-    """The model's parameter file: one line of globals, then one line per cell."""
-    lines = [f"output_cap {output_cap:.9e}"]
+def write_parameters(path, cells, output_cap, step_delay):
+    """The model's parameter file: the globals, each on its own line in this order, then one line per cell.
+
+    step_delay is the (rise, fall) pair of extra delays of a full-scale step.
+    """
+    lines = [f"output_cap {output_cap:.9e}", "step_delay " + " ".join(f"{value:.9e}" for value in step_delay)]
     lines += [f"cell {index} " + " ".join(f"{getattr(cell, name):.9e}" for name in FIELDS) for index, cell in enumerate(cells)]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -356,11 +478,11 @@ def write_parameters(path, cells, output_cap):
 
 
 def read_parameters(path):
-    """Cells and output capacitance from a parameter file; every cell once, every number finite."""
+    """Cells, output capacitance and full-scale step delays from a parameter file; every cell once, every number finite."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
-    output_cap, cells = None, {}
+    output_cap, step_delay, cells = None, None, {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         if not words:
@@ -368,6 +490,8 @@ def read_parameters(path):
         try:
             if words[0] == "output_cap" and len(words) == 2:
                 output_cap = float(words[1])
+            elif words[0] == "step_delay" and len(words) == 1 + len(STEP_DELAYS):
+                step_delay = tuple(float(word) for word in words[1:])
             elif words[0] == "cell" and len(words) == 2 + len(FIELDS):
                 index = int(words[1])
                 if index in cells or not 0 <= index < CELLS:
@@ -377,10 +501,14 @@ def read_parameters(path):
                 raise ValueError
         except ValueError:
             raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
-    if output_cap is None or sorted(cells) != list(range(CELLS)):
-        raise ValueError(f"{path} lacks the output capacitance or a cell")
+    if output_cap is None or step_delay is None or sorted(cells) != list(range(CELLS)):
+        raise ValueError(f"{path} lacks the output capacitance, the step delay or a cell")
     if not 0 < output_cap < 1e-11:
         raise ValueError(f"{path}: the output capacitance {output_cap:.4g} F is out of range")
+    low, high = STEP_DELAY_RANGE
+    for name, value in zip(STEP_DELAYS, step_delay):
+        if not (math.isfinite(value) and low <= value <= high):
+            raise ValueError(f"{path}: the {name} step delay {value:.4g} s lies outside {low:g} to {high:g}")
     for index, cell in cells.items():
         for name in FIELDS:
             value, (low, high) = getattr(cell, name), RANGES[name]
@@ -388,18 +516,25 @@ def read_parameters(path):
                 raise ValueError(f"{path}: cell {index}'s {name} {value:.4g} lies outside {low:g} to {high:g}")
         if min(abs(cell.on_current), abs(cell.off_current)) < 1e-6:
             raise ValueError(f"{path}: cell {index} steers less than 1 uA")
-    return [cells[index] for index in range(CELLS)], output_cap
+    return [cells[index] for index in range(CELLS)], output_cap, step_delay
 
 
 def characterise(folder, header, netlist, root, vdd, progress):
-    """Simulate the blocks of this corner and draw, and return the cells and the output capacitance."""
+    """Simulate the blocks of this corner and draw; return the cells, the output capacitance and the step delays."""
     folder = Path(folder)
     progress("simulating the DAC with each cell switched alone")
     simulate(folder / "cells_transient.sp", transient_deck(header, netlist, root))
     time, positive, negative, gates = read_transient(folder / "cells_transient.txt")
     found = transitions(time, positive, negative)
     high, low = gate_levels(time, gates)
+    kick = clock_kick(time, positive - negative)
+
+    progress("simulating the DAC's full-scale steps into the load")
+    simulate(folder / "cells_full_scale.sp", full_scale_deck(header, netlist, root))
+    full_time, full_positive, full_negative = read_full_scale(folder / "cells_full_scale.txt")
 
     progress("simulating the bias and core with the switches held")
     values = static_figures(simulate(folder / "cells_static.sp", static_deck(header, netlist, vdd, high, low)))
-    return assemble(values, found), values["output_cap"]
+    output_cap = values["output_cap"]
+    delays = step_delays(full_time, full_positive - full_negative, kick, found, output_cap)
+    return assemble(values, found), output_cap, delays

@@ -17,6 +17,7 @@ UNIT = 63.49e-6
 LOAD = 25.0
 OUTPUT_CAP = 0.15e-12
 DELAY, TAU = 120e-12, 15e-12
+STEP_DELAY = (5.1e-12, 2.4e-12)
 
 
 def ideal_cells(changes=None):
@@ -34,20 +35,26 @@ def state(code):
     return [int((code >> 3) > k) for k in range(7)] + [(code >> 2) & 1, (code >> 1) & 1, code & 1]
 
 
-def reference_means(cells, codes):
-    """Period means that the model must give: the settled level less each step's delay area, plus its glitch."""
+def reference_means(cells, codes, step_delay=(0.0, 0.0)):
+    """Period means that the model must give: the settled level less each step's delay area, plus its glitch.
+
+    Every cell that changes is late by the step delay of the output's direction (rise, fall) times the
+    output step over the full-scale step.
+    """
     pole = LOAD * (1e-12 + OUTPUT_CAP)
     levels = np.array([LOAD * sum((cell.on_current if bit else -cell.off_current) for cell, bit in zip(cells, state(code)))
                        for code in range(64)])
+    full_scale = abs(levels[63] - levels[0])
     means = []
     for previous, code in zip(np.roll(codes, 1), codes):
         value = levels[code]
+        extra = step_delay[0 if levels[code] >= levels[previous] else 1] * abs(levels[code] - levels[previous]) / full_scale
         for cell, old, new in zip(cells, state(previous), state(code)):
             if old != new:
                 step = LOAD * (cell.on_current + cell.off_current) * (1 if new else -1)
                 delay, tau, charge = ((cell.rise_delay, cell.rise_tau, cell.rise_charge) if new
                                       else (cell.fall_delay, cell.fall_tau, cell.fall_charge))
-                value += (-step * (delay + tau + pole) + LOAD * charge) / PERIOD
+                value += (-step * (delay + extra + tau + pole) + LOAD * charge) / PERIOD
         means.append(value)
     return np.array(means)
 
@@ -57,8 +64,8 @@ def needs_icarus():
         pytest.fail("Icarus Verilog is not installed, so the model cannot be checked")
 
 
-def run(tmp_path, cells, tones, points):
-    model_cells.write_parameters(tmp_path / "cells.txt", cells, OUTPUT_CAP)
+def run(tmp_path, cells, tones, points, step_delay=(0.0, 0.0)):
+    model_cells.write_parameters(tmp_path / "cells.txt", cells, OUTPUT_CAP, step_delay)
     return model_runner.run_model(tmp_path, ".", tmp_path / "cells.txt", tones, points)
 
 
@@ -89,15 +96,16 @@ def test_fit_fails_without_step():
 # parameter file
 def test_parameters_round_trip(tmp_path):
     cells = ideal_cells({3: {"on_current": UNIT * 8.1}})
-    model_cells.write_parameters(tmp_path / "cells.txt", cells, OUTPUT_CAP)
-    read, output_cap = model_cells.read_parameters(tmp_path / "cells.txt")
+    model_cells.write_parameters(tmp_path / "cells.txt", cells, OUTPUT_CAP, STEP_DELAY)
+    read, output_cap, step_delay = model_cells.read_parameters(tmp_path / "cells.txt")
     assert [cell.on_current for cell in read] == pytest.approx([cell.on_current for cell in cells])
     assert [cell.fall_tau for cell in read] == pytest.approx([cell.fall_tau for cell in cells])
     assert output_cap == pytest.approx(OUTPUT_CAP)
+    assert step_delay == pytest.approx(STEP_DELAY)
 
 
 def test_parameters_missing_cell_fail(tmp_path):
-    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP)
+    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP, STEP_DELAY)
     lines = (tmp_path / "cells.txt").read_text().splitlines()
     (tmp_path / "cells.txt").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(ValueError, match="lacks"):
@@ -105,21 +113,38 @@ def test_parameters_missing_cell_fail(tmp_path):
 
 
 def test_parameters_swapped_columns_fail(tmp_path):
-    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP)
+    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP, STEP_DELAY)
     lines = (tmp_path / "cells.txt").read_text().splitlines()
-    words = lines[1].split()
+    words = lines[2].split()
     words[2], words[5] = words[5], words[2]
-    lines[1] = " ".join(words)
+    lines[2] = " ".join(words)
     (tmp_path / "cells.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="outside"):
         model_cells.read_parameters(tmp_path / "cells.txt")
 
 
 def test_parameters_garbled_fail(tmp_path):
-    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP)
+    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP, STEP_DELAY)
     text = (tmp_path / "cells.txt").read_text().replace("e-05", "e-0x", 1)
     (tmp_path / "cells.txt").write_text(text)
     with pytest.raises(ValueError, match="cannot read"):
+        model_cells.read_parameters(tmp_path / "cells.txt")
+
+
+@pytest.mark.parametrize("change, message", [("drop", "lacks"), ("5e-12 1e-9", "fall step delay"),
+                                             ("1e-9 5e-12", "rise step delay"), ("5e-12", "cannot read"),
+                                             ("5e-12 4.4x-12", "cannot read")])
+def test_parameters_bad_step_delay_fail(tmp_path, change, message):
+    print(f"a step delay line that is {change} must fail with '{message}'")
+    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP, STEP_DELAY)
+    lines = (tmp_path / "cells.txt").read_text().splitlines()
+    assert lines[1].startswith("step_delay ")
+    if change == "drop":
+        del lines[1]
+    else:
+        lines[1] = f"step_delay {change}"
+    (tmp_path / "cells.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match=message):
         model_cells.read_parameters(tmp_path / "cells.txt")
 
 
@@ -162,6 +187,128 @@ def test_negative_output_conductance_fails():
     with pytest.raises(ValueError, match="cell 4 has a negative output conductance"):
         model_cells.assemble(conductance_values(drops), conductance_found())
 
+# full-scale steps
+RECORD_STEP = 1e-12
+
+
+def cell_transitions():
+    """Unequal rise and fall figures of every cell, as transitions() returns them."""
+    found = []
+    for index, weight in enumerate(WEIGHTS):
+        step = 2 * UNIT * weight
+        rise = model_cells.Transition(step=step, delay=190e-12 + 2e-12 * index, tau=24e-12 + 0.8e-12 * index,
+                                      charge=12e-15 * weight / 8)
+        fall = model_cells.Transition(step=-step, delay=191e-12 + 2.2e-12 * index, tau=24.5e-12 + 0.7e-12 * index,
+                                      charge=-13e-15 * weight / 8)
+        found.append((rise, fall, UNIT * weight, UNIT * weight))
+    return found
+
+
+def clock_kick_at(time):
+    """A kick at every clock edge, 0.5 + 2n ns."""
+    since = np.mod(time - 0.5e-9, PERIOD)
+    return 20e-6 * np.sin(2 * np.pi * since / 150e-12) * np.exp(-since / 100e-12)
+
+
+def full_scale_record(stop, edge, found, rise_extra, fall_extra):
+    """(time, positive, negative) of the DAC at code 0 with every cell on at the edge and off a period later.
+
+    Each cell steps with its own figures, its glitch just after its start, every one late by the extra of its direction.
+    """
+    time = np.arange(round(stop / RECORD_STEP) + 1) * RECORD_STEP
+    differential = np.full(time.size, -4e-3) + clock_kick_at(time)
+    for rise, fall, _, _ in found:
+        for transition, start, extra in ((rise, edge, rise_extra), (fall, edge + PERIOD, fall_extra)):
+            since = time - start - transition.delay - extra
+            differential += transition.step * np.where(since > 0, 1 - np.exp(-np.maximum(since, 0) / transition.tau), 0)
+            glitch = np.exp(-0.5 * ((since - 30e-12) / 8e-12) ** 2)
+            differential += transition.charge * glitch / (np.sqrt(2 * np.pi) * 8e-12)
+    return time, differential, np.zeros(time.size)
+
+
+def full_scale_kick():
+    """The synthetic kick after the quiet edge, less its settled mean."""
+    kick = clock_kick_at(model_cells.QUIET_EDGE + np.arange(round(PERIOD / GRID)) * GRID)
+    return kick - np.mean(kick[-600:])
+
+
+@pytest.mark.parametrize("rise, fall", [(5e-12, 2e-12), (2e-12, 5e-12), (-3e-12, 4e-12)])
+def test_step_delays_are_recovered(rise, fall):
+    found = cell_transitions()
+    output_cap = 0.17e-12
+    lag = model_cells.LOAD * output_cap
+    time, positive, negative = full_scale_record(model_cells.FULL_SCALE_STOP, model_cells.FULL_SCALE_EDGE, found,
+                                                 rise + lag, fall + lag)
+    found_rise, found_fall = model_cells.step_delays(time, positive - negative, full_scale_kick(), found, output_cap)
+    print(f"rise {found_rise * 1e12:.3f} ps, fall {found_fall * 1e12:.3f} ps")
+    assert found_rise == pytest.approx(rise, abs=0.1e-12)
+    assert found_fall == pytest.approx(fall, abs=0.1e-12)
+
+
+def test_centroid_of_a_cell_matches_its_fit():
+    print("the centroid of one synthetic transition is its delay and time constant less its glitch over its step")
+    offset = np.arange(round(PERIOD / GRID)) * GRID
+    since = offset - DELAY
+    current = 1e-3 + 1e-3 * np.where(since > 0, 1 - np.exp(-np.maximum(since, 0) / TAU), 0)
+    current += 5e-15 * np.exp(-0.5 * ((since - 30e-12) / 8e-12) ** 2) / (np.sqrt(2 * np.pi) * 8e-12)
+    centroid, step = model_cells.centroid_delay(offset, current, np.zeros(offset.size), 1e-3)
+    transition = model_cells.Transition(step=1e-3, delay=DELAY, tau=TAU, charge=5e-15)
+    assert step == pytest.approx(1e-3, rel=1e-3)
+    assert centroid == pytest.approx(transition.centroid, abs=0.05e-12)
+    assert centroid == pytest.approx(DELAY + TAU - 5e-12, abs=0.05e-12)
+
+
+def test_full_scale_step_that_misses_the_cells_fails():
+    found = cell_transitions()
+    time, positive, negative = full_scale_record(model_cells.FULL_SCALE_STOP, model_cells.FULL_SCALE_EDGE, found, 0, 0)
+    halved = [(model_cells.Transition(rise.step / 2, rise.delay, rise.tau, rise.charge), fall, on, off)
+              for rise, fall, on, off in found]
+    with pytest.raises(ValueError, match="full-scale rise"):
+        model_cells.step_delays(time, positive - negative, full_scale_kick(), halved, 0.17e-12)
+
+
+def test_full_scale_without_step_fails():
+    found = cell_transitions()
+    time = np.arange(round(model_cells.FULL_SCALE_STOP / RECORD_STEP) + 1) * RECORD_STEP
+    with pytest.raises(ValueError, match="did not switch"):
+        model_cells.step_delays(time, np.full(time.size, -4e-3), full_scale_kick(), found, 0.17e-12)
+
+
+def test_full_scale_short_record_fails():
+    found = cell_transitions()
+    time, positive, negative = full_scale_record(model_cells.FULL_SCALE_STOP - 0.5e-9, model_cells.FULL_SCALE_EDGE,
+                                                 found, 0, 0)
+    with pytest.raises(ValueError, match="does not cover"):
+        model_cells.step_delays(time, positive - negative, full_scale_kick(), found, 0.17e-12)
+
+
+def test_full_scale_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        model_cells.read_full_scale(tmp_path / "cells_full_scale.txt")
+    rows = [" time i(vsensep) i(vsensen)", " 0 1e-3 2e-3", " 1e-12 1e-3 2.0e-3", " 2e-12 1e-3 2,0e-3"]
+    (tmp_path / "cells_full_scale.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        model_cells.read_full_scale(tmp_path / "cells_full_scale.txt")
+    (tmp_path / "cells_full_scale.txt").write_text("\n".join(rows[:3]).replace("i(vsensen)", "i(vheldn)") + "\n")
+    with pytest.raises(ValueError, match="has no column"):
+        model_cells.read_full_scale(tmp_path / "cells_full_scale.txt")
+
+
+def test_full_scale_deck_reads_the_pins_behind_the_load():
+    root = Path(__file__).resolve().parents[1]
+    deck = model_cells.full_scale_deck("header.spice", "netlist.spice", root).splitlines()
+    print("\n".join(line for line in deck if line.startswith(("r", "c", "vsense", "xdac", "wrdata"))))
+    assert f"rloadp load outp {model_cells.LOAD:g}" in deck and "cloadp outp 0 1e-12" in deck
+    assert "vsensep outp pinp 0" in deck and "vsensen outn pinn 0" in deck
+    assert next(line for line in deck if line.startswith("xdac")).split()[-5:-3] == ["pinp", "pinn"]
+    assert "wrdata cells_full_scale.txt i(vsensep) i(vsensen)" in deck
+
+    # every cell but the first takes its data high again for the edge at the stop
+    data = {line.split()[0]: line for line in deck if line.startswith("vd") and not line.startswith("vdd")}
+    stop = f"{model_cells.FULL_SCALE_STOP - 1.05e-9:.5g}"
+    assert stop not in data["vd0"] and all(stop in data[f"vd{cell}"] for cell in range(1, model_cells.CELLS))
+
+
 # model runs
 def test_model_gives_known_spur_of_one_cell(tmp_path):
     needs_icarus()
@@ -192,9 +339,46 @@ def test_model_skew_moves_only_its_cell(tmp_path):
     assert record == pytest.approx(reference_means(cells, model_runner.codes(tone)), abs=2e-9)
 
 
+@pytest.mark.parametrize("points", [1, 8])
+def test_model_step_delay_gives_reference_means(tmp_path, points):
+    needs_icarus()
+    tone = Tone(0, 4096, (83,), (31.5,))
+    codes = model_runner.codes(tone)
+    cells = ideal_cells({8: {"rise_delay": DELAY + 10e-12, "fall_tau": TAU + 5e-12, "fall_charge": -2e-15}})
+    delays = [(0.0, 0.0), STEP_DELAY, STEP_DELAY[::-1], (4e-12, 4e-12), (12e-12, 12e-12)]
+    records = {step_delay: run(tmp_path, cells, [tone], points, step_delay)[0].reshape(-1, points).mean(axis=1)
+               for step_delay in delays}
+    for step_delay, means in records.items():
+        assert means == pytest.approx(reference_means(cells, codes, step_delay), abs=2e-9)
+
+    # equal delays add an error in d|d|, mostly at the third harmonic, and unequal ones one in d*d as well
+    harmonics = {}
+    for step_delay in delays[1:]:
+        amplitude = np.abs(np.fft.rfft(records[step_delay] - records[(0.0, 0.0)]))
+        harmonics[step_delay] = amplitude[[83, 2 * 83, 3 * 83]]
+        print(f"rise {step_delay[0] * 1e12:.1f} ps, fall {step_delay[1] * 1e12:.1f} ps: error at the first three "
+              f"harmonics {harmonics[step_delay] * 1e6} uV")
+    equal, triple = harmonics[(4e-12, 4e-12)], harmonics[(12e-12, 12e-12)]
+    assert triple[[0, 2]] == pytest.approx(3 * equal[[0, 2]], rel=1e-3)
+    assert equal[2] / equal[0] == pytest.approx(0.2, abs=0.05)
+    assert equal[1] < 0.1 * equal[2]
+    for step_delay in (STEP_DELAY, STEP_DELAY[::-1]):
+        assert harmonics[step_delay][1] > 0.5 * harmonics[step_delay][2]
+
+
+def test_model_without_step_delay_fails(tmp_path):
+    needs_icarus()
+    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP, STEP_DELAY)
+    lines = (tmp_path / "cells.txt").read_text().splitlines()
+    (tmp_path / "cells.txt").write_text("\n".join(lines[:1] + lines[2:]) + "\n")
+    print("a parameter file without its step_delay line must stop the model")
+    with pytest.raises(ValueError, match="exited"):
+        model_runner.run_model(tmp_path, ".", tmp_path / "cells.txt", [Tone(0, 128, (27,), (31.5,))], 4)
+
+
 def test_model_missing_cell_fails(tmp_path):
     needs_icarus()
-    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP)
+    model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP, STEP_DELAY)
     lines = (tmp_path / "cells.txt").read_text().splitlines()
     (tmp_path / "cells.txt").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(ValueError, match="exited"):

@@ -182,9 +182,11 @@ The whole `.ci/run` took 31.3 minutes on the clean clone, just over the 30-minut
 
 ## Model
 
-The real-number model, model/slicesteer_model.sv, runs in Icarus. Each cell's current steps with its own delay from the clock edge and its own first-order time constant, and adds its own glitch charge at each transition; both pass the pole of the 25 ohm load with 1 pF and the core's own output capacitance. The settled level of each code includes every cell's output conductance against the 25 ohm loads. The model gives the mean of the differential output over each of eight equal parts of every period, and the project's spectrum code takes the SFDR from that record as it does from the transistor runs.
+The real-number model, model/slicesteer_model.sv, runs in Icarus. Each cell's current steps with its own delay from the clock edge and its own first-order time constant, and adds its own glitch charge at each transition; both pass the pole of the 25 ohm load with 1 pF and the core's own output capacitance. Every cell that changes is delayed further in proportion to the period's output step. The settled level of each code includes every cell's output conductance against the 25 ohm loads. The model gives the mean of the differential output over each of eight equal parts of every period, and the project's spectrum code takes the SFDR from that record as it does from the transistor runs.
 
-The model holds no fitted constant. Its bench (`python3 -m slicesteer.model_bench`) first simulates, at the bench's corner and mismatch draw, the whole DAC with the core extracted and both outputs held 50 mV below the supply, and switches each cell on and off alone. Each cell's currents come from the settled levels, and its delay, time constant and glitch charge from a fit of each transition; the glitch charge is what the first-order step leaves over. A second, static run of the bias and core gives each cell's output conductance and the core's output capacitance. The model then runs all 881 odd-bin tones from 0.02 to 0.45 of the sample rate in 4096 samples, and the two-tone test (bins 809 and 829 of 4096, about 98.8 MHz and 101.2 MHz, each half of full scale), in one Icarus process. A run takes 2 to 2.8 minutes with eight runs at a time: about 75 s of ngspice (KLU) and 55 s of Icarus.
+The model holds no fitted constant. Its bench (`python3 -m slicesteer.model_bench`) first simulates, at the bench's corner and mismatch draw, the whole DAC with the core extracted and both outputs held 50 mV below the supply, and switches each cell on and off alone. Each cell's currents come from the settled levels, and its delay, time constant and glitch charge from a fit of each transition; the glitch charge is what the first-order step leaves over. A second run makes the full-scale steps described below, and a third, static run of the bias and core gives each cell's output conductance and the core's output capacitance. The model then runs all 881 odd-bin tones from 0.02 to 0.45 of the sample rate in 4096 samples, and the two-tone test (bins 809 and 829 of 4096, about 98.8 MHz and 101.2 MHz, each half of full scale), in one Icarus process. A run takes 2.3 to 3.1 minutes with eight runs at a time: about 95 s of ngspice (KLU), 18 s of it in the full-scale run, and 55 s of Icarus.
+
+The cells' own figures miss what happens when many cells switch at once. The transistors' transitions come later the larger the output step, partly because the switch drains move with the outputs and partly through what the cells share, and a delay that grows with the code step d gives an error in d|d|, which shows as a third harmonic. The full-scale run therefore turns every cell on at one edge and off at the next (code 0 to 63 and back) with the application load, 25 ohm to its own supply and 1 pF on each output, and reads each output's current in a 0 V source at the DAC's pin, so that the load's pole does not enter it. The centroid of each step (the integral over the period of the part of the step still to come) is compared with the centroid that the cells' own figures predict, each cell's delay and time constant less its glitch charge over its step, weighted by the cells' steps. The core's output capacitance lies between the switches and the pins and is already in the model's output pole, so 25 ohm times that capacitance is taken off the difference. What remains is the step delay of that direction (`step_delay` in the model's parameter file, rise then fall), about 5.7 ps for the rise and 2.1 ps for the fall at typical. The model delays every cell that changes by the step delay of the output's direction times the period's output step over the full-scale step, so unequal rise and fall figures also add an error in d² and a second harmonic. The bench prints both figures above its cell table.
 
 The agreement bench (`python3 -m slicesteer.agreement`) runs the same cell figures through the model and, beside it on a second core, the transistor tone deck at 10 ps, with the extracted core, on 27/128 at typical, and prints the gap between the two SFDRs. Both sit at the 6-bit limit on that tone, where an ideal staircase would pass too, so it also takes each output's largest error spur, the output less the ideal staircase under a gain and a delay fitted at the carrier, and the row error_spur_agreement holds the gap between the two within 3 dB. That shows that the model carries the circuit's own distortion.
 
