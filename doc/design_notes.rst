@@ -919,6 +919,26 @@ the masters steer, and with no hold pair to fight it this leaves about 1 mV
 between a slave's outputs. The worst zero half is the wrap from code 63 to
 code 0, where every master changes.
 
+With the latches drawn and extracted, ``rz_zero`` and ``rz_mode_change``
+read 0.62 LSB at typical (rz bench, latches and core extracted), against the
+0.5 LSB of both rows, so both stand in signoff/pending. A probe of cell 0's
+slave in the zero half shows ``ntail`` near 0.88 V while ``ckp`` is low at
+1.39 V, so the track-side clock device has about 0.5 V on its gate and still
+carries part of the tail. The track pair steers that current by the master,
+which already holds the next code, and the zero half ends about 1.2 mV
+apart at the slave, with the sign of the next code. The attempts so far:
+
+1. The lvt nfet mode device from vdd: 3.38 LSB (schematic, typical).
+2. The pfet mode device: 0.28 LSB on the schematic latches, 0.62 LSB with
+   the latches extracted (typical).
+3. The hold-side clock device 1.4 times wider in every weight, to lift
+   ``ntail`` in the zero half: 0.622 LSB (latches and core extracted,
+   typical), no better, so ``ntail`` is not set by that device's drop.
+
+What is left to try is a lower ``ckp`` level in the zero half, from a larger
+clock swing or a level shift at the track-side clock device, and a mode
+device that also cuts the track side's path while ``rz`` is high.
+
 Binary cells late at the output
 -------------------------------
 
@@ -941,6 +961,14 @@ from 22.2 ps to 5.6 ps with the hand-added gate delays (schematic latches,
 extracted core before the gates were contacted at both ends). The masters
 are slicesteer_latch1 too, so they grew with it.
 
+The drawn latches moved the balance again (below), and the final scales are
+4.6, 3.0, 2.4 and 1.85 for slicesteer_latch8, 4, 2 and 1. With the latches and
+the core extracted, ``cell_skew`` reads 3.0, 2.2, 1.9 and 4.9 ps at typical,
+slow_cold, slow_hot and fast_hot (``cell_timing``), and the latch bench, whose
+slaves now carry the core's gate lines as well, gives a ``latch_skew`` of
+5.9 ps to 8.8 ps over the four corners. The slave outputs themselves need no
+skew to line the output currents up, so ``latch_skew`` keeps its meaning.
+
 Static bench held one period a code
 -----------------------------------
 
@@ -959,3 +987,100 @@ The tone bench read each latch's tail current from its devices by name. An
 extracted latch has its devices renumbered, so the split into slaves,
 masters and clock buffer now comes from the latch bench, which feeds each
 group from its own supply, and the tone bench prints the DAC's power alone.
+
+Drawn latches
+-------------
+
+The first drawn latches slowed every slave. The extracted slaves' time
+constants rose from 60 ps to 65 ps to 80 ps to 92 ps, their delay from the
+buffered clock from 59 ps to 90 ps, and the clock buffer's own delay from
+35 ps to 59 ps, because each latch brings about 5 fF of clock wiring on
+``ckp`` and 9.5 fF on ``ckn`` (latch bench, typical). The weight-1 cell came
+25 ps after the unary ones (``cell_timing``). Three things were behind it:
+
+- Each output carried about 8.3 fF of wiring and, in slicesteer_latch8,
+  8.5 um2 of junction against 5.3 um2 in the schematic. A neutraliser has
+  its drain and source on one output, and Magic then writes the whole net's
+  diffusion on its source as well, so every square micrometre saved on an
+  output counts about twice. Output regions at their least contacted length,
+  the neutralisers sharing their output regions, and each output taken to its
+  pin over its own load brought the wiring to about 5.7 fF and the junction to
+  6.8 um2.
+- The loads, track, hold and clock pairs were drawn with many narrow fingers,
+  52 transistors a latch, which doubled the CPU time of every whole-DAC run
+  against the schematic's 17 (below). The tail, keephold, clock and mode
+  devices are now drawn as one or two lying fingers, 29 transistors a latch.
+  The tail is then two fingers of 4.6 um (slicesteer_latch1) to 11.5 um
+  (slicesteer_latch8) against the bias diode's 5 um, and the latch bench
+  reads a slave swing of 0.41 V to 0.48 V over the four corners.
+- The couplings from ``nhold``, ``ntrack`` and ``ckn`` into the outputs came
+  out at up to 1.4 fF before the outputs and sources were contacted at
+  opposite ends of their fingers, so that their li strips no longer run side
+  by side. The largest is now 0.274 fF (``latch_coupling``), against 0.3 fF.
+
+The extra fixed load on every latch slows the small slaves most, so the
+slaves were sized again on the extracted latches (above). The step bench
+then reads a clock kick of 0.17 LSB and settling in 0.50 ns at typical, and
+signoff/latch.toml, with the core from its schematic, a kick of 0.13 LSB to
+0.17 LSB and settling in 0.38 ns to 0.54 ns over the four corners. The
+neutralisers were left at their schematic widths, since the extracted kick
+is below the schematic's.
+
+Hand estimates that no simulation carries: in slicesteer_latch8's hold row
+about 1.45 um of each 2.08 um finger is uncontacted, which adds roughly 15 mV
+of diffusion drop at the hold pair's sources.
+
+Run time with the latches extracted
+-----------------------------------
+
+CPU seconds of one run at typical, three runs at a time, with the latches
+from their schematic and extracted (29 transistors a latch):
+
+============  =========  =========  =====
+bench         schematic  extracted  ratio
+============  =========  =========  =====
+step          46         60         1.30
+static        29         42         1.43
+tone          103        151        1.46
+function      216        310        1.43
+rz            80         86         1.08
+cell_timing   53         48         0.91
+bias          45         48         1.07
+model         63         97         1.55
+agreement     195        308        1.58
+============  =========  =========  =====
+
+The model and agreement figures include the model's new full-scale run
+(about 18 s). With 52 transistors a latch the ratios were 1.77 to 2.45.
+
+Model against the lined-up DAC
+------------------------------
+
+The row ``error_spur_agreement`` compares the largest error spur of the
+model with that of the extracted DAC on 27/128 at typical. It was met at
+0.14 dB while the binary cells came 7 ps to 26 ps late, but most of the
+model's spur was made by that skew. With the output edges lined up the
+transistors' spur stays near -67 dBc at bin 47 while the model's fell to
+-85 dBc. A regression of the difference between the two records on the
+code step d shows that the transistors' transitions come about 0.07 ps later
+for every code of the step, which gives an error in d|d| and a third harmonic
+near -69 dBc. With the loads cut to 2.5 ohm and 10 pF the transistors' spur
+fell by 5.5 dB, so about half of it moves with the output swing. An ideal
+clock into the latches and a stiff ``vtail`` changed it by less than 1 dB.
+The attempts:
+
+1. The model as before, with the edges lined up: a gap of 18.0 dB (model
+   -84.8 dBc, DAC -66.9 dBc, latches and core extracted, typical).
+2. A step delay from the transistors: a full-scale run with the application
+   load gives the extra delay of a full-scale step over what the cells' own
+   figures predict (about 5.7 ps rising and 2.1 ps falling at typical), and
+   the model delays every switching cell by that times the period's share of
+   full scale. Gap 4.76 dB (model -71.6 dBc, DAC -66.9 dBc, both at bin 47).
+3. Before the latches were drawn, the same step delay fitted as a slope
+   through the full-scale and a one-cell step, and the slope alone, left the
+   model's bin 47 at -74.7 dBc and its bin 54 at -65.4 dBc, about 3.6 dB from
+   the transistors (offline runs of the model on one cell file).
+
+The transistors' bin 47 and bin 54 lie at phases that no delay at the
+transition gives, so the rest is a distortion of the settling that the
+model does not hold. The row stands in signoff/pending with 4.76 dB.
