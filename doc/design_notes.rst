@@ -1076,10 +1076,12 @@ The attempts:
    figures predict (about 5.7 ps rising and 2.1 ps falling at typical), and
    the model delays every switching cell by that times the period's share of
    full scale. Gap 4.76 dB (model -71.6 dBc, DAC -66.9 dBc, both at bin 47).
-3. Before the latches were drawn, the same step delay fitted as a slope
-   through the full-scale and a one-cell step, and the slope alone, left the
-   model's bin 47 at -74.7 dBc and its bin 54 at -65.4 dBc, about 3.6 dB from
-   the transistors (offline runs of the model on one cell file).
+3. Before the latches were drawn, the step delay taken instead as a line
+   through a one-cell and a full-scale step: with the line's offsets the
+   model's bin 47 came to -74.7 dBc, and with its slope alone the model's
+   largest spur moved to bin 54 at -65.4 dBc, about 3.6 dB from the
+   transistors (offline runs of the model on one cell file, schematic
+   latches).
 
 The transistors' bin 47 and bin 54 lie at phases that no delay at the
 transition gives, so the rest is a distortion of the settling that the
