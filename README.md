@@ -108,6 +108,10 @@ The drawn core is below; doc/core_layout.rst has its floorplan and placement map
 
 ![The core's layout](doc/core_layout.png)
 
+The four drawn latch weights are below, slicesteer_latch8 to slicesteer_latch1 from the left. Each has its matched res_high_po loads with a dummy on either side at the top, the hold and track pairs drawn as ABBA below them, the clock pair, the tail and, at the bottom, the pfet mode device and its inverter in one n-well. The outputs leave at the top edge and the inputs, clock, `rz` and `vtail` at the bottom edge.
+
+![The latches' layout](doc/latch_layout.png)
+
 ## Running it
 
 You need ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with numpy, scipy, pytest, matplotlib and gdstk, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on the list of open items in `signoff/pending`.
@@ -124,7 +128,7 @@ To run the tests (pytest on the measurement code and the logic, then `signoff ru
 make test
 ```
 
-Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables under `build/tables`, `make sizing` prints every block's sizes from those tables and the budgets, `make rtl` builds the co-simulation images of the logic, `make layout` draws the core into `build/gds/slicesteer_core.gds` and `make picture` redraws doc/core_layout.png from it. `make spectrum` writes doc/spectrum_typical.png from the tone bench at typical, and `make datasheet` redraws the datasheet's plots (doc/datasheet_*.png) from the last sign-off run in `build/signoff/slicesteer`, so run `make signoff` first; the pictures name that run by its path within the project. `make ledger` prints the runs, the longest run and the core-minutes of every bench of the last sign-off run. `make test` and `make dac` install the Python packages that they use (numpy, scipy, matplotlib, pytest and gdstk) and draw the core first, because signoff builds nothing. To run one bench at one corner while you work, use `signoff sim signoff/slicesteer.toml BENCH --corner typical --samples 0`, and add `--schematic` to simulate the core's schematic instead of its layout.
+Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables under `build/tables`, `make sizing` prints every block's sizes from those tables and the budgets, `make rtl` builds the co-simulation images of the logic, `make layout` draws the core into `build/gds/slicesteer_core.gds` and the four latch weights into `build/gds/slicesteer_latch8.gds` to `slicesteer_latch1.gds`, and `make picture` redraws doc/core_layout.png and doc/latch_layout.png from them. `make spectrum` writes doc/spectrum_typical.png from the tone bench at typical, and `make datasheet` redraws the datasheet's plots (doc/datasheet_*.png) from the last sign-off run in `build/signoff/slicesteer`, so run `make signoff` first; the pictures name that run by its path within the project. `make ledger` prints the runs, the longest run and the core-minutes of every bench of the last sign-off run. `make test` and `make dac` install the Python packages that they use (numpy, scipy, matplotlib, pytest and gdstk) and draw the core and the latches first, because signoff builds nothing. To run one bench at one corner while you work, use `signoff sim signoff/slicesteer.toml BENCH --corner typical --samples 0`, and add `--schematic` to simulate the schematics of the core and the latches instead of their layouts.
 
 ## Benches
 
