@@ -18,6 +18,12 @@ PERIOD = 2e-9
 HELD_DROP = 0.05
 CONDUCTANCE_STEP = 0.05
 
+# A cell's conductance is its own on-side conductance less that of its off switch,
+# whose leak is in the baseline while the cell is off, so a small cell can come out
+# a few nS negative. Anything beyond a thousandth of the 25 ohm load's conductance
+# is a broken run.
+CONDUCTANCE_LIMIT = 4e-5
+
 # Clock edges at the source cross 50 % at 0.5 + 2n ns. Edge 4.5 ns is quiet and gives
 # the clock kick alone; cell k turns on at the edge FIRST_EDGE + 4k ns and off 2 ns later.
 # The period after the quiet edge must hold no data change, since that change's
@@ -442,9 +448,9 @@ def assemble(values, found):
     cells = []
     for cell, (rise, fall, on_current, off_current) in enumerate(found):
         conductance = (values[f"cell{cell}_p"] - values[f"cell{cell}_low_p"]) / CONDUCTANCE_STEP - baseline_conductance
-        if conductance < 0:
-            raise ValueError(f"cell {cell} has a negative output conductance ({conductance:.4g} S): its current "
-                             f"rose as its output was lowered")
+        if abs(conductance) > CONDUCTANCE_LIMIT:
+            raise ValueError(f"cell {cell} has an output conductance of {conductance:.4g} S, beyond the "
+                             f"{CONDUCTANCE_LIMIT:.0e} S that a cell of 63 units can have")
         cells.append(Cell(on_current=on_current, off_current=off_current, conductance=conductance,
                           rise_delay=rise.delay, rise_tau=rise.tau, rise_charge=rise.charge,
                           fall_delay=fall.delay, fall_tau=fall.tau, fall_charge=fall.charge))

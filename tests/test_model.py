@@ -180,12 +180,23 @@ def test_output_conductance_is_read_per_cell():
         assert cell.conductance == pytest.approx((drop - 1e-9) / model_cells.CONDUCTANCE_STEP, rel=1e-6)
 
 
-def test_negative_output_conductance_fails():
-    print("a cell whose current rises as its output is lowered is refused, not clamped")
+def test_small_negative_output_conductance_is_kept():
+    print("a cell whose off switch leaks more than its on side conducts keeps its negative figure, unclamped")
     drops = [5e-9] * model_cells.CELLS
     drops[4] = -3e-9
-    with pytest.raises(ValueError, match="cell 4 has a negative output conductance"):
+    cells = model_cells.assemble(conductance_values(drops), conductance_found())
+    assert cells[4].conductance == pytest.approx((-3e-9 - 1e-9) / model_cells.CONDUCTANCE_STEP, rel=1e-6)
+    assert cells[3].conductance == pytest.approx((5e-9 - 1e-9) / model_cells.CONDUCTANCE_STEP, rel=1e-6)
+
+
+@pytest.mark.parametrize("drop", [3e-6, -3e-6])
+def test_implausible_output_conductance_fails(drop):
+    print(f"a cell whose current moves by {drop:g} A over the output step is refused")
+    drops = [5e-9] * model_cells.CELLS
+    drops[4] = drop
+    with pytest.raises(ValueError, match="cell 4 has an output conductance"):
         model_cells.assemble(conductance_values(drops), conductance_found())
+
 
 # full-scale steps
 RECORD_STEP = 1e-12
