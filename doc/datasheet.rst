@@ -182,20 +182,21 @@ seven edges. ``sdo`` is low at other times.
 Power
 -----
 
-At typical (tt, 1.8 V, 27 C) the DAC draws 4.95 mA from ``vdd`` at full rate,
-8.92 mW, against the specification's 12 mW. This excludes the signal
-current through the loads, the logic and the reference. The split below
-comes from the tone run of the sign-off run at typical, with the core
-extracted.
+At typical (tt, 1.8 V, 27 C) the DAC draws 5.30 mA from ``vdd`` at full rate,
+9.54 mW, against the specification's 12 mW. This excludes the signal
+current through the loads, the logic and the reference. The total comes from
+the tone run of the sign-off run at typical, with the core and latches
+extracted, and the split below from the latch bench of the same run, which
+feeds each group from its own supply. The bias takes what is left.
 
 ========================================  ============  ============
 part                                      current (mA)  power (mW)
 ========================================  ============  ============
-ten slaves                                2.39          4.30
-ten masters                               0.60          1.08
-clock buffer                              1.47          2.65
-bias and the cells' local cascode bias    0.49          0.88
-total                                     4.95          8.92
+ten slaves                                2.33          4.19
+ten masters                               1.03          1.85
+clock buffer                              1.48          2.67
+bias and the cells' local cascode bias    0.46          0.83
+total                                     5.30          9.54
 ========================================  ============  ============
 
 Output noise
@@ -249,13 +250,13 @@ Results
 
 Every figure comes from one sign-off run of this version
 (``signoff run signoff/slicesteer.toml`` in the clean-clone CI run of
-commit 75ee6aa on 2026-12-20) at the four corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+commit COMMIT on 2026-12-20) at the four corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C, resistors and
 capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors
-low). The transistor benches simulate the whole DAC with the core extracted
-from its layout (capacitance only) and the bias, clock buffer and latches
-from their schematics. The model's cell figures are simulated in the same
-run, at the same corner and draw. Mismatch figures are the worst of 20
+low). The transistor benches simulate the whole DAC with the core and the
+four latch weights extracted from their layouts (capacitance only) and the
+bias and clock buffer from their schematics. The model's cell figures are
+simulated in the same run, at the same corner and draw. Mismatch figures are the worst of 20
 fixed-seed draws at typical. The logic's slack is timed at ss_n40C_1v60,
 ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, and its rows, like the
 model's, stand at one corner. Rows marked (project) are the design's own
@@ -276,147 +277,174 @@ budgets beyond the specification.
    * - Worst \|INL\| (LSB)
      - inl
      - 0.5
-     - 0.124
+     - 0.137
      -
      -
      -
      - static, 20 draws
-     - extracted core
+     - extracted core and latches
    * - Worst \|DNL\| (LSB)
      - dnl
      - 0.3
-     - 0.112
+     - 0.128
      -
      -
      -
      - static, 20 draws
-     - extracted core
+     - extracted core and latches
    * - Full-scale current (mA)
      - full_scale
      - 3.8 to 4.2
-     - 4.006
-     - 3.995
-     - 4.003
-     - 4.016
+     - 4.002
+     - 3.991
+     - 4.002
+     - 4.015
      - static
-     - extracted core
+     - extracted core and latches
    * - Full scale over the draws (mA)
      - full_scale_spread (project)
      - 3.9 to 4.1
-     - 3.951 to 4.053
+     - 3.953 to 4.054
      -
      -
      -
      - static, 20 draws
-     - extracted core
+     - extracted core and latches
    * - Full-scale settling to 0.5 LSB (ns)
      - settling
      - 1.5
-     - 0.37
-     - 0.40
-     - 0.47
-     - 0.25
+     - 0.50
+     - 0.54
+     - 0.63
+     - 0.43
      - step
-     - extracted core
+     - extracted core and latches
    * - Clock kick on the settled output (LSB)
      - clock_kick (project)
      - 0.4
-     - 0.15
-     - 0.22
-     - 0.14
-     - 0.11
+     - 0.17
+     - 0.23
+     - 0.16
+     - 0.13
      - step
-     - extracted core
+     - extracted core and latches
    * - Move of the held output before its edge (LSB)
      - feedthrough (project)
      - 0.5
-     - 0.19
+     - 0.16
+     - 0.21
      - 0.23
-     - 0.26
-     - 0.23
+     - 0.20
      - step
-     - extracted core
+     - extracted core and latches
    * - SFDR, 27 cycles in 128 samples (dBc)
      - sfdr
      - 40 minimum
-     - 45.73
-     - 45.70
      - 45.74
+     - 45.74
+     - 45.76
      - 45.73
      - tone
-     - extracted core
+     - extracted core and latches
    * - Gain drift of the 27/128 record (%)
      - gain_drift (project)
      - -0.05 to 0.05
-     - +0.0003
-     - -0.0002
-     - +0.0044
-     - -0.0003
+     - +0.0033
+     - +0.0049
+     - +0.0127
+     - +0.0022
      - tone
-     - extracted core
+     - extracted core and latches
    * - Power (mW)
      - power
      - 12
-     - 8.92
+     - 9.54
      -
      -
      -
      - tone
-     - extracted core
+     - extracted core and latches
    * - Ramp replayed from the self-test memory (LSB)
      - function_typical
      - 0.25
-     - 0.014
+     - 0.018
      -
      -
      -
      - function
-     - extracted core
+     - extracted core and latches
    * - Ramp replayed from the self-test memory (LSB)
      - function
      - 0.5
-     - 0.014
-     - 0.017
-     - 0.013
-     - 0.017
+     - 0.018
+     - 0.009
+     - 0.011
+     - 0.023
      - function
-     - extracted core
+     - extracted core and latches
    * - Slave skew (ps)
      - latch_skew (project)
      - 10
-     - 6.0
-     - 4.7
-     - 4.5
-     - 6.3
+     - 4.2
+     - 3.6
+     - 3.5
+     - 4.6
      - latch
-     - schematic
+     - extracted latches
    * - Largest slave time constant (ps)
      - latch_tau (project, stretch, missed)
      - 45
-     - 65.3
-     - 69.2
-     - 78.2
-     - 60.2
+     - 102.1
+     - 109.6
+     - 120.1
+     - 94.6
      - latch
-     - schematic
+     - extracted latches
+   * - Spread of the cells' output-current delays (ps)
+     - cell_skew (project)
+     - 10
+     - 3.2
+     - 2.5
+     - 2.0
+     - 4.9
+     - cell_timing
+     - extracted core and latches
+   * - Zero halves in return-to-zero mode (LSB)
+     - rz_zero (project, missed)
+     - 0.5
+     - 0.62
+     -
+     -
+     -
+     - rz
+     - extracted core and latches
+   * - Periods after a change of rz (LSB)
+     - rz_mode_change (project, missed)
+     - 0.5
+     - 0.62
+     -
+     -
+     -
+     - rz
+     - extracted core and latches
    * - Masters' setup margin, slowest logic arc (ns)
      - setup_margin (project)
      - 0.15 minimum
-     - 1.19
-     - 0.42
-     - 0.52
-     - 1.44
+     - 1.21
+     - 0.44
+     - 0.55
+     - 1.46
      - tone
-     - extracted core
+     - extracted core and latches
    * - Masters' hold margin, fastest logic arc (ns)
      - hold_margin (project)
      - 0.15 minimum
-     - 0.66
-     - 1.20
-     - 1.23
-     - 0.48
+     - 0.63
+     - 1.18
+     - 1.21
+     - 0.46
      - function
-     - extracted core
+     - extracted core and latches
    * - Bias settling after start-up, vbn (us)
      - bias_vbn_settling (project)
      - 2
@@ -425,7 +453,7 @@ budgets beyond the specification.
      -
      - 0.46
      - bias
-     - extracted core
+     - extracted core and latches
    * - Output noise against a full-scale sine (dB)
      - noise_snr (project)
      - 58 minimum
@@ -456,7 +484,7 @@ budgets beyond the specification.
    * - Two-tone IM3 near 100 MHz (dBc)
      - im3_stretch (stretch)
      - -45
-     - -65.23
+     - -64.44
      -
      -
      -
@@ -465,21 +493,21 @@ budgets beyond the specification.
    * - SFDR of the model less that of the DAC (dB)
      - model_agreement
      - 3
-     - 0.009
+     - 0.007
      -
      -
      -
      - agreement
-     - model and extracted core
+     - model and extracted core and latches
    * - Error spur of the model less that of the DAC (dB)
-     - error_spur_agreement (project)
+     - error_spur_agreement (project, missed)
      - 3
-     - 0.14
+     - 4.76
      -
      -
      -
      - agreement
-     - model and extracted core
+     - model and extracted core and latches
    * - Mismatches of the logic bench
      - logic_bench
      - 0
@@ -529,14 +557,16 @@ budgets beyond the specification.
 Limits are maxima unless marked. An ideal 6-bit sine at 27 cycles in 128
 samples, held for a whole period, gives 45.73 dBc, so the transistor SFDR
 sits at the quantisation limit at every corner. On that tone the model gives
-45.72 dBc against 45.73 dBc for the extracted DAC, and the largest spur of
-each output less the ideal staircase is -67.40 dBc in the model and
--67.48 dBc in the DAC, both at bin 47, so the model carries the circuit's own
-distortion. The model's sweep gives 48.14 dBc to 48.29 dBc over the 20
-draws, always at a tone near 223 MHz. The ramp replayed from the memory holds
+45.73 dBc against 45.74 dBc for the extracted DAC. The largest spur of each
+output less the ideal staircase is -71.62 dBc in the model and -66.86 dBc in
+the DAC, both at bin 47, 4.76 dB apart against the project's 3 dB, so the
+model carries only part of the DAC's own distortion now that the cells'
+output edges are lined up. SWEEPTEXT The ramp replayed from the memory holds
 each code for one period, so its error includes the next code's feedthrough,
 which reaches the held output 1.6 ns after the launching edge at the slow
-corners.
+corners. The return-to-zero rows are first checks at typical of the mode
+device. Both miss their 0.5 LSB by 0.12 LSB, and you should treat the mode
+as not yet characterised.
 
 The plots below are drawn by ``make datasheet`` from the sign-off run. The
 output spectrum of the 27/128 tone at typical, extracted core:

@@ -4,6 +4,11 @@ Recorded sweeps
 Three runs are too long for CI and are make targets. Their results are kept
 here, failures too. Each section names its netlist.
 
+Every result below was taken with the latches from their schematic, before
+they were re-sized at the kit's resistor widths, given the return-to-zero
+device and drawn. None of the three targets has been run again with the
+drawn latches, so the figures below do not describe this version.
+
 ff, 1.98 V, -40 C, res low
 --------------------------
 

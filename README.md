@@ -40,50 +40,61 @@ Cells 0 to 6 are the unary MSBs, cell 7 is code bit 2, cell 8 bit 1 and cell 9 b
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 75ee6aa on 2026-12-20, whose sources are those of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core is simulated from its extracted layout (capacitance only) and the bias, clock buffer and latches from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise of the bias and core held at code 32 and at code 63, because ngspice has no periodic noise analysis. A full-scale sine sees the mean of the two noise powers, because the noise that every unit shares scales with the output amplitude. The run ended SIGNOFF PASS for both configurations: every binding row is met, the stretch row latch_tau is printed as missed, and `signoff/pending` lists only the latch, which is not drawn yet.
+Every figure below comes from the clean-clone CI run of commit COMMIT on 2026-12-20, whose sources are those of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core and the four latch weights are simulated from their extracted layouts (capacitance only) and the bias and clock buffer from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core and latches, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise of the bias and core held at code 32 and at code 63, because ngspice has no periodic noise analysis. A full-scale sine sees the mean of the two noise powers, because the noise that every unit shares scales with the output amplitude. The core and latch configurations end SIGNOFF PASS. The whole DAC's configuration ends SIGNOFF OPEN: every row of the specification is met, and three of the project's own rows are missed and stand in `signoff/pending` with their best figures (`rz_zero`, `rz_mode_change` and `error_spur_agreement`); the stretch row latch_tau is printed as missed.
 
 | figure | row | limit | typical | slow_cold | slow_hot | fast_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| worst \|INL\|, 20 mismatch draws (LSB) | inl | ≤ 0.5 | 0.124 (draw 14) |  |  |  | extracted core |
-| worst \|DNL\|, 20 mismatch draws (LSB) | dnl | ≤ 0.3 | 0.112 (draw 15) |  |  |  | extracted core |
-| full-scale current (mA) | full_scale | 3.8 to 4.2 | 4.006 | 3.995 | 4.003 | 4.016 | extracted core |
-| full scale over the 20 draws (mA) | full_scale_spread (project) | 3.9 to 4.1 | 3.951 to 4.053 |  |  |  | extracted core |
-| full-scale settling to 0.5 LSB (ns) | settling | ≤ 1.5 | 0.37 | 0.40 | 0.47 | 0.25 | extracted core |
-| clock kick on the settled full-scale output (LSB) | clock_kick (project) | ≤ 0.4 | 0.15 | 0.22 | 0.14 | 0.11 | extracted core |
-| move of the held output before its retiming edge (LSB) | feedthrough (project) | ≤ 0.5 | 0.19 | 0.23 | 0.26 | 0.23 | extracted core |
-| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | 45.73 | 45.70 | 45.74 | 45.73 | extracted core |
-| gain drift of the 27/128 record, first to last quarter (%) | gain_drift (project) | -0.05 to 0.05 | +0.0003 | -0.0002 | +0.0044 | -0.0003 | extracted core |
-| power less signal, logic and reference (mW) | power | ≤ 12 | 8.92 |  |  |  | extracted core |
-| ramp replayed from the self-test memory (LSB) | function_typical | ≤ 0.25 | 0.014 |  |  |  | extracted core |
-| ramp replayed from the self-test memory (LSB) | function | ≤ 0.5 | 0.014 | 0.017 | 0.013 | 0.017 | extracted core |
-| masters' setup margin, logic on its slowest arc (ns) | setup_margin (project) | ≥ 0.15 | 1.19 | 0.42 | 0.52 | 1.44 | extracted core |
-| masters' hold margin, logic on its fastest arc (ns) | hold_margin (project) | ≥ 0.15 | 0.66 | 1.20 | 1.23 | 0.48 | extracted core |
-| skew between the ten slaves (ps) | latch_skew (project) | ≤ 10 | 6.0 | 4.7 | 4.5 | 6.3 | schematic |
-| largest slave time constant (ps) | latch_tau (project, stretch) | ≤ 45 | 65.3 | 69.2 | 78.2 | 60.2 | schematic, missed |
-| settling of vbn, vbp, vtail after the reference edge (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.17 |  | 0.46, 0.20, 0.22 | extracted core |
-| overshoot of vbn, vbp, vtail after start-up (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 8.9, 0.2 | 0.0, 9.5, 1.2 |  | 0.7, 7.3, 0.3 | extracted core |
+| worst \|INL\|, 20 mismatch draws (LSB) | inl | ≤ 0.5 | 0.137 (draw 12) |  |  |  | extracted |
+| worst \|DNL\|, 20 mismatch draws (LSB) | dnl | ≤ 0.3 | 0.128 (draw 11) |  |  |  | extracted |
+| full-scale current (mA) | full_scale | 3.8 to 4.2 | 4.002 | 3.991 | 4.002 | 4.015 | extracted |
+| full scale over the 20 draws (mA) | full_scale_spread (project) | 3.9 to 4.1 | 3.953 to 4.054 |  |  |  | extracted |
+| full-scale settling to 0.5 LSB (ns) | settling | ≤ 1.5 | 0.50 | 0.54 | 0.63 | 0.43 | extracted |
+| clock kick on the settled full-scale output (LSB) | clock_kick (project) | ≤ 0.4 | 0.17 | 0.23 | 0.16 | 0.13 | extracted |
+| move of the held output before its retiming edge (LSB) | feedthrough (project) | ≤ 0.5 | 0.16 | 0.21 | 0.23 | 0.20 | extracted |
+| SFDR, 27/128 with the logic in the loop (dBc) | sfdr | ≥ 40 | 45.74 | 45.74 | 45.76 | 45.73 | extracted |
+| gain drift of the 27/128 record, first to last quarter (%) | gain_drift (project) | -0.05 to 0.05 | +0.0033 | +0.0049 | +0.0127 | +0.0022 | extracted |
+| power less signal, logic and reference (mW) | power | ≤ 12 | 9.54 |  |  |  | extracted |
+| ramp replayed from the self-test memory (LSB) | function_typical | ≤ 0.25 | 0.018 |  |  |  | extracted |
+| ramp replayed from the self-test memory (LSB) | function | ≤ 0.5 | 0.018 | 0.009 | 0.011 | 0.023 | extracted |
+| masters' setup margin, logic on its slowest arc (ns) | setup_margin (project) | ≥ 0.15 | 1.21 | 0.44 | 0.55 | 1.46 | extracted |
+| masters' hold margin, logic on its fastest arc (ns) | hold_margin (project) | ≥ 0.15 | 0.63 | 1.18 | 1.21 | 0.46 | extracted |
+| skew between the ten slaves, each with its switch pair and gate lines (ps) | latch_skew (project) | ≤ 10 | 4.2 | 3.6 | 3.5 | 4.6 | extracted latches |
+| largest slave time constant (ps) | latch_tau (project, stretch) | ≤ 45 | 102.1 | 109.6 | 120.1 | 94.6 | extracted latches, missed |
+| spread of the cells' output-current delays, gate RC added by hand (ps) | cell_skew (project) | ≤ 10 | 3.2 | 2.5 | 2.0 | 4.9 | extracted |
+| zero halves of a ramp in return-to-zero mode (LSB) | rz_zero (project) | ≤ 0.5 | 0.62 |  |  |  | extracted, missed, pending |
+| periods after four changes of `rz` (LSB) | rz_mode_change (project) | ≤ 0.5 | 0.62 |  |  |  | extracted, missed, pending |
+| settling of vbn, vbp, vtail after the reference edge (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.18 |  | 0.46, 0.20, 0.22 | extracted |
+| overshoot of vbn, vbp, vtail after start-up (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 8.9, 0.3 | 0.0, 9.5, 1.3 |  | 0.7, 7.3, 0.4 | extracted |
 | output noise against a full-scale sine, estimate (dB) | noise_snr (project) | ≥ 58 | 67.6 | 68.1 | 67.8 | 67.2 | extracted core, .noise |
-| worst SFDR of 881 tones from 0.02 to 0.45 fs, worst of 20 draws (dBc) | sfdr_sweep | ≥ 38 | 48.14 (draw 8, 223 MHz) |  |  |  | model |
-| the same sweep against the stretch goal (dBc) | sfdr_sweep_stretch (stretch) | ≥ 45 | 48.14 |  |  |  | model |
-| two tones near 100 MHz, each half of full scale, worst IM3 (dBc) | im3_stretch (stretch) | ≤ -45 | -65.23 |  |  |  | model |
-| the same sweep at typical without mismatch (dBc) | sfdr_sweep_typical (project) | ≥ 38 | 48.23 | | | | model |
-| SFDR of the model less that of the DAC, 27/128 (dB) | model_agreement | ≤ 3 | 0.009 | | | | model and extracted core |
-| largest error spur of the model less that of the DAC, 27/128 (dB) | error_spur_agreement (project) | ≤ 3 | 0.14 | | | | model and extracted core |
+| worst SFDR of 881 tones from 0.02 to 0.45 fs, worst of 20 draws (dBc) | sfdr_sweep | ≥ 38 | SWEEP |  |  |  | model |
+| the same sweep against the stretch goal (dBc) | sfdr_sweep_stretch (stretch) | ≥ 45 | STRETCH |  |  |  | model |
+| two tones near 100 MHz, each half of full scale, worst IM3 (dBc) | im3_stretch (stretch) | ≤ -45 | -64.44 |  |  |  | model |
+| the same sweep at typical without mismatch (dBc) | sfdr_sweep_typical (project) | ≥ 38 | 48.28 | | | | model |
+| SFDR of the model less that of the DAC, 27/128 (dB) | model_agreement | ≤ 3 | 0.007 | | | | model and extracted |
+| largest error spur of the model less that of the DAC, 27/128 (dB) | error_spur_agreement (project) | ≤ 3 | 4.76 | | | | model and extracted, missed, pending |
 | mismatches of the self-checking logic bench | logic_bench | 0 | 0 | | | | RTL |
 | outputs X or Z after reset | logic_reset | 0 | 0 | | | | RTL |
 | worst setup slack at 500 MHz, 5 % derate (ns) | flow_setup | ≥ 0 | 0.094 |  |  |  | routed logic |
 | worst hold slack, 5 % derate (ns) | flow_hold | ≥ 0 | 0.134 |  |  |  | routed logic |
 | violations left by the detailed router | flow_route | 0 | 0 | | | | routed logic |
 
-The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives worst INL from 0.04 to 0.12 LSB and worst DNL from 0.03 to 0.11 LSB over the draws. The model's sweep gives 48.14 dBc to 48.29 dBc over the 20 draws, always at a tone near 223 MHz, and its two-tone IM3 lies between -58.4 dBc and -76.3 dBc over the draws (-65.2 dBc without mismatch). The agreement bench gives 45.72 dBc for the model and 45.73 dBc for the extracted DAC, and the largest error spur (the output less the ideal staircase) is -67.43 dBc in the model and -67.57 dBc in the DAC, both at bin 47, so the model carries the circuit's own distortion. The routed logic is timed at ss_n40C_1v60 (setup 0.094 ns, hold 0.174 ns), ss_100C_1v60 (0.265 ns, 0.176 ns) and ff_n40C_1v95 (0.248 ns, 0.134 ns); it has 641 cells, 468 of them registers.
+The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives worst INL from 0.05 to 0.14 LSB and worst DNL from 0.03 to 0.13 LSB over the draws. SWEEPTEXT The agreement bench gives 45.73 dBc for the model and 45.74 dBc for the extracted DAC. The largest error spur (the output less the ideal staircase) is -71.62 dBc in the model and -66.86 dBc in the DAC, both at bin 47, 4.76 dB apart against the row's 3 dB. With the cells' output edges lined up, the model no longer carries all of the DAC's own distortion (doc/design_notes.rst, Model against the lined-up DAC). The routed logic is timed at ss_n40C_1v60 (setup 0.094 ns, hold 0.174 ns), ss_100C_1v60 (0.265 ns, 0.176 ns) and ff_n40C_1v95 (0.248 ns, 0.134 ns); it has 641 cells, 468 of them registers.
 
 The drawn core has its own configuration, `signoff/core.toml`, which ends SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match (170 devices after parallel merging), and the rows below on the extracted core. Its `core_step` bench is the whole DAC's full-scale step with the core extracted, clock running.
 
 | figure | row | limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| full-scale settling to 0.5 LSB (ns) | core_settling | ≤ 1.5 | 0.37 | 0.40 | 0.47 | 0.25 |
-| clock kick (LSB) | core_clock_kick (project) | ≤ 0.4 | 0.15 | 0.22 | 0.14 | 0.11 |
-| common-source net, extracted over schematic | cs_capacitance (project) | ≤ 1.1 | 1.083 | 1.076 | 1.072 | 1.089 |
+| full-scale settling to 0.5 LSB (ns) | core_settling | ≤ 1.5 | 0.42 | 0.46 | 0.54 | 0.37 |
+| clock kick (LSB) | core_clock_kick (project) | ≤ 0.4 | 0.17 | 0.24 | 0.16 | 0.13 |
+| common-source net, extracted over schematic | cs_capacitance (project) | ≤ 1.1 | 1.085 | 1.078 | 1.074 | 1.092 |
+
+The four drawn latch weights have their own configuration, `signoff/latch.toml`, which ends SIGNOFF PASS: zero errors in both DRC decks, an LVS match for each weight, the locked row latch_settling and the project's rows below. Its `latch_step` bench is the whole DAC's full-scale step with the four latches extracted and the other blocks from their schematics, clock running, and `latch_coupling` reads every capacitor from `nhold`, `ntrack` and `ckn` into `qp` and `qn` in the extracted netlists.
+
+| figure | row | limit | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| full-scale settling to 0.5 LSB (ns) | latch_settling | ≤ 1.5 | 0.43 | 0.46 | 0.54 | 0.38 |
+| clock kick (LSB) | latch_clock_kick (project) | ≤ 0.4 | 0.13 | 0.17 | 0.14 | 0.15 |
+| largest coupling into an output, extracted less schematic (fF) | latch_coupling (project) | ≤ 0.3 | 0.274 | | | |
 
 The cs_capacitance row reads each cell's common-source net on its own, with the cascodes' sources at AC ground. With the sources free, the wiring of the trunks reaches the net through the cascode and the ratio is 1.17 to 1.21 (below), and the clock-kick rows hold that effect on the output.
 
@@ -91,16 +102,18 @@ Figures that the benches print beside the rows (the slicesteer run above):
 
 | figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| masters' hold margin, tone run, slowest arc (ns) | 0.81 | 1.58 | 1.48 | 0.56 |
-| masters' setup margin, function run, fastest arc (ns) | 1.34 | 0.80 | 0.77 | 1.52 |
-| smallest common-source node in a step (V) | 0.83 | 0.58 | 0.61 | 1.10 |
-| smallest cascode drain-source voltage in a step (V) | 0.47 | 0.26 | 0.17 | 0.71 |
-| least unit source drain above its vdsat over the ten cells, static run (V) | 0.148 | 0.138 | 0.182 | 0.143 |
-| common-source net with the cascodes' sources free, extracted over schematic (core run) | 1.178 | 1.175 | 1.207 | 1.186 |
+| masters' hold margin, tone run, slowest arc (ns) | 0.79 | 1.56 | 1.45 | 0.54 |
+| masters' setup margin, function run, fastest arc (ns) | 1.37 | 0.82 | 0.79 | 1.54 |
+| smallest common-source node in a step (V) | 0.80 | 0.54 | 0.58 | 1.08 |
+| smallest cascode drain-source voltage in a step (V) | 0.45 | 0.24 | 0.16 | 0.70 |
+| least unit source drain above its vdsat over the ten cells, static run (V) | 0.148 | 0.138 | 0.180 | 0.143 |
+| common-source net with the cascodes' sources free, extracted over schematic (core run) | 1.180 | 1.174 | 1.206 | 1.191 |
+
+The common-source node is sized to stay above 0.55 V at slow_cold. With the latches extracted it dips to 0.54 V for a moment in the full-scale step at slow_cold, a budget missed by 10 mV that no row holds; settling and the clock kick there are met with margin.
 
 The unit drain is sized to stay 0.1 V above its vdsat. That budget is missed with mismatch at ff, 1.98 V, -40 °C: the least margin of the ten cells is 0.103 V without mismatch and 0.072 V to 0.107 V over 20 draws, below 0.1 V in 16 of them (doc/sweeps.rst). Four times the local bias area did not bring it back (doc/design_notes.rst), so it stays open.
 
-At typical the DAC's own supply splits into 2.39 mA for the ten slaves, 0.60 mA for the ten masters, 1.47 mA for the clock buffer and 0.49 mA for the bias and local cascode bias (tone run). The output spectrum of the typical tone run is below; `make spectrum` writes it again.
+At typical the DAC's own supply draws 5.30 mA (tone run). The latch bench, which feeds each group from its own supply, gives 2.33 mA for the ten slaves, 1.03 mA for the ten masters and 1.48 mA for the clock buffer, which leaves about 0.46 mA for the bias and local cascode bias. The output spectrum of the typical tone run is below; `make spectrum` writes it again.
 
 ![Output spectrum, 27/128 at typical, extracted core](doc/spectrum_typical.png)
 
