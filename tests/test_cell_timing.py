@@ -152,32 +152,25 @@ def test_missing_record_fails(tmp_path):
         cell_timing.measure(tmp_path / "cells_transient.txt")
 
 
-def test_missing_column_fails(tmp_path):
-    print("a record without the last gate column fails")
+def drop_last_column(lines):
+    return [" ".join(line.split()[:-1]) for line in lines]
+
+
+def garble_a_number(lines):
+    return lines[:500] + [lines[500].replace("e-", "x-", 1)] + lines[501:]
+
+
+def cut_short(lines):
+    return lines[: len(lines) * 9 // 10]
+
+
+@pytest.mark.parametrize("damage, message", [(drop_last_column, "no column"), (garble_a_number, "not a number"),
+                                             (cut_short, "does not cover")])
+def test_damaged_record_fails(tmp_path, damage, message):
+    print(f"a record with {damage.__name__.replace('_', ' ')} fails")
     path = switching_record(tmp_path / "cells_transient.txt")
-    lines = path.read_text().splitlines()
-    lines = [" ".join(line.split()[:-1]) for line in lines]
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ValueError, match="no column"):
-        cell_timing.measure(path)
-
-
-def test_garbled_record_fails(tmp_path):
-    print("a record with a garbled number fails")
-    path = switching_record(tmp_path / "cells_transient.txt")
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e-", "x-", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ValueError, match="not a number"):
-        cell_timing.measure(path)
-
-
-def test_truncated_record_fails(tmp_path):
-    print("a record cut short before the last cell fails")
-    path = switching_record(tmp_path / "cells_transient.txt")
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[: len(lines) * 9 // 10]) + "\n")
-    with pytest.raises(ValueError, match="does not cover"):
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    with pytest.raises(ValueError, match=message):
         cell_timing.measure(path)
 
 
