@@ -921,23 +921,28 @@ code 0, where every master changes.
 
 With the latches drawn and extracted, ``rz_zero`` and ``rz_mode_change``
 read 0.62 LSB at typical (rz bench, latches and core extracted), against the
-0.5 LSB of both rows, so both stand in signoff/pending. A probe of cell 0's
-slave in the zero half shows ``ntail`` near 0.88 V while ``ckp`` is low at
-1.39 V, so the track-side clock device has about 0.5 V on its gate and still
-carries part of the tail. The track pair steers that current by the master,
-which already holds the next code, and the zero half ends about 1.2 mV
-apart at the slave, with the sign of the next code. The attempts so far:
+0.5 LSB of both rows, so both stand in signoff/pending. In the zero half the
+track-side clock device is off (7 nA at the operating point with ``ckp`` at
+1.39 V, because ``ntail`` sits at 0.89 V), so ``ntrack`` floats. The masters
+are transparent in the same half and present the next code, and the track
+pair then charges ``ntrack`` up towards the higher of its gates as a source
+follower. That charging current runs through one load, and it decays slowly
+as the track device goes into weak inversion: ``ntrack`` of cell 0's slave
+rises from 1.07 V to 1.20 V over the zero half, and the slave's outputs end it
+about 1.2 mV to 3 mV apart, with the sign of the next code (rz bench, probe of
+cell 0, latches and core extracted, typical). The extracted neutraliser gates
+and wiring on ``ntrack`` make the charge larger than in the schematic. The attempts so far:
 
 1. The lvt nfet mode device from vdd: 3.38 LSB (schematic, typical).
 2. The pfet mode device: 0.28 LSB on the schematic latches, 0.62 LSB with
    the latches extracted (typical).
-3. The hold-side clock device 1.4 times wider in every weight, to lift
-   ``ntail`` in the zero half: 0.622 LSB (latches and core extracted,
-   typical), no better, so ``ntail`` is not set by that device's drop.
+3. The hold-side clock device 1.4 times wider in every weight, first taken
+   for a leak through the track-side clock device: 0.622 LSB (latches and core
+   extracted, typical), no better, which pointed to the floating ``ntrack``.
 
-What is left to try is a lower ``ckp`` level in the zero half, from a larger
-clock swing or a level shift at the track-side clock device, and a mode
-device that also cuts the track side's path while ``rz`` is high.
+What is left to try is to hold ``ntrack`` in the zero half (a small sink
+that only the mode and the hold clock enable, so that it cannot steer the
+next code into an NRZ hold), or less capacitance on ``ntrack``.
 
 Binary cells late at the output
 -------------------------------
