@@ -1091,3 +1091,18 @@ The attempts:
 The transistors' bin 47 and bin 54 lie at phases that no delay at the
 transition gives, so the rest is a distortion of the settling that the
 model does not hold. The row stands in signoff/pending with 4.76 dB.
+
+Output conductance of the weight-1 cell
+---------------------------------------
+
+The model bench stopped in 2 of its 20 draws with "cell 9 has a negative
+output conductance" (-3.4 nS and -4.2 nS), while the other draws gave 3 nS to
+33 nS for that cell. A cell's figure is its own current change over the
+output step, less the change of the baseline with every cell off, and the
+baseline holds the leak of every off switch: 133 nA into ``outp`` in all,
+which moves by 12 nA over the 50 mV step. So the figure is the cell's on-side
+conductance less its own off switch's, and for a single unit with its
+threshold drawn low the off switch's can be the larger. The bench now keeps
+such a figure, as the model's level equation takes it, and refuses only a
+conductance beyond 40 uS, a thousandth of the load's, which no cell of 63
+units can have.
