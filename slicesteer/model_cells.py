@@ -463,7 +463,7 @@ FIELDS = [item.name for item in fields(Cell)]
 
 # Ranges that a cell's figures must lie in, so that a column read in the wrong
 # place fails instead of giving a model of something else.
-RANGES = {"on_current": (-2e-3, 2e-3), "off_current": (-2e-3, 2e-3), "conductance": (0.0, 1e-4),
+RANGES = {"on_current": (-2e-3, 2e-3), "off_current": (-2e-3, 2e-3), "conductance": (-CONDUCTANCE_LIMIT, CONDUCTANCE_LIMIT),
           "rise_delay": (0.0, 1e-9), "rise_tau": (1e-13, 4e-10), "rise_charge": (-1e-12, 1e-12),
           "fall_delay": (0.0, 1e-9), "fall_tau": (1e-13, 4e-10), "fall_charge": (-1e-12, 1e-12)}
 STEP_DELAY_RANGE = (-50e-12, 50e-12)

@@ -123,6 +123,15 @@ def test_parameters_swapped_columns_fail(tmp_path):
         model_cells.read_parameters(tmp_path / "cells.txt")
 
 
+def test_parameters_keep_small_negative_conductance(tmp_path):
+    print("a cell file with a small negative output conductance reads back as written")
+    cells = ideal_cells({9: {"conductance": -3.4e-9}, 8: {"conductance": 2.1e-8}})
+    model_cells.write_parameters(tmp_path / "cells.txt", cells, OUTPUT_CAP, STEP_DELAY)
+    read = model_cells.read_parameters(tmp_path / "cells.txt")[0]
+    assert read[9].conductance == pytest.approx(-3.4e-9, rel=1e-6)
+    assert read[8].conductance == pytest.approx(2.1e-8, rel=1e-6)
+
+
 def test_parameters_garbled_fail(tmp_path):
     model_cells.write_parameters(tmp_path / "cells.txt", ideal_cells(), OUTPUT_CAP, STEP_DELAY)
     text = (tmp_path / "cells.txt").read_text().replace("e-05", "e-0x", 1)
