@@ -250,7 +250,7 @@ Results
 
 Every figure comes from one sign-off run of this version
 (``signoff run signoff/slicesteer.toml`` in the clean-clone CI run of
-commit COMMIT on 2026-12-20) at the four corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+commit e552447 on 2026-12-21) at the four corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C, resistors and
 capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors
 low). The transistor benches simulate the whole DAC with the core and the
@@ -466,7 +466,7 @@ budgets beyond the specification.
    * - SFDR over 0.02 to 0.45 fs, worst draw (dBc)
      - sfdr_sweep
      - 38 minimum
-     - 48.14
+     - 48.17
      -
      -
      -
@@ -475,7 +475,7 @@ budgets beyond the specification.
    * - The same sweep against the stretch goal (dBc)
      - sfdr_sweep_stretch (stretch)
      - 45 minimum
-     - 48.14
+     - 48.17
      -
      -
      -
@@ -561,7 +561,8 @@ sits at the quantisation limit at every corner. On that tone the model gives
 output less the ideal staircase is -71.62 dBc in the model and -66.86 dBc in
 the DAC, both at bin 47, 4.76 dB apart against the project's 3 dB, so the
 model carries only part of the DAC's own distortion now that the cells'
-output edges are lined up. SWEEPTEXT The ramp replayed from the memory holds
+output edges are lined up. The model's sweep gives 48.17 dBc to 48.38 dBc over the 20
+draws, always at a tone near 223 MHz. The ramp replayed from the memory holds
 each code for one period, so its error includes the next code's feedthrough,
 which reaches the held output 1.6 ns after the launching edge at the slow
 corners. The return-to-zero rows are first checks at typical of the mode
@@ -569,18 +570,18 @@ device. Both miss their 0.5 LSB by 0.12 LSB, and you should treat the mode
 as not yet characterised.
 
 The plots below are drawn by ``make datasheet`` from the sign-off run. The
-output spectrum of the 27/128 tone at typical, extracted core:
+output spectrum of the 27/128 tone at typical, extracted core and latches:
 
 .. image:: datasheet_spectrum.png
    :alt: output spectrum of the 27/128 tone at typical
 
 INL and DNL of the mismatch draw with the largest \|INL\| at typical,
-extracted core. The title names the draw.
+extracted core and latches. The title names the draw.
 
 .. image:: datasheet_linearity.png
    :alt: INL and DNL against code for the worst draw
 
-The full-scale step at typical, extracted core, with the 0.5 LSB band about
+The full-scale step at typical, extracted core and latches, with the 0.5 LSB band about
 the final value:
 
 .. image:: datasheet_step.png

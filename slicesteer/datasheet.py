@@ -28,7 +28,7 @@ TONE_START = 28.5e-9
 TONE_PERIODS = 128
 TONE_BIN = 27
 STATIC_START = 12.5e-9
-STATIC_HOLD = 4e-9
+STATIC_HOLD = 2e-9
 STEP_EDGES = (12.5e-9, 22.5e-9, 32.5e-9, 42.5e-9)
 STEP_HOLD = 10e-9
 STEP_EARLY = 1e-9
@@ -187,7 +187,7 @@ def spectrum_plot(run, out, label):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(8, 4.5))
     draw_spectrum(axes, tone, FULL_SCALE_VOLTS)
-    axes.set_title(f"27/128 tone at typical, extracted core: SFDR {tone.sfdr_dbc:.2f} dBc, "
+    axes.set_title(f"27/128 tone at typical, extracted core and latches: SFDR {tone.sfdr_dbc:.2f} dBc, "
                    f"carrier {tone.carrier_dbfs(FULL_SCALE_VOLTS):.2f} dBFS", fontsize=10)
     save(figure, out / "datasheet_spectrum.png", label, "spec/tone/typical")
 
@@ -220,7 +220,7 @@ def linearity_plot(run, out, draws, label):
         axes.grid(alpha=0.3)
     lower.set_xlim(-1, CODES)
     lower.set_xlabel("code")
-    upper.set_title(f"Draw {index + 1} of {draws} (largest |INL|) at typical, extracted core: "
+    upper.set_title(f"Draw {index + 1} of {draws} (largest |INL|) at typical, extracted core and latches: "
                     f"INL {worst.worst_inl:.3f} LSB, DNL {worst.worst_dnl:.3f} LSB", fontsize=10)
     save(figure, out / "datasheet_linearity.png", label, f"spec/static/{where} of {draws} draws")
 
@@ -261,7 +261,7 @@ def step_plot(run, out, label):
         zoom.tick_params(labelsize=7)
         zoom.set_title("0.5 LSB band", fontsize=7)
     panels[0].set_ylabel("differential output (mV)")
-    figure.suptitle("Full-scale step at typical, extracted core", fontsize=11)
+    figure.suptitle("Full-scale step at typical, extracted core and latches", fontsize=11)
     save(figure, out / "datasheet_step.png", label, "spec/step/typical")
 
 

@@ -47,7 +47,7 @@ def static_run(run, errors):
         codes[code] += error
         folder = run / "spec" / "static" / f"typical_sample_{draw}"
         folder.mkdir(parents=True)
-        write_wrdata(folder / "static.txt", *staircase(12.5e-9, 4e-9, codes, tau=80e-12, step=20e-12))
+        write_wrdata(folder / "static.txt", *staircase(12.5e-9, 2e-9, codes, tau=80e-12, step=20e-12))
         write_post(folder, "inl_lsb", abs(error))
 
 

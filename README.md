@@ -40,7 +40,7 @@ Cells 0 to 6 are the unary MSBs, cell 7 is code bit 2, cell 8 bit 1 and cell 9 b
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit COMMIT on 2026-12-20, whose sources are those of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core and the four latch weights are simulated from their extracted layouts (capacitance only) and the bias and clock buffer from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core and latches, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise of the bias and core held at code 32 and at code 63, because ngspice has no periodic noise analysis. A full-scale sine sees the mean of the two noise powers, because the noise that every unit shares scales with the output amplitude. The core and latch configurations end SIGNOFF PASS. The whole DAC's configuration ends SIGNOFF OPEN: every row of the specification is met, and three of the project's own rows are missed and stand in `signoff/pending` with their best figures (`rz_zero`, `rz_mode_change` and `error_spur_agreement`); the stretch row latch_tau is printed as missed.
+Every figure below comes from the clean-clone CI run of commit e552447 on 2026-12-21, whose sources are those of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core and the four latch weights are simulated from their extracted layouts (capacitance only) and the bias and clock buffer from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core and latches, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise of the bias and core held at code 32 and at code 63, because ngspice has no periodic noise analysis. A full-scale sine sees the mean of the two noise powers, because the noise that every unit shares scales with the output amplitude. The core and latch configurations end SIGNOFF PASS. The whole DAC's configuration ends SIGNOFF OPEN: every row of the specification is met, and three of the project's own rows are missed and stand in `signoff/pending` with their best figures (`rz_zero`, `rz_mode_change` and `error_spur_agreement`); the stretch row latch_tau is printed as missed.
 
 | figure | row | limit | typical | slow_cold | slow_hot | fast_hot | netlist |
 |---|---|---|---|---|---|---|---|
@@ -66,8 +66,8 @@ Every figure below comes from the clean-clone CI run of commit COMMIT on 2026-12
 | settling of vbn, vbp, vtail after the reference edge (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.18 |  | 0.46, 0.20, 0.22 | extracted |
 | overshoot of vbn, vbp, vtail after start-up (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 8.9, 0.3 | 0.0, 9.5, 1.3 |  | 0.7, 7.3, 0.4 | extracted |
 | output noise against a full-scale sine, estimate (dB) | noise_snr (project) | ≥ 58 | 67.6 | 68.1 | 67.8 | 67.2 | extracted core, .noise |
-| worst SFDR of 881 tones from 0.02 to 0.45 fs, worst of 20 draws (dBc) | sfdr_sweep | ≥ 38 | SWEEP |  |  |  | model |
-| the same sweep against the stretch goal (dBc) | sfdr_sweep_stretch (stretch) | ≥ 45 | STRETCH |  |  |  | model |
+| worst SFDR of 881 tones from 0.02 to 0.45 fs, worst of 20 draws (dBc) | sfdr_sweep | ≥ 38 | 48.17 (draw 20, 223 MHz) |  |  |  | model |
+| the same sweep against the stretch goal (dBc) | sfdr_sweep_stretch (stretch) | ≥ 45 | 48.17 |  |  |  | model |
 | two tones near 100 MHz, each half of full scale, worst IM3 (dBc) | im3_stretch (stretch) | ≤ -45 | -64.44 |  |  |  | model |
 | the same sweep at typical without mismatch (dBc) | sfdr_sweep_typical (project) | ≥ 38 | 48.28 | | | | model |
 | SFDR of the model less that of the DAC, 27/128 (dB) | model_agreement | ≤ 3 | 0.007 | | | | model and extracted |
@@ -78,7 +78,7 @@ Every figure below comes from the clean-clone CI run of commit COMMIT on 2026-12
 | worst hold slack, 5 % derate (ns) | flow_hold | ≥ 0 | 0.134 |  |  |  | routed logic |
 | violations left by the detailed router | flow_route | 0 | 0 | | | | routed logic |
 
-The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives worst INL from 0.05 to 0.14 LSB and worst DNL from 0.03 to 0.13 LSB over the draws. SWEEPTEXT The agreement bench gives 45.73 dBc for the model and 45.74 dBc for the extracted DAC. The largest error spur (the output less the ideal staircase) is -71.62 dBc in the model and -66.86 dBc in the DAC, both at bin 47, 4.76 dB apart against the row's 3 dB. With the cells' output edges lined up, the model no longer carries all of the DAC's own distortion (doc/design_notes.rst, Model against the lined-up DAC). The routed logic is timed at ss_n40C_1v60 (setup 0.094 ns, hold 0.174 ns), ss_100C_1v60 (0.265 ns, 0.176 ns) and ff_n40C_1v95 (0.248 ns, 0.134 ns); it has 641 cells, 468 of them registers.
+The ideal 6-bit sine at 27/128, held for a whole period, gives 45.73 dBc, so the transistor SFDR is at the quantisation limit. The 20-draw static run at typical gives worst INL from 0.05 to 0.14 LSB and worst DNL from 0.03 to 0.13 LSB over the draws. The model's sweep gives 48.17 dBc to 48.38 dBc over the 20 draws, always at a tone near 223 MHz, and its two-tone IM3 lies between -57.1 dBc and -72.7 dBc over the draws (-64.4 dBc without mismatch). The agreement bench gives 45.73 dBc for the model and 45.74 dBc for the extracted DAC. The largest error spur (the output less the ideal staircase) is -71.62 dBc in the model and -66.86 dBc in the DAC, both at bin 47, 4.76 dB apart against the row's 3 dB. With the cells' output edges lined up, the model no longer carries all of the DAC's own distortion (doc/design_notes.rst, Model against the lined-up DAC). The routed logic is timed at ss_n40C_1v60 (setup 0.094 ns, hold 0.174 ns), ss_100C_1v60 (0.265 ns, 0.176 ns) and ff_n40C_1v95 (0.248 ns, 0.134 ns); it has 641 cells, 468 of them registers.
 
 The drawn core has its own configuration, `signoff/core.toml`, which ends SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match (170 devices after parallel merging), and the rows below on the extracted core. Its `core_step` bench is the whole DAC's full-scale step with the core extracted, clock running.
 
@@ -171,31 +171,33 @@ Three longer runs are make targets, and their results are in doc/sweeps.rst. `ma
 
 ## Run-time ledger
 
-CI must finish within 30 minutes on 8 cores. The ledger below holds the sign-off's simulations at 200 core-minutes or less, with no run over 12 minutes, and every new bench is entered here before it is built. It is the output of `make ledger` after the CI run named under Results: for every bench and planted fault, its runs, the wall-clock minutes of its longest run and the core-minutes of all its runs, with eight runs at a time. The flow script and the agreement bench count two cores each, and the core's DRC, LVS, extraction and layout fault add 40 s.
+CI must finish within 30 minutes on 8 cores. The ledger below holds the sign-off's simulations at 200 core-minutes or less, with no run over 12 minutes, and every new bench is entered here before it is built. It is the output of `make ledger` after the CI run named under Results: for every bench and planted fault, its runs, the wall-clock minutes of its longest run and the core-minutes of all its runs, with eight runs at a time. The flow script and the agreement bench count two cores each, and the DRC, LVS, extraction and layout faults of the core and the latches add about a minute.
 
 | configuration | fault | bench | runs | longest run (min) | core-minutes |
 |---|---|---|---|---|---|
-| core | - | core_step | 4 | 1.7 | 5.9 |
-| core | - | cs_node | 4 | 0.3 | 1.0 |
-| slicesteer | - | agreement | 1 | 6.8 | 13.6 |
-| slicesteer | - | bias | 3 | 2.0 | 5.0 |
-| slicesteer | - | flow | 1 | 5.2 | 10.5 |
-| slicesteer | - | function | 4 | 7.9 | 30.8 |
-| slicesteer | - | latch | 4 | 0.6 | 2.3 |
-| slicesteer | - | logic | 1 | 0.3 | 0.3 |
-| slicesteer | - | model | 21 | 2.8 | 53.3 |
-| slicesteer | - | noise | 4 | 0.1 | 0.3 |
-| slicesteer | - | static | 24 | 1.7 | 38.8 |
-| slicesteer | - | step | 4 | 1.3 | 5.2 |
-| slicesteer | - | tone | 4 | 3.9 | 15.1 |
-| slicesteer | logic_tail_wraps_behind_head | logic | 1 | 0.3 | 0.3 |
-| slicesteer | unary_switch_gates_swapped | model | 1 | 2.4 | 2.4 |
-| slicesteer | weight1_slave_crossed | function | 1 | 8.0 | 8.0 |
-| total | | | 82 | 8.0 | 192.6 |
+| core | - | core_step | 4 | 1.2 | 4.2 |
+| core | - | cs_node | 4 | 0.2 | 0.5 |
+| latch | - | latch_coupling | 4 | 0.0 | 0.0 |
+| latch | - | latch_step | 4 | 1.3 | 4.9 |
+| slicesteer | - | agreement | 1 | 5.2 | 10.4 |
+| slicesteer | - | bias | 3 | 1.1 | 3.1 |
+| slicesteer | - | cell_timing | 4 | 1.1 | 4.2 |
+| slicesteer | - | flow | 1 | 2.3 | 4.7 |
+| slicesteer | - | function | 4 | 7.1 | 27.5 |
+| slicesteer | - | latch | 4 | 0.9 | 3.3 |
+| slicesteer | - | logic | 1 | 0.1 | 0.1 |
+| slicesteer | - | model | 21 | 2.0 | 39.1 |
+| slicesteer | - | noise | 4 | 0.1 | 0.2 |
+| slicesteer | - | rz | 1 | 1.9 | 1.9 |
+| slicesteer | - | static | 24 | 0.9 | 19.5 |
+| slicesteer | - | step | 4 | 1.3 | 4.9 |
+| slicesteer | - | tone | 4 | 3.5 | 13.6 |
+| slicesteer | logic_tail_wraps_behind_head | logic | 1 | 0.1 | 0.1 |
+| slicesteer | unary_switch_gates_swapped | model | 1 | 2.0 | 2.0 |
+| slicesteer | weight1_slave_crossed | function | 1 | 5.7 | 5.7 |
+| total | | | 95 | 7.1 | 150.0 |
 
-The drawn latches add these runs, entered here at their cost measured on single runs before the configuration was built: `latch_step` in signoff/latch.toml, 4 runs like `core_step` (about 6 core-minutes), `latch_coupling`, 4 runs that only read netlists, `cell_timing`, 4 runs of about 0.4 minutes (1.6), `rz`, 1 run of about 1 minute, and the latch's layout fault, one LVS. The static bench now holds each code for one period, 141 ns a run instead of 270 ns, which saves about 18 core-minutes, and the extracted latches slow every whole-DAC deck by a ratio that the next clean-clone run gives.
-
-The whole `.ci/run` took 31.3 minutes on the clean clone, just over the 30-minute aim: 80 s of pytest beside the sign-off, 23.1 minutes for the whole DAC's spec check and 8.1 minutes for its three planted faults, beside which the core's configuration ran. The agreement bench (6.8 minutes) starts late in the spec check, and the planted fault on function_typical (8.0 minutes) sets the length of the fault phase. Earlier clean-clone runs of this work took 26.6 minutes (with the agreement's tone deck at 20 ps, which its error spur does not allow), 31.7 and 30.6 minutes, and a later one of commit 21ab05b, which only restructures the static deck, the ledger script and the model's switching-run start to the same deck text and figures, 30.0 minutes, so the time varies by about a minute from run to run. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst).
+The whole `.ci/run` took 23.5 minutes on the clean clone (141.7 minutes of CPU): 49 s of pytest beside the sign-off, 17.6 minutes for the whole DAC's spec check and 5.8 minutes for its three planted faults, beside which the core's and the latches' configurations ran. The drawn latches added `latch_step`, `latch_coupling` and the latch's layout fault in signoff/latch.toml, and `cell_timing` and `rz` in the whole DAC's configuration, about 11 core-minutes in all. The static bench now holds each code for one period, which halved its runs, and the model's full-scale run adds about 18 s to each of its 21 runs. With the latches extracted, one run of each whole-DAC bench takes 1.3 to 1.6 times the CPU time of the same run with the latches' schematic (doc/design_notes.rst, Run time with the latches extracted). The previous version's clean-clone runs, with the latches from their schematic, took 30.0 to 31.7 minutes and 192.6 core-minutes in an earlier session. Run times vary from machine to machine, so the two totals do not measure the latches alone. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst). The new rz bench steps at 50 ps and reads settled levels, and has not been run at half its step.
 
 ## Model
 
