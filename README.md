@@ -167,6 +167,8 @@ Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into 
 
 Every bench drives the DAC through 50 ohm with 100 ps edges, loads the outputs with 25 ohm and 1 pF, and feeds the reference and the loads from their own supplies, so `power_mw` is the DAC's own supply. Every bench of the whole DAC starts with the clock high and each master set to code 0 by an `.ic` line, so its operating point has every switch pair fully steered, as in operation (a balanced start left `vbn` settling through its filter for about 100 ns). tone and function run the logic in Icarus through d_cosim. The logic's delay is the routed clock-to-output at the Liberty corner of the bench's supply and temperature (benches/logic_delays.inc, written by `python3 -m slicesteer.logic_delays write` from the flow's timing logs), less the 50 ps that the bridges' ramps take to reach half of vdd. tone takes the slowest arc, which sets the masters' setup margin, and function the fastest, which sets their hold margin, and the flow bench fails when a routed run leaves those delays. The tone bench also fits the settled level of each period against its code over the first and the last 32 periods, as offset + LSB x code, and prints the change of the LSB (`gain_drift_pct`) and of the offset (`offset_drift_mv`). The step bench reads the clock kick from half a period after each retiming edge to the next data change, and the feedthrough in the period before each retiming edge. cs_node holds the switches still and reads each cell's common-source capacitance as the imaginary part of its admittance at 1 GHz, in the extracted core and in the schematic, with the cascodes' sources at AC ground (the node's own capacitance) and free (what the source wiring adds through the cascode).
 
+The rz bench plays the 64-code ramp, one code a period, and raises `rz` in a clock-high half, lowers it in a clock-low half, raises it in a clock-low half and lowers it in a clock-high half, so that one stretch holds more than a whole ramp in return-to-zero mode. Its post reads the last tenth of each half period, fits each mode's levels against the code and prints the worst zero half (`zero_lsb`) and the worst period after a change (`mode_change_lsb`). cell_timing simulates the whole DAC with both outputs held 50 mV below the supply, as the model bench does, switches each cell on and off alone, and prints the delay from the retiming edge to the 50 % point of each cell's current step. The switch gates' poly RC, which no simulation carries, is added to each cell's delays from the hand calculation in doc/core_layout.rst. latch_coupling reads the explicit capacitors from `nhold`, `ntrack` and `ckn` into `qp` and `qn` of each latch weight in the extracted and the schematic netlists and prints the largest difference.
+
 Three longer runs are make targets, and their results are in doc/sweeps.rst. `make sweeps` runs every bench at ff, 1.98 V, -40 °C with res low and the 20-draw static run at fast_hot. `make crossed` runs the latch, bias, step and static benches at the four crossed corners of `sweeps/crossed.toml` (ss at -40 °C and 1.98 V, ff at 85 °C and 1.62 V, ss with res and cap low, ff with res and cap high), and the step bench on the schematic at all eight corners against the schematic kick budget of 0.3 LSB.
 
 ## Run-time ledger
