@@ -56,8 +56,9 @@ rdb9 db9_source db9 50
 .control
 set num_threads=1
 save outp outn rz
-* Levels are read settled at the end of each half period.
-tran 50p 266.5n
+* The zero halves need a 25 ps step limit: 12.5 ps moved the worst zero half
+* by 5 mLSB, and 50 ps left it 13 mLSB low.
+tran 25p 266.5n
 set wr_singlescale
 set wr_vecnames
 wrdata rz.txt v(outp) v(outn) v(rz)

@@ -412,7 +412,7 @@ budgets beyond the specification.
    * - Zero halves in return-to-zero mode (LSB)
      - rz_zero (project, missed)
      - 0.5
-     - 0.62
+     - 0.63
      -
      -
      -
@@ -421,7 +421,7 @@ budgets beyond the specification.
    * - Periods after a change of rz (LSB)
      - rz_mode_change (project, missed)
      - 0.5
-     - 0.62
+     - 0.63
      -
      -
      -
@@ -566,7 +566,7 @@ draws, always at a tone near 223 MHz. The ramp replayed from the memory holds
 each code for one period, so its error includes the next code's feedthrough,
 which reaches the held output 1.6 ns after the launching edge at the slow
 corners. The return-to-zero rows are first checks at typical of the mode
-device. Both miss their 0.5 LSB by 0.12 LSB, and you should treat the mode
+device. Both miss their 0.5 LSB by 0.13 LSB, and you should treat the mode
 as not yet characterised.
 
 The plots below are drawn by ``make datasheet`` from the sign-off run. The

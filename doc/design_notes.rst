@@ -920,7 +920,7 @@ between a slave's outputs. The worst zero half is the wrap from code 63 to
 code 0, where every master changes.
 
 With the latches drawn and extracted, ``rz_zero`` and ``rz_mode_change``
-read 0.62 LSB at typical (rz bench, latches and core extracted), against the
+read 0.63 LSB at typical (rz bench, latches and core extracted), against the
 0.5 LSB of both rows, so both stand in signoff/pending. In the zero half the
 track-side clock device is off (7 nA at the operating point with ``ckp`` at
 1.39 V, because ``ntail`` sits at 0.89 V), so ``ntrack`` floats. The masters
@@ -935,10 +935,12 @@ and wiring on ``ntrack`` make the charge larger than in the schematic. The attem
 
 1. The lvt nfet mode device from vdd: 3.38 LSB (schematic, typical).
 2. The pfet mode device: 0.28 LSB on the schematic latches, 0.62 LSB with
-   the latches extracted (typical).
+   the latches extracted (typical, both at a 50 ps step; the zero halves need
+   25 ps, where the extracted figure is 0.63 LSB).
 3. The hold-side clock device 1.4 times wider in every weight, first taken
    for a leak through the track-side clock device: 0.622 LSB (latches and core
-   extracted, typical), no better, which pointed to the floating ``ntrack``.
+   extracted, typical, 50 ps step), no better, which pointed to the floating
+   ``ntrack``.
 
 What is left to try is to hold ``ntrack`` in the zero half (a small sink
 that only the mode and the hold clock enable, so that it cannot steer the

@@ -61,8 +61,8 @@ Every figure below comes from the clean-clone CI run of commit e552447 on 2026-1
 | skew between the ten slaves, each with its switch pair and gate lines (ps) | latch_skew (project) | ≤ 10 | 4.2 | 3.6 | 3.5 | 4.6 | extracted latches |
 | largest slave time constant (ps) | latch_tau (project, stretch) | ≤ 45 | 102.1 | 109.6 | 120.1 | 94.6 | extracted latches, missed |
 | spread of the cells' output-current delays, gate RC added by hand (ps) | cell_skew (project) | ≤ 10 | 3.2 | 2.5 | 2.0 | 4.9 | extracted |
-| zero halves of a ramp in return-to-zero mode (LSB) | rz_zero (project) | ≤ 0.5 | 0.62 |  |  |  | extracted, missed, pending |
-| periods after four changes of `rz` (LSB) | rz_mode_change (project) | ≤ 0.5 | 0.62 |  |  |  | extracted, missed, pending |
+| zero halves of a ramp in return-to-zero mode (LSB) | rz_zero (project) | ≤ 0.5 | 0.63 |  |  |  | extracted, missed, pending |
+| periods after four changes of `rz` (LSB) | rz_mode_change (project) | ≤ 0.5 | 0.63 |  |  |  | extracted, missed, pending |
 | settling of vbn, vbp, vtail after the reference edge (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.18 |  | 0.46, 0.20, 0.22 | extracted |
 | overshoot of vbn, vbp, vtail after start-up (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 8.9, 0.3 | 0.0, 9.5, 1.3 |  | 0.7, 7.3, 0.4 | extracted |
 | output noise against a full-scale sine, estimate (dB) | noise_snr (project) | ≥ 58 | 67.6 | 68.1 | 67.8 | 67.2 | extracted core, .noise |
