@@ -199,7 +199,7 @@ CI must finish within 30 minutes on 8 cores. The ledger below holds the sign-off
 | slicesteer | weight1_slave_crossed | function | 1 | 5.7 | 5.7 |
 | total | | | 95 | 7.1 | 150.0 |
 
-The whole `.ci/run` took 23.5 minutes on the clean clone (141.7 minutes of CPU): 49 s of pytest beside the sign-off, 17.6 minutes for the whole DAC's spec check and 5.8 minutes for its three planted faults, beside which the core's and the latches' configurations ran. The drawn latches added `latch_step`, `latch_coupling` and the latch's layout fault in signoff/latch.toml, and `cell_timing` and `rz` in the whole DAC's configuration, about 11 core-minutes in all. The static bench now holds each code for one period, which halved its runs, and the model's full-scale run adds about 18 s to each of its 21 runs. With the latches extracted, one run of each whole-DAC bench takes 1.3 to 1.6 times the CPU time of the same run with the latches' schematic (doc/design_notes.rst, Run time with the latches extracted). The previous version's clean-clone runs, with the latches from their schematic, took 30.0 to 31.7 minutes and 192.6 core-minutes in an earlier session. Run times vary from machine to machine, so the two totals do not measure the latches alone. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst). The new rz bench steps at 50 ps and reads settled levels, and has not been run at half its step.
+The whole `.ci/run` took 23.5 minutes on the clean clone (141.7 minutes of CPU): 49 s of pytest beside the sign-off, 17.6 minutes for the whole DAC's spec check and 5.8 minutes for its three planted faults, beside which the core's and the latches' configurations ran. The drawn latches added `latch_step`, `latch_coupling` and the latch's layout fault in signoff/latch.toml, and `cell_timing` and `rz` in the whole DAC's configuration, about 11 core-minutes in all. The static bench now holds each code for one period, which halved its runs, and the model's full-scale run adds about 18 s to each of its 21 runs. With the latches extracted, one run of each whole-DAC bench takes 1.3 to 1.6 times the CPU time of the same run with the latches' schematic (doc/design_notes.rst, Run time with the latches extracted). The previous version's clean-clone runs, with the latches from their schematic, took 30.0 to 31.7 minutes and 192.6 core-minutes in an earlier session. Run times vary from machine to machine, so the two totals do not measure the latches alone. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst). The rz bench steps at 25 ps: its worst zero half moved by 5 mLSB at 12.5 ps and was 13 mLSB low at 50 ps.
 
 ## Model
 
