@@ -250,7 +250,7 @@ Results
 
 Every figure comes from one sign-off run of this version
 (``signoff run signoff/slicesteer.toml`` in the clean-clone CI run of
-commit e552447 on 2026-12-21) at the four corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+commit fd03a46 on 2026-12-21) at the four corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C, resistors and
 capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors
 low). The transistor benches simulate the whole DAC with the core and the

@@ -40,7 +40,7 @@ Cells 0 to 6 are the unary MSBs, cell 7 is code bit 2, cell 8 bit 1 and cell 9 b
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit e552447 on 2026-12-21, whose sources are those of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core and the four latch weights are simulated from their extracted layouts (capacitance only) and the bias and clock buffer from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core and latches, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise of the bias and core held at code 32 and at code 63, because ngspice has no periodic noise analysis. A full-scale sine sees the mean of the two noise powers, because the noise that every unit shares scales with the output amplitude. The core and latch configurations end SIGNOFF PASS. The whole DAC's configuration ends SIGNOFF OPEN: every row of the specification is met, and three of the project's own rows are missed and stand in `signoff/pending` with their best figures (`rz_zero`, `rz_mode_change` and `error_spur_agreement`); the stretch row latch_tau is printed as missed.
+Every figure below comes from the clean-clone CI run of commit fd03a46 on 2026-12-21, whose sources are those of this version, on 8 cores, at all four locked corners: typical (tt, 1.8 V, 27 °C), slow_cold (ss, 1.62 V, -40 °C, res and cap high), slow_hot (ss, 1.62 V, 85 °C, res and cap high) and fast_hot (ff, 1.98 V, 85 °C, res and cap low). The core and the four latch weights are simulated from their extracted layouts (capacitance only) and the bias and clock buffer from their schematics. The model rows come from the real-number model, whose cell figures are simulated in the same run with the extracted core and latches, and the logic rows from the RTL in Icarus and from the routed logic. The output noise row is an estimate from .noise of the bias and core held at code 32 and at code 63, because ngspice has no periodic noise analysis. A full-scale sine sees the mean of the two noise powers, because the noise that every unit shares scales with the output amplitude. The core and latch configurations end SIGNOFF PASS. The whole DAC's configuration ends SIGNOFF OPEN: every row of the specification is met, and three of the project's own rows are missed and stand in `signoff/pending` with their best figures (`rz_zero`, `rz_mode_change` and `error_spur_agreement`); the stretch row latch_tau is printed as missed.
 
 | figure | row | limit | typical | slow_cold | slow_hot | fast_hot | netlist |
 |---|---|---|---|---|---|---|---|
@@ -177,29 +177,29 @@ CI must finish within 30 minutes on 8 cores. The ledger below holds the sign-off
 
 | configuration | fault | bench | runs | longest run (min) | core-minutes |
 |---|---|---|---|---|---|
-| core | - | core_step | 4 | 1.2 | 4.2 |
+| core | - | core_step | 4 | 1.0 | 3.4 |
 | core | - | cs_node | 4 | 0.2 | 0.5 |
 | latch | - | latch_coupling | 4 | 0.0 | 0.0 |
-| latch | - | latch_step | 4 | 1.3 | 4.9 |
-| slicesteer | - | agreement | 1 | 5.2 | 10.4 |
-| slicesteer | - | bias | 3 | 1.1 | 3.1 |
-| slicesteer | - | cell_timing | 4 | 1.1 | 4.2 |
-| slicesteer | - | flow | 1 | 2.3 | 4.7 |
-| slicesteer | - | function | 4 | 7.1 | 27.5 |
-| slicesteer | - | latch | 4 | 0.9 | 3.3 |
+| latch | - | latch_step | 4 | 1.2 | 4.2 |
+| slicesteer | - | agreement | 1 | 5.1 | 10.1 |
+| slicesteer | - | bias | 3 | 1.1 | 3.2 |
+| slicesteer | - | cell_timing | 4 | 1.0 | 3.9 |
+| slicesteer | - | flow | 1 | 2.5 | 4.9 |
+| slicesteer | - | function | 4 | 7.9 | 30.4 |
+| slicesteer | - | latch | 4 | 1.0 | 3.8 |
 | slicesteer | - | logic | 1 | 0.1 | 0.1 |
-| slicesteer | - | model | 21 | 2.0 | 39.1 |
+| slicesteer | - | model | 21 | 3.0 | 47.1 |
 | slicesteer | - | noise | 4 | 0.1 | 0.2 |
-| slicesteer | - | rz | 1 | 1.9 | 1.9 |
-| slicesteer | - | static | 24 | 0.9 | 19.5 |
-| slicesteer | - | step | 4 | 1.3 | 4.9 |
-| slicesteer | - | tone | 4 | 3.5 | 13.6 |
+| slicesteer | - | rz | 1 | 2.7 | 2.7 |
+| slicesteer | - | static | 24 | 1.2 | 25.2 |
+| slicesteer | - | step | 4 | 1.2 | 4.6 |
+| slicesteer | - | tone | 4 | 3.0 | 11.7 |
 | slicesteer | logic_tail_wraps_behind_head | logic | 1 | 0.1 | 0.1 |
-| slicesteer | unary_switch_gates_swapped | model | 1 | 2.0 | 2.0 |
-| slicesteer | weight1_slave_crossed | function | 1 | 5.7 | 5.7 |
-| total | | | 95 | 7.1 | 150.0 |
+| slicesteer | unary_switch_gates_swapped | model | 1 | 1.8 | 1.8 |
+| slicesteer | weight1_slave_crossed | function | 1 | 6.5 | 6.5 |
+| total | | | 95 | 7.9 | 164.4 |
 
-The whole `.ci/run` took 23.5 minutes on the clean clone (141.7 minutes of CPU): 49 s of pytest beside the sign-off, 17.6 minutes for the whole DAC's spec check and 5.8 minutes for its three planted faults, beside which the core's and the latches' configurations ran. The drawn latches added `latch_step`, `latch_coupling` and the latch's layout fault in signoff/latch.toml, and `cell_timing` and `rz` in the whole DAC's configuration, about 11 core-minutes in all. The static bench now holds each code for one period, which halved its runs, and the model's full-scale run adds about 18 s to each of its 21 runs. With the latches extracted, one run of each whole-DAC bench takes 1.3 to 1.6 times the CPU time of the same run with the latches' schematic (doc/design_notes.rst, Run time with the latches extracted). The previous version's clean-clone runs, with the latches from their schematic, took 30.0 to 31.7 minutes and 192.6 core-minutes in an earlier session. Run times vary from machine to machine, so the two totals do not measure the latches alone. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst). The rz bench steps at 25 ps: its worst zero half moved by 5 mLSB at 12.5 ps and was 13 mLSB low at 50 ps.
+The whole `.ci/run` took 25.7 minutes on the clean clone (152.9 minutes of CPU): 64 s of pytest beside the sign-off, 19.1 minutes for the whole DAC's spec check and 6.6 minutes for its three planted faults, beside which the core's and the latches' configurations ran. An earlier clean-clone run of this version, with the rz bench at 50 ps, took 23.5 minutes and 150.0 core-minutes. The drawn latches added `latch_step`, `latch_coupling` and the latch's layout fault in signoff/latch.toml, and `cell_timing` and `rz` in the whole DAC's configuration, about 11 core-minutes in all. The static bench now holds each code for one period, so each of its runs simulates 141 ns instead of 270 ns, and the model's full-scale run adds about 18 s to each of its 21 runs. With the latches extracted, one run of each whole-DAC bench takes 1.3 to 1.6 times the CPU time of the same run with the latches' schematic (doc/design_notes.rst, Run time with the latches extracted). The previous version's clean-clone runs, with the latches from their schematic, took 30.0 to 31.7 minutes and 192.6 core-minutes in an earlier session. Run times vary from machine to machine, so the two totals do not measure the latches alone. Each bench's step limit is the largest that its figures need, shown by a run at half the step (doc/design_notes.rst). The rz bench steps at 25 ps: its worst zero half moved by 5 mLSB at 12.5 ps and was 13 mLSB low at 50 ps.
 
 ## Model
 
