@@ -61,10 +61,8 @@ OUT_END = 0.29
 OUT_INNER = 0.28
 OUT_EDGE = 0.6
 
-# lanes beside the track pair: the qn drains' way up, then the neutralisers; vdd trunks outside the outputs
-QN_JOG = 0.55
+# gap between the track pair and the neutralisers beside it
 NEUTRAL_GAP = 0.9
-VDD_STEP = 0.9
 
 
 def snap(value):
