@@ -142,8 +142,10 @@ clock edge and the release of its reset at ss, 1.6 V, -40 C.
 
 A code sampled by edge n of ``clk`` drives ``d`` and ``db`` from edge n + 2,
 and the DAC switches the cells on the next rising edge of ``clkp``, edge
-n + 3. The differential output then settles to within 0.5 LSB in 0.25 ns to
-0.48 ns, depending on the corner.
+n + 3. The differential output then settles to within 0.5 LSB of a
+full-scale step in 0.43 ns to 0.63 ns after that edge, depending on the
+corner (the settling row of the Results below, with the core and latches
+extracted).
 
 After reset every ``d`` is low and every ``db`` high, which is code 0, every
 word of the memory is zero, and every output of the logic, ``sdo`` included,

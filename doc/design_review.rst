@@ -316,3 +316,8 @@ the return-to-zero mode and the Q channel in view.
        in both directions at every corner, with the switch gates' RC added
        by hand.
      - The ``cell_skew`` row (10 ps).
+   * - The datasheet gave settling of 0.25 to 0.48 ns, which slow_hot's
+       0.63 ns fails, and the README's bias overshoot named no events.
+     - Minor
+     - Both give the sign-off figures and the bias bench's two events.
+     - The ``settling`` and ``bias_*_overshoot`` rows.

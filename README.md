@@ -64,7 +64,7 @@ Every figure below comes from the clean-clone CI run of commit fd03a46 on 2026-1
 | zero halves of a ramp in return-to-zero mode (LSB) | rz_zero (project) | ≤ 0.5 | 0.63 |  |  |  | extracted, missed, pending |
 | periods after four changes of `rz` (LSB) | rz_mode_change (project) | ≤ 0.5 | 0.63 |  |  |  | extracted, missed, pending |
 | settling of vbn, vbp, vtail after the reference edge (µs) | bias_*_settling (project) | ≤ 2 | 0.48, 0.18, 0.20 | 0.48, 0.15, 0.18 |  | 0.46, 0.20, 0.22 | extracted |
-| overshoot of vbn, vbp, vtail after start-up (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 8.9, 0.3 | 0.0, 9.5, 1.3 |  | 0.7, 7.3, 0.4 | extracted |
+| overshoot of vbn, vbp, vtail after a 1 µs supply ramp and a 10 ns reference edge (%) | bias_*_overshoot (project) | ≤ 5, 10, 5 | 0.7, 8.9, 0.3 | 0.0, 9.5, 1.3 |  | 0.7, 7.3, 0.4 | extracted |
 | output noise against a full-scale sine, estimate (dB) | noise_snr (project) | ≥ 58 | 67.6 | 68.1 | 67.8 | 67.2 | extracted core, .noise |
 | worst SFDR of 881 tones from 0.02 to 0.45 fs, worst of 20 draws (dBc) | sfdr_sweep | ≥ 38 | 48.17 (draw 20, 223 MHz) |  |  |  | model |
 | the same sweep against the stretch goal (dBc) | sfdr_sweep_stretch (stretch) | ≥ 45 | 48.17 |  |  |  | model |
@@ -152,7 +152,7 @@ Other targets: `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into 
 | tone | slicesteer | benches/tone.sp | sfdr_dbc, carrier_dbfs, gain_drift_pct, offset_drift_mv, power_mw, logic_delay_ns, setup_margin_ns, hold_margin_ns |
 | function | slicesteer | benches/function.sp | max_error_lsb, logic_delay_ns, setup_margin_ns, hold_margin_ns |
 | latch | slicesteer | benches/latch.sp | tau_ps, skew_ps, swing_v, supply current of each latch group (slave_ma, master_ma, clock_buffer_ma) |
-| bias | slicesteer | benches/bias.sp | settling and overshoot of vbn, vbp and vtail after a supply ramp and a reference edge |
+| bias | slicesteer | benches/bias.sp | settling and overshoot of vbn, vbp and vtail after a 1 µs supply ramp and a 10 ns reference edge |
 | core_step | core | benches/step.sp | as step, with the core extracted |
 | latch_step | latch | benches/step.sp | as step, with the four latch weights extracted |
 | latch_coupling | latch | `python3 -m slicesteer.latch_coupling` | coupling_ff, imbalance_ff |
